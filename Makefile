@@ -81,15 +81,15 @@ build/bench/%_sch.spice: xschem/%.sch
 		build/bench/$*_full.spice > $@
 	@grep -q "^\.subckt $*_sch " $@ || { echo "no subcircuit $*_sch in $@"; exit 1; }
 
-build/bench/min_supply.sp: benches/min_supply.tcl
+build/bench/min_supply.sp: benches/min_supply.tcl benches/chain.tcl tcl/cells.tcl
 	@mkdir -p build/bench
 	tclsh benches/min_supply.tcl > $@
 
-build/bench/hysteresis.sp: benches/hysteresis.tcl benches/chain.tcl
+build/bench/hysteresis.sp: benches/hysteresis.tcl benches/chain.tcl tcl/cells.tcl
 	@mkdir -p build/bench
 	tclsh benches/hysteresis.tcl > $@
 
-build/bench/kit_compare.sp: benches/kit_compare.tcl benches/chain.tcl
+build/bench/kit_compare.sp: benches/kit_compare.tcl benches/chain.tcl tcl/cells.tcl
 	@mkdir -p build/bench
 	tclsh benches/kit_compare.tcl > $@
 

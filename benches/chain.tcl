@@ -18,13 +18,13 @@ proc supplies {{power vdd}} {
 
 # A chain of stages from source, each output feeding the next input. It
 # returns the lines and, for each stage, its node and the level it must hold.
-proc chain {prefix subckt order output others source level inverting stages} {
+proc chain {prefix subckt order output others source level inverting stages {power vdd}} {
     set lines {}
     set checks {}
     set previous $source
     for {set stage 1} {$stage <= $stages} {incr stage} {
         set node ${prefix}_$stage
-        set nets [dict merge [supplies] $others [list A $previous $output $node]]
+        set nets [dict merge [supplies $power] $others [list A $previous $output $node]]
         lappend lines [instance $node $subckt $order $nets]
         if {$inverting} {set level [expr {!$level}]}
         lappend checks $node $level
@@ -35,14 +35,62 @@ proc chain {prefix subckt order output others source level inverting stages} {
 
 # The product of one 0/1 vector per stage, 1 while every stage is within
 # 10% of its rail
-proc holds {checks} {
+proc holds {checks {power vdd}} {
     set terms {}
     foreach {node level} $checks {
         if {$level} {
-            lappend terms "(v($node) ge 0.9 * v(vdd))"
+            lappend terms "(v($node) ge 0.9 * v($power))"
         } else {
-            lappend terms "(v($node) le 0.1 * v(vdd))"
+            lappend terms "(v($node) le 0.1 * v($power))"
         }
     }
     return [join $terms " * "]
+}
+
+# Supply levels of a min_supply sweep: 50 mV steps down to 0.5 V, where no
+# cell is near failing, then 5 mV steps to the bottom. A corner's supply below
+# a level clips it, so the sweep starts at that supply.
+proc supply_levels {{top 1.95} {knee 0.5} {coarse 0.05} {fine 0.005} {bottom 0.02}} {
+    set levels {}
+    for {set step 0} {1} {incr step} {
+        set level [expr {round(1000 * ($top - $step * $coarse)) / 1000.0}]
+        if {$level < $knee - 1e-9} break
+        lappend levels $level
+    }
+    for {set step 1} {1} {incr step} {
+        set level [expr {round(10000 * ($knee - $step * $fine)) / 10000.0}]
+        if {$level < $bottom - 1e-9} break
+        lappend levels $level
+    }
+    return $levels
+}
+
+# A staircase supply: one level a second, reached by a half-second ramp and
+# held for the other half. Each flat ends on a whole second, which is both a
+# breakpoint of the source and a point of linearize, so the sample there is
+# the settled operating point, found by continuation from the level above.
+proc staircase {source node levels} {
+    set points [list 0 {{vdd}}]
+    set second 0
+    foreach level $levels {
+        incr second
+        lappend points "[expr {$second - 1}].5" "{min(vdd, $level)}" $second "{min(vdd, $level)}"
+    }
+    set lines [list "$source $node 0 PWL("]
+    foreach {time value} $points {
+        lappend lines "+ $time $value"
+    }
+    lappend lines "+ )"
+    return [list [join $lines \n] $second]
+}
+
+# Control lines for one figure: the lowest supply above the highest level
+# at which the 0/1 vector ok_NAME is 0. A cell that holds at every level
+# gets the lowest level, and one that fails at the top gets 5 mV above it.
+proc lowest_lines {name expression node} {
+    return [list \
+        "let ok_$name = $expression" \
+        "let failing_$name = vecmax((1 - ok_$name) * v($node))" \
+        "let lowest_$name = vecmin(v($node) + 10 * (v($node) le failing_$name))" \
+        "let lowest_$name = lowest_$name - (lowest_$name gt 5) * (lowest_$name - vecmax(v($node)) - 0.005)"]
 }

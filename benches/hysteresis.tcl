@@ -1,13 +1,16 @@
 # Writes benches/hysteresis.sp from the table of Schmitt trigger cells
 # Usage: tclsh benches/hysteresis.tcl ?-step V? ?-rate V_PER_S? > benches/hysteresis.sp
 
-set root [file dirname [file normalize [info script]]]
-source [file join $root chain.tcl]
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl cells.tcl]
+source [file join $root benches chain.tcl]
 
-# cell, output pin, sense (1 inverting, 0 not) and port order
-set cells {
-    schmittinv_1  Y  1  {A VGND VNB VPB VPWR Y}
-    schmittbuf_1  X  0  {A VGND VNB VPB VPWR X}
+# short name, output pin, sense (1 inverting, 0 not) and port order
+set cells {}
+foreach cell [cell_table::names schmitt] {
+    lassign [cell_table::sensitize $cell A] side inverting
+    lappend cells [cell_table::short $cell] [lindex [dict keys [cell_table::outputs $cell]] 0] \
+        $inverting [cell_table::ports $cell]
 }
 set step 0.0005
 set rate 0.0005
@@ -61,7 +64,7 @@ foreach {cell output inverting order} $cells {
         puts ""
         puts "* $cell, [expr {$view eq "x" ? "extracted" : "schematic"}], loaded by an inv_1"
         puts [instance $node $subckt $order [dict merge [supplies] [list A in $output $node]]]
-        puts [instance ${node}_load twindle__inv_1 {A VGND VNB VPB VPWR Y} \
+        puts [instance ${node}_load twindle__inv_1 [cell_table::ports twindle__inv_1] \
             [dict merge [supplies] [list A $node Y ${node}_load]]]
         lappend views $node $inverting
     }

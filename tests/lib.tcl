@@ -127,10 +127,10 @@ proc scratch_config {path {pattern ""} {replacement ""}} {
     return $path
 }
 
-# One bench at one corner through signoff sim. It exits non-zero while any
-# row of the configuration stays unmeasured, so the bench's own line decides,
-# and without that line the case fails.
+# One bench at one corner through signoff sim, without mismatch samples. It
+# exits non-zero while any row of the configuration stays unmeasured, so the
+# bench's own line decides, and without that line the case fails.
 proc bench_figures {config bench corner} {
-    catch {exec signoff sim $config $bench --corner $corner 2>@1} output
+    catch {exec signoff sim $config $bench --corner $corner --samples 0 2>@1} output
     return [sim_figures $output $bench $corner]
 }
