@@ -137,3 +137,68 @@ These cases came up in our own runs after the reviews. Each changed the design o
      - medium
      - Schematics of cells with shared columns give each device's ad, as, pd and ps from the row's diffusion columns (0.265 um at an end, half of a shared 0.28 um column), and say so in a note on the sheet. The extracted and schematic chains then agree within 5 mV at every corner.
      - ``signoff run`` spec rows ``nand2_min_supply_vs_schematic`` and ``nor2_min_supply_vs_schematic``
+
+Review of the changed plan
+--------------------------
+
+Once the first cells had landed, the plan was extended with the flip-flop, the threshold-adjustable Schmitt cells, the ring-oscillator row and the fast corner, and reviewed again against small stand-in decks. These are findings 11 to 13 of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - A flip-flop's lowest supply found with a clock period "long enough that doubling it changes nothing" never settles. A four-flop shift register at tt 25 C needed 285, 255, 200 and 155 mV at periods of 1, 2, 8 and 32 ms, because write time grows exponentially as the supply falls, so the 250 mV row would pass or fail by where the search gave up.
+     - high
+     - The clock period is 100 inv_1 delays measured in the same run, at the same supply and corner, followed by ten periods of retention with the clock stopped at each level. The search may bisect once a coarse scan from the top shows no failing point above the figure.
+     - the rows ``dff_min_supply`` and ``dff_min_supply_vs_schematic``, and a bench test that doubling the multiple moves the figure by at most one 5 mV step. Both come with the flip-flop and stand in ``signoff/pending`` until then.
+   * - 12
+     - Setup and hold found by bisection "to 1% of the value" have no stopping rule where the hold crosses zero. A stand-in flip-flop at tt_025C_1v80 held -24.2 ps with 20 ps edges and +14.3 ps with a 300 ps clock ramp.
+     - medium
+     - Bisection stops at the larger of 1% of the value and 1% of the clock-to-Q delay at that grid point, and a negative hold is written as it is.
+     - ``signoff run`` arcs, which simulates each constraint at one grid point and 30% short of it, and a characteriser test at a grid point whose hold is near zero. Both come with the flip-flop.
+   * - 13
+     - The min_supply rows run at every corner, so ff_n40C_1v95 tests the cells at -40 C below threshold, where a minimum pfet_01v8_hvt carries well under a picoampere at 0.25 V. The reviewer's stand-in chains needed 205 to 245 mV there.
+     - medium
+     - None to the limit, which stays at 250 mV at every corner. The fast corner is the library's cold subthreshold test, and the extracted cells are measured there on every landing.
+     - ``signoff run`` spec rows of min_supply at ff_n40C_1v95 (inv_1 130 mV, nand2_1 135 mV, nor2_1 170 mV, schmittinv_1 140 mV in the run that landed the fast corner)
+
+Found by measurement on the landed library
+------------------------------------------
+
+These came from runs on the landed cells rather than from the plan: a combinational design placed and routed on our row and on the kit's, 30 local mismatch samples with the kit's models, and a schematic sizing study. They are findings 14 to 17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - At 70% utilization a combinational design routed clean on our row, but it needed 8 router iterations and about ten times the kit's run time, with 227 violations after the first iteration against the kit's 50. Most were met1 shorts at the li1 input pins, which leave room for one mcon on one met1 track. The block flow's tap checkerboard also left 5 of 12 rows without a tap in a core 26 um wide.
+     - high
+     - Every input pin reaches two met1 tracks and crosses a met2 column in both flips, and the block flow places a tap in every row whatever the core's width.
+     - a package test of pin reach, a routing benchmark against the kit's cells, and a narrow-core tap test. All three come with the pin-access work and stand in ``signoff/pending``.
+   * - 15
+     - Under 30 mismatch samples at 0.4 V the Schmitt inverter fell below 15% hysteresis in 8 samples at tt and 9 at ss, the lowest at 7.4%, and one nor2_1 sample needed 255 mV.
+     - high
+     - The specification now holds mismatch rows with 30 fixed samples at tt_025C_0v40, every sample must hold, and the cells are to be sized for them.
+     - the locked ``*_mismatch`` rows. Those that today's cells miss stand in ``signoff/pending`` with their sample counts until the sizing work.
+   * - 16
+     - At ss_100C_1v60 our cells need 205 to 225 mV where the kit's need 145 to 170 mV. Drain junction leakage, which grows about 2000 times from 25 C to 100 C, accounts for about 75 mV of the inverter's figure, and pfet_01v8_hvt gains more current with temperature than nfet_01v8.
+     - medium
+     - Sizing for the worst corner, with the pull-up device chosen by simulation at every corner.
+     - the kit-comparison rows ``*_supply_vs_kit`` at every corner, and the sizing work
+   * - 17
+     - OpenSTA warns ``library twindle already exists`` when a second corner is read, so a multi-corner analysis cannot tell the libraries apart. The OpenROAD flow scripts give wire RC per micron in pF and read it in the units of the first Liberty file, so with fF every wire was estimated a thousand times too light.
+     - medium
+     - Each corner's library is named after its file (``twindle__tt_025C_1v80``) and uses the kit's units (1 ns, 1 pF).
+     - ``tests/liberty_test.tcl``, which reads all five corners into one OpenSTA session with ``define_corners`` and fails on any warning, with a clashing library name as a case that must fail
