@@ -116,14 +116,14 @@ $(BLOCK)/6_final.gds: block/gds.tcl $(BLOCK)/6_final.odb $(CELLS:%=build/gds/%.g
 		{ tail -40 $(BLOCK)/gds.log; exit 1; }
 	@test -s $@
 
-# Liberty at the four corners and Verilog from the typical one, characterised
+# Liberty at each locked corner and Verilog from the typical one, characterised
 # on the netlists that signoff extract writes. install-views copies them over
 # the committed ones, which [[rebuilt]] compares with these.
 CHARACTERISER := $(filter-out tcl/characterise/primitives.tcl tcl/characterise/iv.tcl,$(wildcard tcl/characterise/*.tcl))
 
 characterise: build/characterise/done
 
-build/characterise/done: $(CHARACTERISER) $(CELLS:%=build/gds/%.gds) $(LEF) $(CELLS:%=build/xschem/%.spice) signoff/twindle.toml signoff/twindle.limits.toml
+build/characterise/done: $(CHARACTERISER) tcl/cells.tcl $(CELLS:%=build/gds/%.gds) $(LEF) $(CELLS:%=build/xschem/%.spice) signoff/twindle.toml signoff/twindle.limits.toml
 	tclsh tcl/characterise/run.tcl
 	@touch $@
 

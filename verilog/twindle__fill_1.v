@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
+`celldefine
 module twindle__fill_1 (
 `ifdef USE_POWER_PINS
     inout wire VPWR,
@@ -12,5 +13,6 @@ module twindle__fill_1 (
 `endif
 );
 endmodule
+`endcelldefine
 
 `default_nettype wire

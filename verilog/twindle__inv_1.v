@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
+`celldefine
 module twindle__inv_1 (
     output wire Y,
     input  wire A
@@ -16,10 +17,11 @@ module twindle__inv_1 (
 );
     assign Y = ~A;
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.105 ns) and index_2 entry 4 (5 fF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.105 ns) and index_2 entry 4 (0.005 pF)
     specify
         (A => Y) = (0.135, 0.073);
     endspecify
 endmodule
+`endcelldefine
 
 `default_nettype wire

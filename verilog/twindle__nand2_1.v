@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
+`celldefine
 module twindle__nand2_1 (
     output wire Y,
     input  wire A,
@@ -17,11 +18,12 @@ module twindle__nand2_1 (
 );
     assign Y = ~(A & B);
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.153 ns) and index_2 entry 4 (5 fF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.153 ns) and index_2 entry 4 (0.005 pF)
     specify
         (A => Y) = (0.161, 0.113);
         (B => Y) = (0.173, 0.109);
     endspecify
 endmodule
+`endcelldefine
 
 `default_nettype wire

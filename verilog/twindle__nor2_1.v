@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
+`celldefine
 module twindle__nor2_1 (
     output wire Y,
     input  wire A,
@@ -17,11 +18,12 @@ module twindle__nor2_1 (
 );
     assign Y = ~(A | B);
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.163 ns) and index_2 entry 4 (5 fF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.163 ns) and index_2 entry 4 (0.005 pF)
     specify
         (A => Y) = (0.263, 0.096);
         (B => Y) = (0.252, 0.091);
     endspecify
 endmodule
+`endcelldefine
 
 `default_nettype wire

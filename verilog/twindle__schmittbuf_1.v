@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
+`celldefine
 module twindle__schmittbuf_1 (
     output wire X,
     input  wire A
@@ -16,10 +17,11 @@ module twindle__schmittbuf_1 (
 );
     assign X = A;
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.188 ns) and index_2 entry 4 (5 fF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.188 ns) and index_2 entry 4 (0.005 pF)
     specify
         (A => X) = (0.269, 0.333);
     endspecify
 endmodule
+`endcelldefine
 
 `default_nettype wire

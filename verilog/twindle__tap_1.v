@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
+`celldefine
 module twindle__tap_1 (
 `ifdef USE_POWER_PINS
     inout wire VPWR,
@@ -10,5 +11,6 @@ module twindle__tap_1 (
 `endif
 );
 endmodule
+`endcelldefine
 
 `default_nettype wire

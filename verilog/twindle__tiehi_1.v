@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
+`celldefine
 module twindle__tiehi_1 (
     output wire HI
 `ifdef USE_POWER_PINS
@@ -15,5 +16,6 @@ module twindle__tiehi_1 (
 );
     assign HI = 1'b1;
 endmodule
+`endcelldefine
 
 `default_nettype wire

@@ -3,6 +3,7 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
+`celldefine
 module twindle__tielo_1 (
     output wire LO
 `ifdef USE_POWER_PINS
@@ -15,5 +16,6 @@ module twindle__tielo_1 (
 );
     assign LO = 1'b0;
 endmodule
+`endcelldefine
 
 `default_nettype wire

@@ -1,25 +1,15 @@
-# Cell facts for the characteriser, one row a cell
+# Cell facts for the characteriser, from the library's cell table
+
+source [file join [file dirname [file normalize [info script]]] .. cells.tcl]
 
 namespace eval characterise {
-    # Row keys: inputs, outputs as {pin function} pairs in Liberty syntax, and
-    # loads (fF) where the cell drives something. A physical cell has no pins
-    # but its supplies.
-    #
-    # A drive-1 cell's loads run from almost nothing to about 30 inv_1 inputs.
+    # Loads (fF) of each drive strength. A drive-1 cell's run from almost
+    # nothing to about 30 inv_1 inputs.
     variable drive_1_loads {0.5 1.08 2.32 5 10.8 23.2 50}
+    variable loads [dict create 1 $drive_1_loads]
 
-    variable cells [dict create \
-        twindle__inv_1        [dict create inputs A       outputs {Y "!A"}       loads $drive_1_loads] \
-        twindle__buf_1        [dict create inputs A       outputs {X "A"}        loads $drive_1_loads] \
-        twindle__nand2_1      [dict create inputs {A B}   outputs {Y "!(A&B)"}   loads $drive_1_loads] \
-        twindle__nor2_1       [dict create inputs {A B}   outputs {Y "!(A|B)"}   loads $drive_1_loads] \
-        twindle__schmittinv_1 [dict create inputs A       outputs {Y "!A"}       loads $drive_1_loads] \
-        twindle__schmittbuf_1 [dict create inputs A       outputs {X "A"}        loads $drive_1_loads] \
-        twindle__tiehi_1      [dict create inputs {}      outputs {HI "1"}] \
-        twindle__tielo_1      [dict create inputs {}      outputs {LO "0"}] \
-        twindle__tap_1        [dict create inputs {}      outputs {}] \
-        twindle__fill_1       [dict create inputs {}      outputs {}] \
-    ]
+    # Kinds of the cell table as the characteriser treats them
+    variable kinds {logic logic schmitt logic tie tie tap physical fill physical}
 
     # Supply ports of the row, as the kit's libraries type them
     variable supplies {
@@ -30,20 +20,32 @@ namespace eval characterise {
     }
 }
 
+# A cell's inputs, outputs as {pin function} pairs in Liberty syntax, ports,
+# and loads where it has arcs to time
 proc characterise::cell {name} {
-    variable cells
-    if {![dict exists $cells $name]} {
-        error "characterise: $name has no row in tcl/characterise/cells.tcl"
+    variable loads
+    variable kinds
+    if {$name ni [cell_table::names]} {
+        error "characterise: $name has no row in the cell table"
     }
-    return [dict get $cells $name]
+    set kind [cell_table::kind $name]
+    if {![dict exists $kinds $kind]} {
+        error "characterise: $name is of kind $kind, which the characteriser does not handle"
+    }
+    set row [dict create kind [dict get $kinds $kind] ports [cell_table::ports $name] \
+        inputs [cell_table::inputs $name] outputs [cell_table::outputs $name]]
+    if {[dict get $row kind] eq "logic"} {
+        if {![regexp {_(\d+)$} $name -> drive] || ![dict exists $loads $drive]} {
+            error "characterise: $name has no load set for its drive strength"
+        }
+        dict set row loads [dict get $loads $drive]
+    }
+    return $row
 }
 
 # logic: has arcs to time; tie: outputs but no input; physical: supplies only
 proc characterise::cell_kind {name} {
-    set row [cell $name]
-    if {[llength [dict get $row outputs]] == 0} {return physical}
-    if {[llength [dict get $row inputs]] == 0} {return tie}
-    return logic
+    return [dict get [cell $name] kind]
 }
 
 # The cell's ports split into signal pins and supplies, checked against the
@@ -68,33 +70,8 @@ proc characterise::split_ports {name ports} {
     return $power
 }
 
-# Liberty function syntax to a Tcl expression on 0/1 levels
-proc characterise::function_expr {function levels} {
-    set text [string map {* & + |} $function]
-    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()]|\S} $text]
-    set out {}
-    foreach token $tokens {
-        switch -regexp -- $token {
-            {^[A-Za-z_]} {
-                if {![dict exists $levels $token]} {
-                    error "characterise: function '$function' names $token, which is no input"
-                }
-                append out [dict get $levels $token]
-            }
-            {^[01]$} {append out $token}
-            {^!$} {append out !}
-            {^&$} {append out " && "}
-            {^\|$} {append out " || "}
-            {^\^$} {append out " ^ "}
-            {^[()]$} {append out $token}
-            default {error "characterise: function '$function' holds '$token'"}
-        }
-    }
-    return $out
-}
-
 proc characterise::evaluate {function levels} {
-    return [expr [function_expr $function $levels]]
+    return [cell_table::evaluate $function $levels]
 }
 
 # Every assignment of the inputs, as dictionaries, in binary order

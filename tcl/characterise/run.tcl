@@ -29,17 +29,22 @@ proc characterise::lef_facts {path} {
     return [dict create area [expr {$width * $height}] pins $pins]
 }
 
-# A physical cell's supplies, from its LEF pins, which must all be supplies
-proc characterise::supplies_of {cell pins} {
+# A physical cell's supplies, from its ports in the cell table, which must
+# all be supplies and match the LEF's pins
+proc characterise::supplies_of {cell lef_pins} {
     variable supplies
-    foreach pin $pins {
-        if {![dict exists $supplies $pin]} {
-            error "characterise: $cell has pin $pin, which is no supply, and no signal in the cell table"
+    set ports [dict get [cell $cell] ports]
+    if {[lsort $ports] ne [lsort $lef_pins]} {
+        error "characterise: $cell has ports {$ports} in the cell table but pins {$lef_pins} in its LEF"
+    }
+    foreach port $ports {
+        if {![dict exists $supplies $port]} {
+            error "characterise: $cell has port $port, which is no supply, and no signal in the cell table"
         }
     }
     set found {}
     dict for {port facts} $supplies {
-        if {$port in $pins} {dict set found $port $facts}
+        if {$port in $ports} {dict set found $port $facts}
     }
     return $found
 }
@@ -146,7 +151,7 @@ proc characterise::main {arguments} {
             }
             lappend library $cell $entry
         }
-        set path [file join $out lib twindle__$name.lib]
+        set path [file join $out lib [library_name $corner].lib]
         write_text $path [liberty_text $corner $library]
         lappend written $path
     }
@@ -154,14 +159,14 @@ proc characterise::main {arguments} {
     # Verilog from the first typical corner
     set typical {}
     foreach corner $corners {
-        if {[dict get $corner process] eq "tt"} {set typical [dict get $corner name]; break}
+        if {[dict get $corner process] eq "tt"} {set typical $corner; break}
     }
     if {$typical eq ""} {error "characterise: the limits file has no tt corner"}
-    set library [read_liberty [file join $out lib twindle__$typical.lib]]
+    set library [read_liberty [file join $out lib [library_name $typical].lib]]
     foreach group [liberty_groups $library cell] {
         set cell [lindex [dict get $group names] 0]
         set path [file join $out verilog $cell.v]
-        write_text $path [verilog_text $group $typical]
+        write_text $path [verilog_text $group [dict get $typical name]]
         lappend written $path
     }
 

@@ -76,7 +76,7 @@ proc characterise::verilog_text {cell source} {
     } else {
         lappend lines "// $name: [join [lmap {pin function} $functions {string cat "$pin = $function"}] {, }]"
     }
-    lappend lines "`timescale 1ns / 1ps" "`default_nettype none" "" "module $name ("
+    lappend lines "`timescale 1ns / 1ps" "`default_nettype none" "" "`celldefine" "module $name ("
     set signals [concat [lmap pin $outputs {string cat "    output wire $pin"}] \
         [lmap pin $inputs {string cat "    input  wire $pin"}]]
     set spacing [expr {[llength $signals] > 0 ? "  " : " "}]
@@ -93,7 +93,7 @@ proc characterise::verilog_text {cell source} {
     if {[llength $arcs] > 0} {
         lassign [lindex $arcs 0] -> -> -> slew load
         lappend lines "" "    // cell_rise and cell_fall of the $source tables at index_1 entry $row\
-            ($slew ns) and index_2 entry $column ($load fF)"
+            ($slew ns) and index_2 entry $column ($load pF)"
         lappend lines "    specify"
         foreach arc $arcs {
             lassign $arc related pin delays
@@ -101,6 +101,6 @@ proc characterise::verilog_text {cell source} {
         }
         lappend lines "    endspecify"
     }
-    lappend lines "endmodule" "" "`default_nettype wire"
+    lappend lines "endmodule" "`endcelldefine" "" "`default_nettype wire"
     return [join $lines \n]\n
 }

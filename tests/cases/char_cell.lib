@@ -1,7 +1,7 @@
 /* A made-up library for the Verilog generator: every entry differs */
 library (made_up) {
     time_unit : "1ns";
-    capacitive_load_unit (1, ff);
+    capacitive_load_unit (1, pf);
     cell (made_up__nand2_1) {
         area : 3.7536;
         pg_pin (VPWR) {
@@ -14,11 +14,11 @@ library (made_up) {
         }
         pin (A) {
             direction : input;
-            capacitance : 1.5;
+            capacitance : 0.0015;
         }
         pin (B) {
             direction : input;
-            capacitance : 1.6;
+            capacitance : 0.0016;
         }
         pin (Y) {
             direction : output;
@@ -27,7 +27,7 @@ library (made_up) {
                 related_pin : "A";
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-                    index_2 ("0.5, 1, 2, 5, 10, 20, 50");
+                    index_2 ("0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05");
                     values ("0.011, 0.012, 0.013, 0.014, 0.015, 0.016, 0.017", \
                             "0.021, 0.022, 0.023, 0.024, 0.025, 0.026, 0.027", \
                             "0.031, 0.032, 0.033, 0.034, 0.035, 0.036, 0.037", \
@@ -38,7 +38,7 @@ library (made_up) {
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-                    index_2 ("0.5, 1, 2, 5, 10, 20, 50");
+                    index_2 ("0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05");
                     values ("0.111, 0.112, 0.113, 0.114, 0.115, 0.116, 0.117", \
                             "0.121, 0.122, 0.123, 0.124, 0.125, 0.126, 0.127", \
                             "0.131, 0.132, 0.133, 0.134, 0.135, 0.136, 0.137", \
@@ -52,7 +52,7 @@ library (made_up) {
                 related_pin : "B";
                 cell_rise (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-                    index_2 ("0.5, 1, 2, 5, 10, 20, 50");
+                    index_2 ("0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05");
                     values ("0.211, 0.212, 0.213, 0.214, 0.215, 0.216, 0.217", \
                             "0.221, 0.222, 0.223, 0.224, 0.225, 0.226, 0.227", \
                             "0.231, 0.232, 0.233, 0.234, 0.235, 0.236, 0.237", \
@@ -63,7 +63,7 @@ library (made_up) {
                 }
                 cell_fall (delay_7x7) {
                     index_1 ("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64");
-                    index_2 ("0.5, 1, 2, 5, 10, 20, 50");
+                    index_2 ("0.0005, 0.001, 0.002, 0.005, 0.01, 0.02, 0.05");
                     values ("0.311, 0.312, 0.313, 0.314, 0.315, 0.316, 0.317", \
                             "0.321, 0.322, 0.323, 0.324, 0.325, 0.326, 0.327", \
                             "0.331, 0.332, 0.333, 0.334, 0.335, 0.336, 0.337", \

@@ -43,7 +43,7 @@ Only the sky130A kit under `$PDK_ROOT` is used: Magic's technology file and magi
 | `layout/` | one Magic Tcl script per cell and primitive |
 | `xschem/` | the schematics, which are the LVS reference |
 | `verilog/` | Verilog models with `specify` delays, written from the typical Liberty file |
-| `lib/` | Liberty at the four corners, written by the characteriser |
+| `lib/` | Liberty at each locked corner, written by the characteriser |
 | `lef/` | the site LEF and the committed cell LEF files, written by Magic's `lef write` |
 | `benches/` | sign-off benches (`min_supply`, `hysteresis`, `kit_compare`, `nfet_iv`), the generated decks beside their generators |
 | `block/` | the routed block: netlist generator, OpenROAD flow and Magic GDS script |

@@ -7,7 +7,24 @@ The characteriser writes the library's Liberty files, one for each corner of `si
 
 `-jobs N` runs N ngspice processes at once in place of `nproc`'s count, and `-config FILE` takes the cell list from another sign-off configuration.
 
-The cells are those of `[library] cells` in `signoff/twindle.toml`, and each needs its row in `cells.tcl`. Area comes from the LEF's SIZE, so `make` must have drawn the cells first. The primitives' comparison with the bare models (`primitives.tcl` and `iv.tcl` in this folder) is a separate script.
+The cells are those of `[library] cells` in `signoff/twindle.toml`, or of the configuration that `-config` names, so a test can narrow the list. What we know about each cell (its ports, inputs, outputs and their Liberty functions) comes from the library's cell table, `tcl/cells.tcl`. The characteriser's own `cells.tcl` adds only the loads of each drive strength and the types of the supply ports. Area comes from the LEF's SIZE, so `make` must have drawn the cells first. The primitives' comparison with the bare models (`primitives.tcl` and `iv.tcl` in this folder) is a separate script.
+
+## Liberty and Verilog
+
+Each Liberty file names its library after the file (`library (twindle__tt_025C_1v80)` in `twindle__tt_025C_1v80.lib`), so that OpenSTA can hold every corner in one session. The files use the kit's units:
+
+| Quantity | Unit |
+|---|---|
+| time | 1 ns |
+| capacitance | 1 pF |
+| voltage | 1 V |
+| current | 1 mA |
+| leakage power | 1 nW |
+| pulling resistance | 1 kohm |
+
+Internal energy follows from capacitance and voltage, so it is written in pJ. The units matter beyond our own files, because OpenSTA reads the wire RC of the OpenROAD flow scripts in the units of the first Liberty file it reads, and those values are given for pF.
+
+The Verilog models are written from the first typical corner. Each module lies between `` `celldefine `` and `` `endcelldefine ``, and its `specify` delays are the fourth entry of each arc's cell_rise and cell_fall tables in both indexes.
 
 ## How a cell is characterised
 
@@ -33,8 +50,16 @@ Where side inputs allow more than one state, the slowest state's delay is kept w
 
 ## Adding a cell
 
-A new cell needs its row in `cells.tcl` with its inputs, its outputs and their Liberty functions, and the loads of its drive strength. Ports that are neither must be supplies (VPWR, VGND, VPB, VNB). A cell with outputs and no input, such as a tie, gets its function and leakage and no arc. A cell with neither gets its area and supply pins.
+A new cell needs its row in `tcl/cells.tcl`, and its drive strength needs a load set in this folder's `cells.tcl` (only drive 1 has one today). Ports that are neither inputs nor outputs must be supplies (VPWR, VGND, VPB, VNB). The table's kinds are treated as follows:
+
+| Kind | Written to Liberty |
+|---|---|
+| logic, schmitt | function, arcs, pin capacitance, energy and leakage |
+| tie | function and leakage, no arc |
+| tap, fill | area and supply pins |
+
+A kind that is not listed here stops the characteriser.
 
 ## Tests
 
-`tests/characterise_test.tcl` covers the measure reader, every pick of a worst value in both orders, the grid against hand calculations and the generated views. Its grid tests read the logs of the last run, so the characteriser must have run first.
+`tests/characterise_test.tcl` covers the measure reader, every pick of a worst value in both orders, the grid against hand calculations and the generated views with their units. Its grid tests read the logs of the last run, so the characteriser must have run first. `tests/liberty_test.tcl` reads the committed files of every corner into one OpenSTA session, which must print no warning or error, and checks that each library is named after its file.
