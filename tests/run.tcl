@@ -121,6 +121,7 @@ if {[catch {
     suite views [list tclsh tests/views_test.tcl]
     suite block [list tclsh tests/block_test.tcl]
     suite characterise [list tclsh tests/characterise_test.tcl]
+    suite liberty [list tclsh tests/liberty_test.tcl]
     together [list \
         signoff signoff/twindle.toml [list signoff run signoff/twindle.toml] \
         signoff signoff/primitives.toml [list signoff run signoff/primitives.toml] \
