@@ -137,6 +137,11 @@ These cases came up in our own runs after the reviews. Each changed the design o
      - medium
      - Schematics of cells with shared columns give each device's ad, as, pd and ps from the row's diffusion columns (0.265 um at an end, half of a shared 0.28 um column), and say so in a note on the sheet. The extracted and schematic chains then agree within 5 mV at every corner.
      - ``signoff run`` spec rows ``nand2_min_supply_vs_schematic`` and ``nor2_min_supply_vs_schematic``
+   * - 8
+     - Under ``ngbehavior=hsa`` every point of min_supply's ``dc`` sweep was solved from scratch with gmin stepping, about 1.3 s a point. From 1.8 V in 5 mV steps that was over 5 minutes a corner, kit_compare repeated it, and each of the 30 mismatch samples at tt_025C_0v40 took about 100 s.
+     - medium
+     - Both benches take the supply down a staircase in one transient, 50 mV a level to 0.5 V and 5 mV below, each level held until it settles and sampled at its end, so each point starts from the last. A min_supply run at 0.4 V takes about 15 s. The staircase gave every figure of the 5 mV ``dc`` sweep from the top, min_supply at all five corners and kit_compare's supply figures at ss_100C_1v60 and ss_025C_0v40, on the commit that brought it in.
+     - ``tests/bench_test.tcl``: ``staircase-min_supply`` and ``staircase-kit_compare`` compare the two at ss_025C_0v40 on every landing, and the ``lowest-*`` cases check the figure rule on a node with a known limit
 
 Review of the changed plan
 --------------------------
