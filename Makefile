@@ -8,7 +8,20 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CELLS      := twindle__inv_1 twindle__buf_1 twindle__nand2_1 twindle__nor2_1 twindle__schmittinv_1 twindle__schmittbuf_1 twindle__tiehi_1 twindle__tielo_1 twindle__tap_1 twindle__fill_1
+# Cell lists from the cell table
+CELLS      := $(shell tclsh tcl/cells.tcl names)
+CELLS_READ := $(.SHELLSTATUS)
+BENCHED    := $(shell tclsh tcl/cells.tcl names logic schmitt tie)
+ifneq ($(CELLS_READ) $(.SHELLSTATUS),0 0)
+$(error tclsh tcl/cells.tcl names failed, so make has no cell list)
+endif
+ifeq ($(strip $(CELLS)),)
+$(error tclsh tcl/cells.tcl names printed no cell)
+endif
+ifeq ($(strip $(BENCHED)),)
+$(error tclsh tcl/cells.tcl names logic schmitt tie printed no cell)
+endif
+
 PRIMITIVES := twindle_pr__nfet_ref twindle_pr__nfet_4f twindle_pr__pfet_4f twindle_pr__pfethvt_4f
 PACKAGE    := $(wildcard tcl/twindle/*.tcl) tcl/draw/cell.tcl
 
@@ -16,13 +29,12 @@ GDS        := $(CELLS:%=build/gds/%.gds) $(PRIMITIVES:%=build/gds/%.gds)
 LEF        := $(CELLS:%=build/lef/%.lef)
 NETLISTS   := $(CELLS:%=build/xschem/%.spice) $(PRIMITIVES:%=build/xschem/%.spice)
 EXTRACTED  := $(PRIMITIVES:%=build/primitives/extracted/%.spice)
-BENCHED    := twindle__inv_1 twindle__buf_1 twindle__nand2_1 twindle__nor2_1 twindle__schmittinv_1 twindle__schmittbuf_1 twindle__tiehi_1 twindle__tielo_1
 SCHEMATICS := $(BENCHED:%=build/bench/%_sch.spice)
 
-.PHONY: all views netlists primitives benches block characterise install-views test clean
+.PHONY: all views netlists primitives benches block library characterise install-views test clean
 .DELETE_ON_ERROR:
 
-all: views netlists primitives benches block characterise
+all: views netlists primitives benches block library characterise
 
 views: $(GDS) $(LEF)
 
@@ -81,7 +93,7 @@ build/bench/%_sch.spice: xschem/%.sch
 		build/bench/$*_full.spice > $@
 	@grep -q "^\.subckt $*_sch " $@ || { echo "no subcircuit $*_sch in $@"; exit 1; }
 
-build/bench/min_supply.sp: benches/min_supply.tcl
+build/bench/min_supply.sp: benches/min_supply.tcl benches/chain.tcl
 	@mkdir -p build/bench
 	tclsh benches/min_supply.tcl > $@
 
@@ -103,7 +115,7 @@ BLOCK := build/block
 
 block: $(BLOCK)/6_final.gds
 
-$(BLOCK)/twindle_block.v: block/netlist.tcl signoff/twindle.toml tests/lib.tcl
+$(BLOCK)/twindle_block.v: block/netlist.tcl tcl/cells.tcl signoff/twindle.toml
 	tclsh block/netlist.tcl
 
 $(BLOCK)/6_final.odb: block/flow.tcl $(BLOCK)/twindle_block.v lef/twindle_6t.lef $(LEF)
@@ -115,6 +127,32 @@ $(BLOCK)/6_final.gds: block/gds.tcl $(BLOCK)/6_final.odb $(CELLS:%=build/gds/%.g
 	$(MAGIC) block/gds.tcl > $(BLOCK)/gds.log 2>&1 < /dev/null || \
 		{ tail -40 $(BLOCK)/gds.log; exit 1; }
 	@test -s $@
+
+# Library-wide views of the row cells. The symbols are committed in xschem/,
+# and [[rebuilt]] compares them with these.
+LIBRARY := build/library
+VIEWS   := tcl/views/library.tcl tcl/cells.tcl
+
+library: $(LIBRARY)/twindle.lef $(LIBRARY)/twindle.spice $(LIBRARY)/twindle.gds $(LIBRARY)/twindle_blackbox.v \
+	$(CELLS:%=$(LIBRARY)/xschem/%.sym)
+
+$(LIBRARY)/twindle.lef: $(VIEWS) lef/twindle_6t.lef $(LEF)
+	tclsh tcl/views/library.tcl lef $@
+
+$(LIBRARY)/twindle.spice: $(VIEWS) $(CELLS:%=build/xschem/%.spice)
+	tclsh tcl/views/library.tcl spice $@
+
+$(LIBRARY)/twindle_blackbox.v: $(VIEWS)
+	tclsh tcl/views/library.tcl blackbox $@
+
+$(LIBRARY)/twindle.gds: tcl/views/gds.tcl tcl/cells.tcl $(CELLS:%=build/gds/%.gds)
+	@mkdir -p $(LIBRARY) build/log
+	OUT=$@ $(MAGIC) tcl/views/gds.tcl > build/log/library.gds.log 2>&1 < /dev/null || \
+		{ cat build/log/library.gds.log; exit 1; }
+	@test -s $@
+
+$(LIBRARY)/xschem/%.sym: tcl/views/symbol.tcl tcl/cells.tcl
+	tclsh tcl/views/symbol.tcl $(LIBRARY)/xschem $*
 
 # Liberty at the four corners and Verilog from the typical one, characterised
 # on the netlists that signoff extract writes. install-views copies them over

@@ -2,26 +2,14 @@
 # Usage: tclsh block/netlist.tcl ?CONFIG? ?OUTPUT?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root tests lib.tcl]
+source [file join $root tcl cells.tcl]
 
 lassign $argv config output
 if {$config eq ""} {set config [file join $root signoff twindle.toml]}
 if {$output eq ""} {set output [file join $root build block twindle_block.v]}
 
-# Row cells the block knows, with their logic ports
-set ports {
-    twindle__inv_1        {inputs A     output Y}
-    twindle__buf_1        {inputs A     output X}
-    twindle__schmittinv_1 {inputs A     output Y}
-    twindle__schmittbuf_1 {inputs A     output X}
-    twindle__nand2_1      {inputs {A B} output Y}
-    twindle__nor2_1       {inputs {A B} output Y}
-    twindle__tiehi_1      {inputs {}    output HI}
-    twindle__tielo_1      {inputs {}    output LO}
-}
-
 # Taps and fill are placed by the flow and stay out of the netlist
-set placed_by_flow {twindle__tap_1 twindle__fill_1}
+set placed_by_flow {tap fill}
 
 # Places in the block, each taking the first of its cells that is configured.
 # Polarity does not matter in this block, so an inverter can stand in for a buffer.
@@ -47,15 +35,20 @@ proc fail {message} {
     exit 1
 }
 
-if {[catch {config_cells $config} cells]} {fail $cells}
-foreach cell $cells {
-    if {![dict exists $ports $cell] && $cell ni $placed_by_flow} {
-        fail "$cell is in $config but not in the block's table"
-    }
-}
+if {[catch {dict keys [cell_table::config_cells $config]} cells]} {fail $cells}
+
+# Logic ports of every configured cell, from the cell table
+set ports {}
 set logic_cells {}
 foreach cell $cells {
-    if {$cell ni $placed_by_flow} {lappend logic_cells $cell}
+    if {$cell ni [cell_table::names]} {
+        fail "$cell is in $config but not in the cell table"
+    }
+    if {[cell_table::kind $cell] in $placed_by_flow} continue
+    set outputs [dict keys [cell_table::outputs $cell]]
+    if {[llength $outputs] != 1} {fail "$cell has [llength $outputs] outputs, and the block takes one"}
+    dict set ports $cell [list inputs [cell_table::inputs $cell] output [lindex $outputs 0]]
+    lappend logic_cells $cell
 }
 if {[llength $logic_cells] == 0} {fail "$config lists no logic cell"}
 

@@ -1,5 +1,5 @@
 # The library's cell table, read by the Makefile, the characteriser, the bench
-# generators and the block generator
+# generators, the block generator and the library views
 #
 #   source tcl/cells.tcl             from Tcl
 #   tclsh tcl/cells.tcl names ?KIND ...?    one name a line, for make
@@ -71,6 +71,15 @@ proc cell_table::inputs {name} {
         if {$port ni $supplies && $port ni $outputs} {lappend inputs $port}
     }
     return $inputs
+}
+
+proc cell_table::supplies {name} {
+    variable supplies
+    set found {}
+    foreach port [ports $name] {
+        if {$port in $supplies} {lappend found $port}
+    }
+    return $found
 }
 
 proc cell_table::kit {name} {
