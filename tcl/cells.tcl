@@ -164,6 +164,9 @@ proc cell_table::config_cells {path} {
         if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> cell]} {
             error "cell table: $path has a \[\[cell\]\] without a name"
         }
+        if {![dict exists $cells $cell]} {
+            error "cell table: $path has a \[\[cell\]\] for $cell, which its cells list lacks"
+        }
         if {[regexp -line {^ports\s*=\s*"([^"]*)"} $block -> ports]} {
             dict set cells $cell $ports
         }

@@ -33,15 +33,116 @@ proc lef_site {path} {
     return $site
 }
 
-# The [library] cells list of a signoff configuration
+# The [library] cells list of a signoff configuration, read by the cell table's reader
+source [file join [file dirname [info script]] .. tcl cells.tcl]
+
 proc config_cells {path} {
-    set text [read_text $path]
-    if {![regexp {\ncells\s*=\s*\[([^\]]*)\]} $text -> body]} {
-        error "$path has no cells list"
+    return [dict keys [cell_table::config_cells $path]]
+}
+
+# Pin names of a schematic's ipin, opin and iopin instances, in file order
+proc schematic_pins {path} {
+    set pins {}
+    foreach line [split [read_text $path] \n] {
+        if {![regexp {^C \{(?:\S*/)?(?:i|o|io)pin\.sym\}} $line]} continue
+        if {![regexp {\mlab=([^\s\}]+)} $line -> pin]} {error "$path: a pin without a label: $line"}
+        lappend pins $pin
     }
-    set cells [regexp -all -inline {[A-Za-z0-9_]+} $body]
-    if {[llength $cells] == 0} {error "$path has an empty cells list"}
-    return $cells
+    if {[llength $pins] == 0} {error "$path has no pins"}
+    return $pins
+}
+
+# Ports of a symbol in the order of its format line. A pin (@@NAME) must be
+# drawn as a pin box, and a supply (@NAME) must have a value in the template.
+proc symbol_ports {path} {
+    set text [read_text $path]
+    if {![regexp -line {^format="([^"]*)"$} $text -> format]} {error "$path has no format line"}
+    if {![regexp -line {^template="([^"]*)"$} $text -> template]} {error "$path has no template line"}
+    set boxes {}
+    foreach line [regexp -all -inline -line {^B 5 .*$} $text] {
+        if {![regexp {^B 5( -?[0-9.]+){4} \{name=(\w+) dir=(?:in|out|inout)\}$} $line -> corner pin]} {
+            error "$path: pin does not parse: $line"
+        }
+        lappend boxes $pin
+    }
+    set tokens [regexp -all -inline {\S+} $format]
+    if {[lindex $tokens 0] ne "@name" || ![string match @prefix* [lindex $tokens end]]} {
+        error "$path: format line does not parse: $format"
+    }
+    set ports {}
+    foreach token [lrange $tokens 1 end-1] {
+        if {[regexp {^@@(\w+)$} $token -> pin]} {
+            if {$pin ni $boxes} {error "$path: $pin is in the format line but has no pin box"}
+        } elseif {[regexp {^@(\w+)$} $token -> pin]} {
+            if {![regexp "(?:^| )$pin=\\S" $template]} {error "$path: $pin has no value in the template"}
+        } else {
+            error "$path: format token $token does not parse"
+        }
+        lappend ports $pin
+    }
+    foreach pin $boxes {
+        if {$pin ni $ports} {error "$path: pin box $pin is not in the format line"}
+    }
+    return $ports
+}
+
+# What differs between a symbol's ports and its schematic's pins
+proc symbol_differences {schematic symbol} {
+    set pins [schematic_pins $schematic]
+    set ports [symbol_ports $symbol]
+    if {[lsort $pins] ne [lsort $ports]} {
+        return [list "[file tail $symbol] has {$ports}, the schematic {$pins}"]
+    }
+    if {$pins ne $ports} {
+        return [list "[file tail $symbol] orders its ports {$ports}, the schematic {$pins}"]
+    }
+    return {}
+}
+
+# Every cell of a folder of schematics against its symbol
+proc folder_symbol_differences {folder cells} {
+    set differences {}
+    foreach cell $cells {
+        set symbol [file join $folder $cell.sym]
+        if {![file exists $symbol]} {
+            lappend differences "$cell has no symbol in $folder"
+            continue
+        }
+        lappend differences {*}[symbol_differences [file join $folder $cell.sch] $symbol]
+    }
+    return $differences
+}
+
+# The structures of a GDS file, each with the structures it places
+proc gds_structures {path} {
+    if {[catch {open $path rb} channel]} {error "cannot read $path"}
+    set data [read $channel]
+    close $channel
+    set structures [dict create]
+    set position 0
+    set first 1
+    set ended 0
+    set structure ""
+    while {$position + 4 <= [string length $data]} {
+        binary scan $data @${position}Sucuc length type datatype
+        if {$length < 4 || $position + $length > [string length $data]} {
+            error "$path: record at byte $position does not parse"
+        }
+        set body [string trimright [string range $data [expr {$position + 4}] [expr {$position + $length - 1}]] \0]
+        if {$first && $type != 0} {error "$path does not begin with a GDS header"}
+        set first 0
+        switch -- $type {
+            6 {set structure $body; dict set structures $structure {}}
+            18 {
+                if {$structure eq ""} {error "$path places a cell outside any structure"}
+                dict lappend structures $structure $body
+            }
+            4 {set ended 1; break}
+        }
+        incr position $length
+    }
+    if {!$ended} {error "$path ends without ENDLIB"}
+    return $structures
 }
 
 proc report_figure {path name} {

@@ -118,6 +118,7 @@ proc together {jobs} {
 # A crash of the driver itself still ends in the count
 if {[catch {
     suite package [list magic -dnull -noconsole -rcfile $magicrc tests/package_test.tcl]
+    suite table [list tclsh tests/table_test.tcl]
     suite views [list tclsh tests/views_test.tcl]
     suite block [list tclsh tests/block_test.tcl]
     suite characterise [list tclsh tests/characterise_test.tcl]

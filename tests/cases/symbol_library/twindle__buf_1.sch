@@ -1,0 +1,56 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=l1 lab=n1}
+C {lab_pin.sym} -20 200 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 20 230 0 0 {name=l3 lab=VGND}
+C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M2
+W=0.55
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=VPWR}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=A}
+C {lab_pin.sym} 20 30 0 0 {name=l7 lab=n1}
+C {lab_pin.sym} 20 0 0 0 {name=l8 lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3
+W=0.42
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 220 170 0 0 {name=l9 lab=X}
+C {lab_pin.sym} 180 200 0 0 {name=l10 lab=n1}
+C {lab_pin.sym} 220 230 0 0 {name=l11 lab=VGND}
+C {lab_pin.sym} 220 200 0 0 {name=l12 lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=M4
+W=0.55
+L=0.15
+nf=1
+mult=1
+model=pfet_01v8_hvt
+spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=VPWR}
+C {lab_pin.sym} 180 0 0 0 {name=l14 lab=n1}
+C {lab_pin.sym} 220 30 0 0 {name=l15 lab=X}
+C {lab_pin.sym} 220 0 0 0 {name=l16 lab=VPB}
+C {ipin.sym} -400 -400 0 0 {name=p1 lab=A}
+C {iopin.sym} -400 -360 0 0 {name=p2 lab=VGND}
+C {iopin.sym} -400 -320 0 0 {name=p3 lab=VNB}
+C {iopin.sym} -400 -280 0 0 {name=p4 lab=VPB}
+C {iopin.sym} -400 -240 0 0 {name=p5 lab=VPWR}
+C {opin.sym} -400 -200 0 0 {name=p6 lab=X}

@@ -6,7 +6,7 @@ Twindle is a Magic Tcl package, `twindle`, that paints and labels SKY130 devices
 
 On a fresh machine with the tools below and `PDK_ROOT` set to the folder that holds sky130A:
 
-    make        # every view into build/: cells, primitives, benches' netlists, the routed block
+    make        # every view into build/: cells, primitives, benches' netlists, the routed block, the library views
     make test   # unit tests, signoff on the cells and on the primitives, and the pending list
 
 `make test` ends with a line `N passed, N failed`. CI runs `bash .ci/run`, which checks the tools, installs the Debian packages it needs (make, rsync, tcllib) and then runs both commands.
@@ -37,19 +37,37 @@ Only the sky130A kit under `$PDK_ROOT` is used: Magic's technology file and magi
 
 | Path | Contents |
 |---|---|
+| `tcl/cells.tcl` | the cell table: every row cell with its kind, ports, Liberty function and kit counterpart |
 | `tcl/twindle/` | the generator package (`package require twindle`) |
 | `tcl/draw/` | the Magic scripts that draw one cell and write its views, and extract a primitive |
+| `tcl/views/` | the writers of the library views and of the cells' xschem symbols |
 | `tcl/characterise/` | the characteriser (Liberty and Verilog), and the primitives' I-V characterisation in one ngspice session |
 | `layout/` | one Magic Tcl script per cell and primitive |
-| `xschem/` | the schematics, which are the LVS reference |
+| `xschem/` | the schematics, which are the LVS reference, and the symbols written from the cell table |
 | `verilog/` | Verilog models with `specify` delays, written from the typical Liberty file |
 | `lib/` | Liberty at the four corners, written by the characteriser |
 | `lef/` | the site LEF and the committed cell LEF files, written by Magic's `lef write` |
 | `benches/` | sign-off benches (`min_supply`, `hysteresis`, `kit_compare`, `nfet_iv`), the generated decks beside their generators |
 | `block/` | the routed block: netlist generator, OpenROAD flow and Magic GDS script |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tcltest suites, `tests/cases/` (inputs we wrote), `tests/fixtures/` (files from elsewhere), `tests/faults/` (deliberate test bugs as patches), `tests/misses` (cases that fail today) |
+| `tests/` | tcltest suites, `tests/cases/` (inputs we wrote), `tests/faults/` (deliberate test bugs as patches), `tests/misses` (cases that fail today) |
 | `doc/` | the datasheet, the design review record and the primitives' report |
+
+## Library views
+
+Every cell is listed once, in the cell table `tcl/cells.tcl`. The Makefile, the block generator and the library views take their cells and ports from it, and `tests/table_test.tcl` fails when `signoff/twindle.toml` lists other cells or other port orders. A new cell needs its row in the table and its own entries in the configuration.
+
+`make library` (part of `make`) writes the views of the whole library into `build/library/`:
+
+| File | Contents |
+|---|---|
+| `twindle.lef` | the `twindle_6t` site and then every cell's macro, from the cells' own LEF files |
+| `twindle.spice` | every cell's subcircuit, from the schematics' LVS netlists |
+| `twindle.gds` | every cell's layout as a top-level cell of its own |
+| `twindle_blackbox.v` | a `(* blackbox *)` module of every cell, with its supplies under `USE_POWER_PINS` |
+| `xschem/*.sym` | the symbols, which `[[rebuilt]]` compares with the committed ones in `xschem/` |
+
+The symbols follow the kit's standard-cell symbols. Inputs are on the left and outputs on the right, and VPWR, VGND, VPB and VNB are instance attributes that default to the nets of the same name. An instance is netlisted as `x1 A B VGND VNB VPB VPWR Y twindle__nand2_1`, in the port order of the cell's subcircuit in `twindle.spice`, which a testbench includes. For xschem to find the symbols, `xschem/` must be on `XSCHEM_LIBRARY_PATH`. After a change to the table, the committed symbols are written again with `tclsh tcl/views/symbol.tcl xschem`.
 
 ## Using the package
 
