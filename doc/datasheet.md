@@ -2,7 +2,7 @@
 
 Twindle's cells sit on a six-track row 2.04 um high with 0.46 um sites (`twindle_6t`), 25% lower than the kit's high-density row. Every cell is drawn by the `twindle` Magic package from nfet_01v8 and pfet_01v8_hvt devices, and its pull-ups are sized so that the pull-up and pull-down networks carry similar currents below threshold. That is what sets a cell's lowest working supply, and it is the reason for the hvt pull-ups.
 
-The figures below come from `make test` on commit c399a4f, read from the spec table that `signoff run signoff/twindle.toml` leaves in `build/signoff/twindle/spec/values.csv`, and from the committed Liberty files. Every figure is taken on the extracted netlist.
+The figures below come from `signoff run signoff/twindle.toml` on commit 953398f, read from the spec table it leaves in `build/signoff/twindle/spec/values.csv`, and from the committed Liberty files. The cells, benches and Liberty files are the same at the head of this release. Every figure is taken on the extracted netlist.
 
 ## Cells
 
@@ -25,27 +25,44 @@ The tap takes two sites because its ptap and ntap, each in an island of the othe
 
 The lowest supply, in 5 mV steps, at which a chain of four cells holds every stage within 10% of its rail at both input levels (a tie: its output, loaded by an inv_1 input). The ties hold down to 20 mV, the bottom of the search.
 
-| Cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v40 | ss_025C_0v40 |
-|---|---|---|---|---|
-| inv_1 | 85 mV | 205 mV | 85 mV | 130 mV |
-| buf_1 | 85 mV | 205 mV | 85 mV | 130 mV |
-| nand2_1 | 90 mV | 205 mV | 90 mV | 140 mV |
-| nor2_1 | 115 mV | 225 mV | 115 mV | 145 mV |
-| schmittinv_1 | 80 mV | 220 mV | 80 mV | 145 mV |
-| schmittbuf_1 | 85 mV | 210 mV | 85 mV | 135 mV |
+| Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_0v40 | ss_025C_0v40 |
+|---|---|---|---|---|---|
+| inv_1 | 85 mV | 205 mV | 130 mV | 85 mV | 130 mV |
+| buf_1 | 85 mV | 205 mV | 130 mV | 85 mV | 130 mV |
+| nand2_1 | 90 mV | 205 mV | 135 mV | 90 mV | 140 mV |
+| nor2_1 | 115 mV | 225 mV | 170 mV | 115 mV | 145 mV |
+| schmittinv_1 | 80 mV | 220 mV | 140 mV | 80 mV | 145 mV |
+| schmittbuf_1 | 85 mV | 210 mV | 135 mV | 85 mV | 135 mV |
 
-The limit is 250 mV at every corner. The extracted cells agree with their schematics within 5 mV. Note that with gmin lowered from 1e-15 to 1e-16 S the ss_025C_0v40 figures read 10 to 15 mV lower, so these err high.
+The limit is 250 mV at every corner. The extracted cells agree with their schematics within 5 mV. Note that with gmin lowered from 1e-15 to 1e-16 S the ss_025C_0v40 figures read 10 to 15 mV lower, so these err high. The fast corner is also the library's cold subthreshold test, because its models run at -40 C.
+
+The supply is taken down a staircase in one transient, 50 mV a level to 0.5 V and 5 mV below, and each level is read once it has settled. On the commit that brought the staircase in, it gave every figure of a `dc` sweep from the top in 5 mV steps at all five corners.
 
 ## Schmitt triggers
 
 Static hysteresis as a share of the corner's supply, from quasi-static ramps of the input up and down with an inv_1 load.
 
-| Cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v40 | ss_025C_0v40 |
-|---|---|---|---|---|
-| schmittinv_1 | 30.96% | 29.75% | 21.66% | 20.82% |
-| schmittbuf_1 | 30.95% | 29.75% | 21.67% | 20.80% |
+| Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_0v40 | ss_025C_0v40 |
+|---|---|---|---|---|---|
+| schmittinv_1 | 30.96% | 29.75% | 32.15% | 21.66% | 20.82% |
+| schmittbuf_1 | 30.95% | 29.75% | 32.13% | 21.67% | 20.80% |
 
 The limit is 15%. The extracted hysteresis is within 0.21% of the schematic's at every corner.
+
+## Local mismatch
+
+The specification samples the kit's local mismatch 30 times, with fixed seeds, at tt_025C_0v40, and every sample must hold. Today's cells were sized before these rows existed, and three rows miss. They stand in `signoff/pending` until the cells are sized for mismatch.
+
+| Row | Limit | Samples outside | Worst | Median | Best |
+|---|---|---|---|---|---|
+| inv_1 lowest supply | 250 mV | 0 | 210 mV | 135 mV | 80 mV |
+| buf_1 lowest supply | 250 mV | 0 | 215 mV | 145 mV | 95 mV |
+| nand2_1 lowest supply | 250 mV | 0 | 210 mV | 150 mV | 110 mV |
+| nor2_1 lowest supply | 250 mV | 0 | 230 mV | 172.5 mV | 140 mV |
+| schmittinv_1 lowest supply | 250 mV | 2 | 265 mV | 135 mV | 100 mV |
+| schmittbuf_1 lowest supply | 250 mV | 0 | 230 mV | 147.5 mV | 110 mV |
+| schmittinv_1 hysteresis | 15% | 8 | 9.58% | 18.49% | 27.13% |
+| schmittbuf_1 hysteresis | 15% | 4 | 7.61% | 21.63% | 28.52% |
 
 ## Against the kit's cells
 
@@ -54,31 +71,36 @@ Each cell and the kit's high-density cell of the same function, both extracted, 
 | Cell | Corner | Delay | Energy | Lowest supply |
 |---|---|---|---|---|
 | inv_1 | tt_025C_1v80 | +10.3% | -35.8% | -50 mV |
-| inv_1 | ss_100C_1v60 | +18.0% | -36.2% | +60 mV |
+| inv_1 | ss_100C_1v60 | +18.0% | -36.1% | +60 mV |
+| inv_1 | ff_n40C_1v95 | -2.0% | -35.3% | -80 mV |
 | inv_1 | tt_025C_0v40 | -31.9% | -35.9% | -50 mV |
 | inv_1 | ss_025C_0v40 | +22.8% | -34.8% | -40 mV |
-| buf_1 | tt_025C_1v80 | +0.5% | -30.1% | -25 mV |
+| buf_1 | tt_025C_1v80 | +0.4% | -30.1% | -25 mV |
 | buf_1 | ss_100C_1v60 | +6.9% | -30.5% | +55 mV |
+| buf_1 | ff_n40C_1v95 | -7.8% | -30.1% | -45 mV |
 | buf_1 | tt_025C_0v40 | -23.7% | -29.2% | -25 mV |
 | buf_1 | ss_025C_0v40 | +34.2% | -28.0% | -5 mV |
 | nand2_1 | tt_025C_1v80 | +10.2% | -35.9% | -45 mV |
 | nand2_1 | ss_100C_1v60 | +17.8% | -36.3% | +55 mV |
+| nand2_1 | ff_n40C_1v95 | -1.3% | -35.5% | -75 mV |
 | nand2_1 | tt_025C_0v40 | -22.3% | -35.7% | -45 mV |
 | nand2_1 | ss_025C_0v40 | +60.5% | -35.0% | -30 mV |
 | nor2_1 | tt_025C_1v80 | +13.3% | -35.9% | -65 mV |
 | nor2_1 | ss_100C_1v60 | +18.6% | -36.3% | +55 mV |
+| nor2_1 | ff_n40C_1v95 | +1.9% | -35.4% | -80 mV |
 | nor2_1 | tt_025C_0v40 | -47.0% | -35.2% | -65 mV |
 | nor2_1 | ss_025C_0v40 | +0.9% | -34.9% | -65 mV |
 
-Our cells take about a third less energy everywhere, and work at 25 to 65 mV lower supplies at 25 C. They are 10 to 18% slower above threshold and faster at tt_025C_0v40. At ss_100C_1v60 the kit's larger devices hold their levels 55 to 60 mV lower, and at ss_025C_0v40 our inv_1, buf_1 and nand2_1 are slower.
+Our cells take about a third less energy everywhere, and work at 25 to 65 mV lower supplies at 25 C and 45 to 80 mV lower at ff_n40C_1v95. They are 10 to 18% slower above threshold at tt and ss, within 8% at ff_n40C_1v95, and faster at tt_025C_0v40. At ss_100C_1v60 the kit's larger devices hold their levels 55 to 60 mV lower, and at ss_025C_0v40 our inv_1, buf_1 and nand2_1 are slower.
 
 ## Timing
 
-The Liberty files `lib/twindle__CORNER.lib` hold 7 x 7 tables of input slew and load for every arc, with the slew index of each corner scaled to that corner's own speed. One point for inv_1, at the fourth slew and a load of 5 fF:
+The Liberty files `lib/twindle__CORNER.lib` are named after their corners and use the kit's units (ns, pF). They hold 7 x 7 tables of input slew and load for every arc, with the slew index of each corner scaled to that corner's own speed. One point for inv_1, at the fourth slew and a load of 0.005 pF:
 
 | Corner | Input slew | Rise delay | Fall delay |
 |---|---|---|---|
 | tt_025C_1v80 | 105 ps | 135 ps | 73 ps |
 | ss_100C_1v60 | 169 ps | 214 ps | 131 ps |
+| ff_n40C_1v95 | 74 ps | 95 ps | 46 ps |
 | tt_025C_0v40 | 12.1 us | 16.2 us | 12.2 us |
 | ss_025C_0v40 | 189 us | 261 us | 190 us |
