@@ -142,6 +142,11 @@ These cases came up in our own runs after the reviews. Each changed the design o
      - medium
      - Both benches take the supply down a staircase in one transient, 50 mV a level to 0.5 V and 5 mV below, each level held until it settles and sampled at its end, so each point starts from the last. A min_supply run at 0.4 V takes about 15 s. The staircase gave every figure of the 5 mV ``dc`` sweep from the top, min_supply at all five corners and kit_compare's supply figures at ss_100C_1v60 and ss_025C_0v40, on the commit that brought it in.
      - ``tests/bench_test.tcl``: ``staircase-min_supply`` and ``staircase-kit_compare`` compare the two at ss_025C_0v40 on every landing, and the ``lowest-*`` cases check the figure rule on a node with a known limit
+   * - 9
+     - In a draw of eight planted faults (seed 20261220), two changes to the benches' own criteria passed every sign-off check. Moving min_supply's criterion from 10% to 40% of the rail lowered every figure by 20 to 65 mV. Reading the hysteresis thresholds at a quarter of the supply instead of half moved them by less than 0.02 mV, because the outputs snap.
+     - medium
+     - ``tests/criterion_test.tcl`` holds each criterion against decks of its own at tt_025C_0v40. It solves every chain at its figure and 5 mV below (every stage within 10% of its rail at the figure, the worst one outside below it), and ramps each Schmitt input in 1 uV steps across its thresholds. The 40% copy leaves stages 34 to 39% off their rails at its figures. The quarter-level copy gives the same thresholds within 0.4 uV in that ramp, so no second simulation tells the two levels apart, and a check of the deck's measures stands in for it.
+     - the suite's ``fault-min_supply_criterion_40`` and ``fault-hysteresis_quarter_level-deck``, which apply the patches in ``tests/faults/`` to a copy. ``fault-hysteresis_quarter_level``, the simulation case, is a listed miss in ``tests/misses``.
 
 Review of the changed plan
 --------------------------

@@ -144,6 +144,10 @@ test sim-line-garbled {a figure that does not parse} -body {
     list [catch {sim_figures "min_supply tt: inv_1_mv=85, buf_1_mv=eighty" min_supply tt} message] $message
 } -match glob -result {1 {*does not parse*}}
 
+test sim-line-nan {a figure that reads nan} -body {
+    list [catch {sim_figures "min_supply tt: inv_1_mv=nan" min_supply tt} message] $message
+} -match glob -result {1 {*does not parse*}}
+
 test sim-line-missing {no line for the corner} -body {
     list [catch {sim_figures "min_supply ss: inv_1_mv=85" min_supply tt} message] $message
 } -match glob -result {1 {*no single line*}}

@@ -14,11 +14,6 @@ set work [file join build criteria]
 set cases [file join tests cases]
 file mkdir $work
 
-# string is double takes nan and inf, so numbers are matched here
-proc is_number {text} {
-    regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text
-}
-
 proc failure {script} {
     list [catch {uplevel 1 $script} message] $message
 }
@@ -591,6 +586,34 @@ test fault-min_supply_criterion_40 "a 40% criterion leaves chains off their rail
 test hysteresis-$corner "the output crosses half the supply within the bench's step of each threshold" -body {
     threshold_check clean_hysteresis [clean_hysteresis]
 } -result {}
+
+# The snap hides the crossing level from any second simulation, so the deck
+# itself must name half the supply at every threshold measure
+proc crossing_problems {copy} {
+    set deck [split [read_text [file join $::work $copy benches hysteresis.sp]] \n]
+    set problems {}
+    if {[lsearch -exact $deck {let half = v(vdd) / 2}] < 0} {
+        lappend problems "no line sets half to v(vdd) / 2"
+    }
+    set measures [lsearch -all -inline -regexp $deck {^meas tran vt[pm]_}]
+    if {[llength $measures] == 0} {lappend problems "no threshold measure"}
+    foreach line $measures {
+        if {![regexp {when v\(\w+\) = \$half (rise|fall)=1} $line]} {
+            lappend problems "not at half the supply: $line"
+        }
+    }
+    return $problems
+}
+
+test hysteresis-level-deck "every threshold is read where the output crosses half the supply" -body {
+    clean_hysteresis
+    crossing_problems clean_hysteresis
+} -result {}
+
+test fault-hysteresis_quarter_level-deck "a quarter-supply level in the deck is refused" -body {
+    fault_hysteresis
+    crossing_problems hysteresis_quarter_level
+} -result {{no line sets half to v(vdd) / 2}}
 
 test fault-hysteresis_quarter_level "thresholds read at a quarter of the supply are told apart" -body {
     expr {[llength [threshold_check hysteresis_quarter_level [fault_hysteresis]]] > 0}

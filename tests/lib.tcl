@@ -2,6 +2,11 @@
 
 package require json
 
+# string is double takes nan and inf, so numbers are matched here
+proc is_number {text} {
+    regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text
+}
+
 proc read_text {path} {
     if {[catch {open $path r} channel]} {
         error "cannot read $path"
@@ -19,7 +24,7 @@ proc lef_size {path} {
     if {[llength $lines] > 1} {error "$path has [llength $lines] SIZE lines"}
     set line [lindex $lines 0]
     if {![regexp {^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;\s*$} $line -> width height]
-        || ![string is double -strict $width] || ![string is double -strict $height]} {
+        || ![is_number $width] || ![is_number $height]} {
         error "$path: SIZE line does not parse: [string trim $line]"
     }
     return [list $width $height]
@@ -154,7 +159,7 @@ proc report_figure {path name} {
         error "$path has no figure $name"
     }
     set value [dict get $report figures $name]
-    if {![string is double -strict $value]} {
+    if {![is_number $value]} {
         error "$path: figure $name = '$value' is not a number"
     }
     return $value
@@ -173,7 +178,7 @@ proc spec_value {path row corner} {
     }
     if {[llength $found] != 1} {error "$path has [llength $found] values of $row at $corner"}
     set value [lindex $found 0]
-    if {![string is double -strict $value]} {error "$path: $row at $corner = '$value' is not a number"}
+    if {![is_number $value]} {error "$path: $row at $corner = '$value' is not a number"}
     return $value
 }
 
@@ -205,7 +210,7 @@ proc sim_figures {text bench corner} {
     if {[llength $found] != 1} {error "no single line of $bench at $corner in the output"}
     set figures {}
     foreach pair [split [lindex $found 0] ,] {
-        if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![string is double -strict $value]} {
+        if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] || ![is_number $value]} {
             error "figure does not parse: '$pair'"
         }
         dict set figures $name $value
