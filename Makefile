@@ -1,4 +1,4 @@
-# Twindle: every view of every cell is rebuilt into build/
+# Twindle views, rebuilt into build/
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must name the folder that holds sky130A)
@@ -8,7 +8,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-# Cell lists from the cell table
+# Cell lists from cells.tcl
 CELLS      := $(shell tclsh tcl/cells.tcl names)
 CELLS_READ := $(.SHELLSTATUS)
 BENCHED    := $(shell tclsh tcl/cells.tcl names logic schmitt tie)
@@ -40,7 +40,7 @@ views: $(GDS) $(LEF)
 
 netlists: $(NETLISTS)
 
-# One Magic run draws a cell and writes its .mag, GDS and LEF
+# Layout views (.mag, GDS, LEF)
 build/gds/%.gds: layout/%.tcl $(PACKAGE)
 	@mkdir -p build/log
 	CELL=$* OUT=build $(MAGIC) tcl/draw/cell.tcl > build/log/$*.magic.log 2>&1 || \
@@ -54,7 +54,7 @@ build/lef/%.lef: build/gds/%.gds
 	@test -s $@
 	@touch $@
 
-# xschem needs a writable home folder of its own, so CI's empty HOME is enough
+# xschem needs a writable ~/.xschem of its own, so we make one.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem build/log
 	mkdir -p $${HOME:-build}/.xschem
@@ -64,7 +64,7 @@ build/xschem/%.spice: xschem/%.sch
 		{ cat build/log/$*.xschem.log; exit 1; }
 	@grep -q "^\.subckt $* " $@ || { echo "xschem wrote no subcircuit $* into $@"; exit 1; }
 
-# Our own extraction and one ngspice session for the primitives' I-V report
+# Primitive extraction and I-V report
 primitives: build/primitives/primitives.csv
 
 build/primitives/extracted/%.spice: build/gds/%.gds tcl/draw/extract.tcl
@@ -75,9 +75,10 @@ build/primitives/extracted/%.spice: build/gds/%.gds tcl/draw/extract.tcl
 build/primitives/primitives.csv: $(EXTRACTED) tcl/characterise/primitives.tcl tcl/characterise/iv.tcl
 	tclsh tcl/characterise/primitives.tcl build/primitives
 
-# Benches simulate each schematic beside its extraction, under a name of its
-# own, because signoff replaces any subcircuit named like a configured cell.
-# These netlists keep xschem's junction areas, which the LVS netlists leave out.
+# Benches simulate each schematic beside its extraction under a name of its
+# own (CELL_sch), because signoff replaces any subcircuit named like a
+# configured cell. These netlists keep xschem's junction areas, which the LVS
+# netlists leave out.
 KIT_CELLS  := inv_1 buf_1 nand2_1 nor2_1
 KIT_NETS   := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 
@@ -105,12 +106,12 @@ build/bench/kit_compare.sp: benches/kit_compare.tcl benches/chain.tcl tcl/cells.
 	@mkdir -p build/bench
 	tclsh benches/kit_compare.tcl > $@
 
-# The kit's cells, extracted by signoff from the kit's own layouts
+# Kit cells, extracted by signoff
 build/extracted/sky130_fd_sc_hd__%.spice:
 	signoff extract signoff/twindle.toml sky130_fd_sc_hd__$* > /dev/null
 	@test -s $@
 
-# The routed block: netlist, place and route, then GDS from the cells' own GDS
+# Routed block
 BLOCK := build/block
 
 block: $(BLOCK)/6_final.gds
@@ -128,8 +129,7 @@ $(BLOCK)/6_final.gds: block/gds.tcl $(BLOCK)/6_final.odb $(CELLS:%=build/gds/%.g
 		{ tail -40 $(BLOCK)/gds.log; exit 1; }
 	@test -s $@
 
-# Library-wide views of the row cells. The symbols are committed in xschem/,
-# and [[rebuilt]] compares them with these.
+# Library views
 LIBRARY := build/library
 VIEWS   := tcl/views/library.tcl tcl/cells.tcl
 
@@ -154,9 +154,7 @@ $(LIBRARY)/twindle.gds: tcl/views/gds.tcl tcl/cells.tcl $(CELLS:%=build/gds/%.gd
 $(LIBRARY)/xschem/%.sym: tcl/views/symbol.tcl tcl/cells.tcl
 	tclsh tcl/views/symbol.tcl $(LIBRARY)/xschem $*
 
-# Liberty at each locked corner and Verilog from the typical one, characterised
-# on the netlists that signoff extract writes. install-views copies them over
-# the committed ones, which [[rebuilt]] compares with these.
+# Liberty and Verilog characterisation
 CHARACTERISER := $(filter-out tcl/characterise/primitives.tcl tcl/characterise/iv.tcl,$(wildcard tcl/characterise/*.tcl))
 
 characterise: build/characterise/done
@@ -165,6 +163,8 @@ build/characterise/done: $(CHARACTERISER) tcl/cells.tcl $(CELLS:%=build/gds/%.gd
 	tclsh tcl/characterise/run.tcl
 	@touch $@
 
+# install-views copies the characterised views over the committed ones, which
+# [[rebuilt]] compares with these.
 install-views: build/characterise/done
 	cp build/characterise/lib/twindle__*.lib lib/
 	cp build/characterise/verilog/twindle__*.v verilog/

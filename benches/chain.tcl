@@ -1,6 +1,6 @@
-# Instance lines shared by the bench generators
+# Shared bench netlist helpers
 
-# One instance line, with the ports named in the cell's own order
+# Instance line in port order
 proc instance {name subckt order nets} {
     set line "X$name"
     foreach port $order {
@@ -16,8 +16,7 @@ proc supplies {{power vdd}} {
     return [list VGND 0 VNB 0 VPB $power VPWR $power]
 }
 
-# A chain of stages from source, each output feeding the next input. It
-# returns the lines and, for each stage, its node and the level it must hold.
+# Chain of stages from source
 proc chain {prefix subckt order output others source level inverting stages {power vdd}} {
     set lines {}
     set checks {}
@@ -33,8 +32,7 @@ proc chain {prefix subckt order output others source level inverting stages {pow
     return [list $lines $checks]
 }
 
-# The product of one 0/1 vector per stage, 1 while every stage is within
-# 10% of its rail
+# Chain pass vector
 proc holds {checks {power vdd}} {
     set terms {}
     foreach {node level} $checks {
@@ -47,9 +45,9 @@ proc holds {checks {power vdd}} {
     return [join $terms " * "]
 }
 
-# Supply levels of a min_supply sweep: 50 mV steps down to 0.5 V, where no
-# cell is near failing, then 5 mV steps to the bottom. A corner's supply below
-# a level clips it, so the sweep starts at that supply.
+# The sweep takes 50 mV steps down to 0.5 V, where no cell is near failing,
+# and 5 mV steps below. A corner's supply below a level clips it, so the sweep
+# starts at that supply.
 proc supply_levels {{top 1.95} {knee 0.5} {coarse 0.05} {fine 0.005} {bottom 0.02}} {
     set levels {}
     for {set step 0} {1} {incr step} {
@@ -65,10 +63,10 @@ proc supply_levels {{top 1.95} {knee 0.5} {coarse 0.05} {fine 0.005} {bottom 0.0
     return $levels
 }
 
-# A staircase supply: one level a second, reached by a half-second ramp and
-# held for the other half. Each flat ends on a whole second, which is both a
-# breakpoint of the source and a point of linearize, so the sample there is
-# the settled operating point, found by continuation from the level above.
+# Each level takes a second, a half-second ramp and then a half-second flat.
+# A flat ends on a whole second, which is both a source breakpoint and a
+# linearize point, so the sample there is the settled operating point,
+# continued from the level above.
 proc staircase {source node levels} {
     set points [list 0 {{vdd}}]
     set second 0
@@ -84,9 +82,9 @@ proc staircase {source node levels} {
     return [list [join $lines \n] $second]
 }
 
-# Control lines for one figure: the lowest supply above the highest level
-# at which the 0/1 vector ok_NAME is 0. A cell that holds at every level
-# gets the lowest level, and one that fails at the top gets 5 mV above it.
+# The figure is the lowest supply above the highest level at which ok_NAME
+# is 0. A cell that holds at every level gets the lowest level, and one that
+# fails at the top gets 5 mV above it.
 proc lowest_lines {name expression node} {
     return [list \
         "let ok_$name = $expression" \

@@ -1,11 +1,10 @@
-# Writes benches/hysteresis.sp from the table of Schmitt trigger cells
 # Usage: tclsh benches/hysteresis.tcl ?-step V? ?-rate V_PER_S? > benches/hysteresis.sp
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl cells.tcl]
 source [file join $root benches chain.tcl]
 
-# short name, output pin, sense (1 inverting, 0 not) and port order
+# Schmitt trigger cells
 set cells {}
 foreach cell [cell_table::names schmitt] {
     lassign [cell_table::sensitize $cell A] side inverting
@@ -15,7 +14,7 @@ foreach cell [cell_table::names schmitt] {
 set step 0.0005
 set rate 0.0005
 
-# A finer step or a slower ramp serves the tests that halve them
+# Finer step or slower ramp
 if {[llength $argv] % 2} {
     error "hysteresis: options come in pairs: $argv"
 }
@@ -57,6 +56,7 @@ puts ""
 puts "Vsup vdd 0 {vdd}"
 puts "Vin in 0 PWL(0 0 {vdd / $rate} {vdd} {2 * vdd / $rate} 0)"
 
+# Cells and their loads
 set views {}
 foreach {cell output inverting order} $cells {
     foreach view {x s} subckt [list twindle__$cell twindle__${cell}_sch] {
@@ -70,7 +70,7 @@ foreach {cell output inverting order} $cells {
     }
 }
 
-# tran takes no parameters, so the supply reaches it through variables
+# tran takes no parameters, so the supply reaches it through variables.
 set point [format %g [expr {$step / $rate}]]
 puts ""
 puts ".control"

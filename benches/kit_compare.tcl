@@ -1,4 +1,3 @@
-# Writes benches/kit_compare.sp: our cells against the kit's high-density cells
 # Usage: tclsh benches/kit_compare.tcl ?-sweep staircase|dc? > benches/kit_compare.sp
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -17,7 +16,7 @@ if {[llength $argv] != 0 && !([llength $argv] == 2 && [lindex $argv 0] eq "-swee
 if {[llength $argv] == 2} {set sweep [lindex $argv 1]}
 set command [join [concat tclsh benches/kit_compare.tcl $argv] " "]
 
-# Logic cells with a kit counterpart of the same ports
+# Cells with kit counterparts
 set cells {}
 foreach cell [cell_table::names logic] {
     set kit [cell_table::kit $cell]
@@ -27,8 +26,8 @@ foreach cell [cell_table::names logic] {
 set inverter [cell_table::ports twindle__inv_1]
 set inverters {ours twindle__inv_1 kit sky130_fd_sc_hd__inv_1}
 
-# The chains of the supply search have a supply of their own, so that the
-# delay cells stay at the corner's supply
+# The supply-search chains get a supply of their own (vlow), so the delay
+# cells stay at the corner's supply.
 set low [expr {$sweep eq "staircase" ? "vlow" : "vdd"}]
 
 puts "* kit_compare: our cells against the kit's high-density cells of the same function"
@@ -54,6 +53,7 @@ if {$sweep eq "staircase"} {
     puts $source
 }
 
+# Cells, drivers, loads and chains
 array set checks {}
 foreach {cell kit} $cells {
     set short [cell_table::short $cell]
@@ -85,6 +85,7 @@ foreach {cell kit} $cells {
     }
 }
 
+# Delay and energy
 puts ""
 puts ".control"
 puts "* Corner constants reach the analyses as variables, because dc, tran and"

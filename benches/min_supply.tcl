@@ -1,4 +1,3 @@
-# Writes benches/min_supply.sp from the cell table
 # Usage: tclsh benches/min_supply.tcl ?-sweep staircase|dc? > benches/min_supply.sp
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -9,8 +8,7 @@ set stages 4
 set step 0.005
 set bottom 0.02
 
-# The dc sweep from the top in 5 mV steps is the reference that the
-# staircase must reproduce
+# Staircase, or the dc reference
 set sweep staircase
 if {[llength $argv] != 0 && !([llength $argv] == 2 && [lindex $argv 0] eq "-sweep"
         && [lindex $argv 1] in {staircase dc})} {

@@ -1,12 +1,11 @@
-# Places and routes twindle_block on the twindle_6t rows
-# Run from the repository's root: openroad -exit -no_init block/flow.tcl
+# Usage: openroad -exit -no_init block/flow.tcl (from the repository root)
 
 set out build/block
 set techlef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 file delete $out/6_final.odb $out/6_final.def
 
-# On eight threads global placement of a block this small spun for about 20 s
-# instead of 0.1 s, and routing gained nothing, so we stay on one thread.
+# We stay on one thread. On eight, global placement of a block this small
+# spun for about 20 s instead of 0.1 s, and routing gained nothing.
 set_thread_count 1
 
 proc timed {name script} {
@@ -40,7 +39,8 @@ timed floorplan {
     make_tracks met5 -x_pitch 3.40 -x_offset 1.70 -y_pitch 3.40 -y_offset 1.70
     place_pins -hor_layers met3 -ver_layers met2
 
-    # The checkerboard puts taps 28 um apart along a row and offsets alternate rows by 14 um
+    # A distance of 14 gives a checkerboard with taps 28 um apart along a row
+    # and alternate rows offset by 14 um.
     tapcell -distance 14 -tapcell_master twindle__tap_1
 }
 
@@ -66,7 +66,7 @@ timed place {
     filler_placement twindle__fill_1
     check_placement -verbose
 
-    # A row's wells reach its taps only through cells, so every site must be filled
+    # A row's wells reach its taps only through cells, so every site must be filled.
     set block [ord::get_db_block]
     set sites 0
     foreach row [$block getRows] {

@@ -1,5 +1,4 @@
-# GDS of the routed block, with every row cell taken from its own GDS
-# Run from the repository's root by Magic with the kit's sky130A.magicrc
+# Run by Magic with the kit's sky130A.magicrc, from the repository root
 
 set def build/block/6_final.def
 set gds build/block/6_final.gds
@@ -23,8 +22,8 @@ proc masters_of {def} {
 proc write_block {def gds techlef} {
     file delete $gds
 
-    # The .mag views lose the implant hints that these GDS files carry, so we read
-    # the cells from GDS and keep them read-only, and gds write copies them unchanged.
+    # The .mag views lose the implant hints that these GDS files carry, so the
+    # cells are read from GDS as read-only and gds write copies them unchanged.
     gds readonly true
     foreach master [masters_of $def] {
         set path build/gds/$master.gds
@@ -33,13 +32,13 @@ proc write_block {def gds techlef} {
         if {$master ni [cellname list allcells]} {error "$path holds no cell $master"}
     }
 
-    # Vias of the kit's technology LEF, then the placed and routed block
+    # Kit vias, then the block
     lef read $techlef
     def read $def
     if {"twindle_block" ni [cellname list allcells]} {error "$def gave no cell twindle_block"}
     load twindle_block
 
-    # Magic would otherwise draw implant shapes of its own between the cells, in
+    # Without these, Magic draws implant shapes of its own between the cells in
     # the top cell. We keep the top cell to the routing, so the implants are the cells'.
     cif *hier write disable
     cif *array write disable

@@ -1,4 +1,3 @@
-# Structural Verilog of twindle_block, the routed block that holds every row cell
 # Usage: tclsh block/netlist.tcl ?CONFIG? ?OUTPUT?
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -8,11 +7,10 @@ lassign $argv config output
 if {$config eq ""} {set config [file join $root signoff twindle.toml]}
 if {$output eq ""} {set output [file join $root build block twindle_block.v]}
 
-# Taps and fill are placed by the flow and stay out of the netlist
 set placed_by_flow {tap fill}
 
-# Places in the block, each taking the first of its cells that is configured.
-# Polarity does not matter in this block, so an inverter can stand in for a buffer.
+# Each place takes the first of its cells that is configured. Polarity does
+# not matter in this block, so an inverter can stand in for a buffer.
 set places {
     input_even {twindle__schmittbuf_1 twindle__inv_1}
     input_odd  {twindle__schmittinv_1 twindle__inv_1}
@@ -25,7 +23,7 @@ set places {
     low        {twindle__tielo_1}
 }
 
-# Shape of the block
+# Block shape
 set input_count 8
 set tree_depth 2
 set chain_length 4
@@ -37,7 +35,7 @@ proc fail {message} {
 
 if {[catch {dict keys [cell_table::config_cells $config]} cells]} {fail $cells}
 
-# Logic ports of every configured cell, from the cell table
+# Logic ports of configured cells
 set ports {}
 set logic_cells {}
 foreach cell $cells {
@@ -68,7 +66,6 @@ set instances {}
 set wires {}
 array set used {}
 
-# Adds one instance and returns the net that its output drives
 proc gate {name place inputs {drives ""}} {
     set cell [choose $place]
     set pins [dict get $::ports $cell]
@@ -104,7 +101,7 @@ proc xor {name a b} {
     return [gate ${name}_out nand [list $left $right]]
 }
 
-# ab + c(a + b), as three nand2, one nor2 and one inverter
+# ab + c(a + b)
 proc majority {name a b c} {
     set both [gate ${name}_both nand [list $a $b]]
     set neither [gate ${name}_neither nor [list $a $b]]
@@ -134,7 +131,7 @@ for {set index 0} {$index < $input_count} {incr index} {
     lappend leaves $level
 }
 
-# Parity and majority on the first two leaves of every tree, when nand2 and nor2 are both configured
+# Parity and majority outputs
 set network [expr {[configured twindle__nand2_1] && [configured twindle__nor2_1]}]
 set first_free 0
 if {$network} {
@@ -160,7 +157,7 @@ if {$network} {
     set first_free 2
 }
 
-# Inverter chains from the other leaves
+# Chains from remaining leaves
 set count 0
 foreach tree $leaves {
     foreach leaf [lrange $tree $first_free end] {
@@ -170,7 +167,7 @@ foreach tree $leaves {
     }
 }
 
-# Each tie cell drives a chain of its own
+# Tie cell chains
 foreach {cell place port} {twindle__tiehi_1 high const_high twindle__tielo_1 low const_low} {
     if {[configured $cell]} {
         lappend output_ports $port
@@ -178,13 +175,14 @@ foreach {cell place port} {twindle__tiehi_1 high const_high twindle__tielo_1 low
     }
 }
 
+# Unplaced cells
 foreach cell $logic_cells {
     if {![info exists used($cell)]} {
         fail "$cell is in $config but the block has no place for it"
     }
 }
 
-# Written only once the whole block is known, so an error leaves no netlist behind
+# Module text and file
 set lines [list "// Written by block/netlist.tcl from [file tail $config]; do not edit" \
     "module twindle_block ([join [concat $input_ports $output_ports] {, }]);"]
 foreach port $input_ports {lappend lines "  input $port;"}

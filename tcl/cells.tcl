@@ -1,14 +1,8 @@
-# The library's cell table, read by the Makefile, the characteriser, the bench
-# generators, the block generator and the library views
-#
-#   source tcl/cells.tcl             from Tcl
-#   tclsh tcl/cells.tcl names ?KIND ...?    one name a line, for make
+# Usage: tclsh tcl/cells.tcl names ?KIND ...?
 
 namespace eval cell_table {
-    # Kinds: logic and schmitt cells have inputs and arcs, a tie drives a
-    # constant, tap and fill carry supplies only. Ports are in the schematic's
-    # order. The kit cell is the high-density cell of the same function, the
-    # one our area and figures are set against.
+    # Ports are in the schematic's order. The kit cell is the high-density cell
+    # of the same function, which our area and figures are set against.
     variable rows {
         twindle__inv_1         logic    {A VGND VNB VPB VPWR Y}     {Y "!A"}       sky130_fd_sc_hd__inv_1
         twindle__buf_1         logic    {A VGND VNB VPB VPWR X}     {X "A"}        sky130_fd_sc_hd__buf_1
@@ -58,7 +52,7 @@ proc cell_table::ports {name} {
     return [dict get [row $name] ports]
 }
 
-# Output pins with their Liberty functions, as a dictionary
+# Outputs and Liberty functions
 proc cell_table::outputs {name} {
     return [dict get [row $name] outputs]
 }
@@ -87,14 +81,14 @@ proc cell_table::kit {name} {
     return [expr {$kit eq "-" ? "" : $kit}]
 }
 
-# The name without the library's prefix, as the benches print it (inv_1)
+# Name without prefix (inv_1)
 proc cell_table::short {name} {
     variable prefix
     if {![string match $prefix* $name]} {error "cell table: $name lacks the prefix $prefix"}
     return [string range $name [string length $prefix] end]
 }
 
-# A Liberty function evaluated at a dictionary of 0/1 input levels
+# Liberty function evaluation
 proc cell_table::evaluate {function levels} {
     set text [string map {* & + |} $function]
     set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[01]|[!&|^()]|\S} $text]
@@ -115,9 +109,8 @@ proc cell_table::evaluate {function levels} {
     return [expr [string map {& " && " | " || "} $expression]]
 }
 
-# For a single-output cell, the levels of the other inputs at which the output
-# follows INPUT, and whether it inverts. The first such setting in counting
-# order is taken, so a nand2 gets B = 1 and a nor2 B = 0.
+# The first setting of the other inputs in counting order is taken, so a nand2
+# gets B = 1 and a nor2 B = 0.
 proc cell_table::sensitize {name input} {
     set inputs [inputs $name]
     if {$input ni $inputs} {error "cell table: $name has no input $input"}
@@ -140,8 +133,7 @@ proc cell_table::sensitize {name input} {
     error "cell table: $name's output does not follow $input"
 }
 
-# The cells and port orders of a sign-off configuration: its [library] cells
-# list and the ports line of each [[cell]], as a dictionary
+# Configured cells and port orders
 proc cell_table::config_cells {path} {
     if {[catch {open $path r} channel]} {error "cell table: cannot read $path"}
     set text [read $channel]
@@ -174,8 +166,7 @@ proc cell_table::config_cells {path} {
     return $cells
 }
 
-# What differs between the table and a configuration: cells on one side only,
-# and port orders that disagree
+# Differences from a configuration
 proc cell_table::config_differences {path} {
     set configured [config_cells $path]
     set differences {}

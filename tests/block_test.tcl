@@ -1,4 +1,4 @@
-# The routed block: its netlist generator, and the cells in its netlist and routed DEF
+# Routed block tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -11,14 +11,14 @@ set generator [file join $root block netlist.tcl]
 set scratch [file join $root build block test]
 file mkdir $scratch
 
-# Runs the generator and returns its exit status and output
+# Generator run
 proc generate {config output} {
     file delete $output
     set status [catch {exec [info nameofexecutable] $::generator $config $output 2>@1} message]
     return [list $status $message]
 }
 
-# Instances of each cell in a netlist written by the generator
+# Cell counts of a netlist
 proc netlist_counts {path} {
     set counts [dict create]
     set state before
@@ -48,7 +48,7 @@ proc netlist_counts {path} {
     return $counts
 }
 
-# Placed instances of each cell in the COMPONENTS section of a DEF
+# Cell counts of a DEF
 proc def_components {path} {
     set text [read_text $path]
     if {![regexp {\nCOMPONENTS\s+(\d+)\s*;(.*?)\nEND COMPONENTS} $text -> declared body]} {
@@ -77,15 +77,15 @@ proc def_counts {path} {
     return $counts
 }
 
-# The generator's rule, stated again here:
-# - 8 inputs, each through one input cell: schmittbuf_1 on even and schmittinv_1
-#   on odd inputs, or inv_1 where that cell is not configured
-# - below each input cell a binary tree two levels deep (6 cells), of buf_1 or else inv_1
-# - only when nand2_1 and nor2_1 are both configured: the parity of leaf 0 of the
-#   8 trees (7 XORs of 4 nand2_1), and 8 majorities of leaf 1 of trees i, i+1, i+2
-#   (3 nand2_1, 1 nor2_1 and 1 inv_1 each); these 9 results leave through buf_1 or else inv_1
-# - every other leaf (32, or 16 with the network) and each tie cell feeds a chain of 4 inv_1
-# - taps and fill are placed by the flow and are not in the netlist
+# Expected counts, from the generator's rule:
+# - 8 inputs, each through one input cell (schmittbuf_1 on even and
+#   schmittinv_1 on odd inputs, or inv_1 where that cell is not configured)
+# - below each input cell a binary tree two levels deep (6 cells) of buf_1, or else inv_1
+# - only when nand2_1 and nor2_1 are both configured, the parity of leaf 0 of the
+#   8 trees (7 XORs of 4 nand2_1) and 8 majorities of leaf 1 of trees i, i+1, i+2
+#   (3 nand2_1, 1 nor2_1 and 1 inv_1 each), whose 9 results leave through buf_1 or else inv_1
+# - a chain of 4 inv_1 from every other leaf (32, or 16 with the network) and from each tie cell
+# - no taps or fill, which the flow places
 proc expected_counts {cells} {
     foreach cell {buf_1 schmittinv_1 schmittbuf_1 nand2_1 nor2_1 tiehi_1 tielo_1} {
         set has($cell) [expr {"twindle__$cell" in $cells}]
@@ -120,7 +120,7 @@ set cells [config_cells [file join $root signoff twindle.toml]]
 set netlist [file join $root build block twindle_block.v]
 set def [file join $root build block 6_final.def]
 
-# Refusals of the generator
+# Generator refusals
 test generator-unknown-row-cell {a row cell that the generator's table lacks} -body {
     lassign [generate [file join $root tests cases block_unknown_row_cell.toml] $scratch/refused.v] status message
     list $status [string match *twindle__xor2_1* $message] [file exists $scratch/refused.v]
@@ -146,7 +146,7 @@ test generator-missing-config {a configuration that is not there} -body {
     list $status [string match *cannot\ read* $message] [file exists $scratch/refused.v]
 } -result {1 1 0}
 
-# Every cell that is planned, so that the network and the tie cells are built today
+# Every planned cell configured
 test generator-every-cell {counts with every planned cell configured} -body {
     set config [file join $root tests cases block_every_cell.toml]
     lassign [generate $config $scratch/every_cell.v] status message
@@ -154,7 +154,7 @@ test generator-every-cell {counts with every planned cell configured} -body {
     same_counts [netlist_counts $scratch/every_cell.v] [expected_counts [config_cells $config]]
 } -result match
 
-# The block that make builds from signoff/twindle.toml
+# Block built by make
 test netlist-counts {each row cell's instances in the written netlist} -body {
     same_counts [netlist_counts $netlist] [expected_counts $cells]
 } -result match
@@ -201,7 +201,7 @@ test routed-rows-filled {the cells cover every site of every row} -body {
     expr {$covered == $sites}
 } -result 1
 
-# The readers must refuse what they cannot read
+# Reader refusals
 test netlist-missing {a netlist that is not there} -body {
     list [catch {netlist_counts [file join $root tests cases no_such.v]} message] $message
 } -match glob -result {1 {*cannot read*}}

@@ -1,4 +1,4 @@
-# The characteriser: its reader, its picks, its grids and its views
+# Characteriser tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -14,7 +14,7 @@ proc failure {script} {
     list [catch {uplevel 1 $script} message] $message
 }
 
-# A made-up corner of the inverter, whose logs live in tests/cases
+# Made-up inverter corner (tests/cases)
 proc made_up_plan {vdd} {
     set corner [dict create name made_up process tt vdd $vdd temp 25]
     return [characterise::plan twindle__inv_1 $corner {A VGND VNB VPB VPWR Y} \
@@ -56,7 +56,7 @@ test read-after-marker {a measure past the marker is not read} -body {
     failure {characterise::read_measures [file join $cases char_prerun_fast.txt] m_pre_a0_s0_light_d1 dc_end}
 } -match glob -result {1 {*has no measure m_pre_a0_s0_light_d1*}}
 
-# Picks of a worst value, each in both orders
+# Worst-value picks
 
 test worst-max {the larger of two values, either first} -body {
     list [characterise::worst {a 1.0 b 2.0}] [characterise::worst {b 2.0 a 1.0}]
@@ -125,7 +125,7 @@ test cell-kinds {each kind of the table as the characteriser treats it} -body {
     }
 } -result {logic tie physical physical}
 
-# Rows added to the table for a moment, and taken out again
+# Temporary table rows
 test cell-unknown-kind {a kind that the characteriser does not handle} -setup {
     set saved $cell_table::rows
     lappend cell_table::rows twindle__nokit_1 latch {D VGND VNB VPB VPWR Q} {Q "D"} -
@@ -211,7 +211,7 @@ test slew-index-widens {a slow made-up corner widens the index, which still cove
     list {*}$covered [expr {[lindex $tops 1] > 1e5 * [lindex $tops 0]}]
 } -result {1 1 1}
 
-# The hand calculation for the made-up slow corner: the rise is the slower edge, with 5 pA, so
+# At the made-up slow corner the rise is the slower edge, with 5 pA, so
 # C V / I = 50 fF * 0.4 V / 5 pA = 4 ms. The index ends 1.2 times past the
 # pre-run's own 2.6 ms, at 3.12 ms, which is 0.78 of C V / I.
 test slew-index-hand {the made-up slow corner's index against C V / I} -body {
@@ -222,10 +222,10 @@ test slew-index-hand {the made-up slow corner's index against C V / I} -body {
     list $top [expr {$top / $hand > 0.55 && $top / $hand < 1.05}]
 } -result {0.00312 1}
 
-# Each real corner against the same hand calculation, from its own pre-run
-# current: the top of the slew index came out at 0.74 to 0.79 of C V / I, and
-# the delay plus slew at the heaviest load at 1.08 to 1.12 of it, so a factor
-# of 2 either way falls outside these bands.
+# At the real corners, with C V / I from each pre-run's own current, the top
+# of the slew index came out at 0.74 to 0.79 of C V / I and the delay plus
+# slew at the heaviest load at 1.08 to 1.12 of it. A factor of 2 either way
+# falls outside these bands.
 foreach corner [characterise::corners [file join $root signoff twindle.limits.toml]] {
     set name [dict get $corner name]
     set folder [file join $root build characterise twindle__inv_1 $name]
@@ -294,8 +294,7 @@ foreach cell [characterise::library_cells [file join $root signoff twindle.toml]
     } -result {1 1 1 1 1}
 }
 
-# Units as the kit's libraries give them, and inv_1's figures, whose
-# magnitudes would be a thousand times off in fF, fJ or pW
+# Kit units and inv_1 magnitudes
 foreach corner [characterise::corners [file join $root signoff twindle.limits.toml]] {
     set name [dict get $corner name]
 

@@ -1,4 +1,4 @@
-# The committed Liberty files side by side in one OpenSTA session
+# Committed Liberty in OpenSTA
 
 package require tcltest
 namespace import ::tcltest::*
@@ -26,7 +26,7 @@ proc failure {script} {
     list [catch {uplevel 1 $script} message] $message
 }
 
-# The name of a Liberty file's library group, comments aside
+# Library group name
 proc library_name {path} {
     set text [regsub -all {/\*.*?\*/} [read_text $path] " "]
     if {![regexp {^\s*library\s*\(\s*"?([^"\s()]+)"?\s*\)\s*\{} $text -> name]} {
@@ -35,9 +35,7 @@ proc library_name {path} {
     return $name
 }
 
-# One OpenSTA session reads each file at its corner, in the dictionary's
-# order, and lists the libraries it holds. Returns the exit status and the
-# lines printed.
+# One OpenSTA session
 proc sta_read {files} {
     global scratch sta_command sta_seconds
     set lines [list [list define_corners {*}[dict keys $files]]]
@@ -62,8 +60,7 @@ proc sta_read {files} {
     return [list $status [split [string trimright $output \n] \n]]
 }
 
-# Everything wrong with a set of corner files: a library not named after its
-# file, and anything OpenSTA prints besides the library list
+# Problems of corner files
 proc library_problems {files} {
     set problems {}
     dict for {corner path} $files {
@@ -129,7 +126,7 @@ test every-corner {OpenSTA reads every corner's file in one session, with nothin
     library_problems $committed
 } -result {}
 
-# Inputs OpenSTA or the names must refuse
+# Inputs that must be refused
 
 test clash-after {a library named as an earlier corner's} -body {
     set files $committed

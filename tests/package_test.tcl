@@ -1,4 +1,4 @@
-# Generator package tests, run inside Magic with the kit's sky130A.magicrc
+# Twindle package tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -8,7 +8,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root tcl]
 package require twindle
 
-# Each case draws into a cell of its own
+# Fresh cell per case
 set serial 0
 proc fresh {} {
     global serial
@@ -24,7 +24,7 @@ proc contents {} {
     return $found
 }
 
-# A refused call must leave the cell empty and name the rule or grid
+# Refused calls paint nothing
 proc refused {script pattern} {
     fresh
     set failed [catch {uplevel #0 $script} message]
@@ -222,7 +222,7 @@ test frame-no-sites {a frame of no sites} -body {
     list [catch {twindle::row_cell {name twindle_frame sites 0}} message] $message
 } -match glob -result {1 {*sites = '0' is not a whole number of at least 1*}}
 
-# Gate contacts given in either order make the same device
+# Gate contact order
 test gate-order {gate contact positions in both orders} -body {
     fresh
     set first [twindle::mos {nf 2 gate_x {0.29 0.72}}]
@@ -271,7 +271,7 @@ test rail-tie-narrow {a contact box 5 nm narrower than li.1} -body {
     refused {twindle::rail_tie {contact {0.22 0.295 0.385 0.595} rail VGND}} {*below li.1 (0.17 um)*}
 } -result refused
 
-# Gate groups and wide columns, as in buf_1
+# Gate groups and wide columns
 test groups-close {two gate bars 5 nm closer than poly.2} -body {
     refused {twindle::mos {nf 2 groups {a b} gate_x {a 0.415 b 0.845} columns {c {width 0.65} c}}} {*below poly.2 (0.21 um)*}
 } -result refused
@@ -294,7 +294,7 @@ test column-narrow {an inner column 5 nm narrower than its contact and licon.11}
     refused {twindle::mos {nf 2 columns {c {width 0.275} c}}} {*column 1 width = 0.275 um is below licon.11 on both sides of licon.1 (0.28 um)*}
 } -result refused
 
-# Shapes come back where they were painted
+# Returned shapes
 test returned-shapes {the returned diffusion of a one-finger nfet} -body {
     fresh
     dict get [twindle::mos {w 0.42 l 0.15 x 0.18 y 0.235}] diff

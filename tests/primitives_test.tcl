@@ -1,4 +1,4 @@
-# I-V figures of the primitives' characterisation, on synthetic sweeps with known slopes
+# Primitive I-V figure tests
 
 package require tcltest
 namespace import ::tcltest::*
@@ -79,7 +79,7 @@ test table-short-row {a row with a missing column} -body {
     list [catch {iv::read_table [file join $root tests cases iv_short_row.vgs] 3 3} message] $message
 } -match glob -result {1 {*line 3 has 2 fields, not 3*}}
 
-# The report and the csv, from make primitives
+# Committed report and csv
 test csv-rows {the committed report holds every primitive at tt and ss} -body {
     set text [read_text [file join $root doc primitives.csv]]
     set rows [lsearch -all -inline -regexp [split $text \n] {^twindle_pr__}]

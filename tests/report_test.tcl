@@ -1,4 +1,4 @@
-# Figures of the last signoff run of the cells, against hand calculations
+# Sign-off report figures
 
 package require tcltest
 namespace import ::tcltest::*
@@ -9,7 +9,7 @@ source [file join $root tests lib.tcl]
 
 set report [file join $root build signoff twindle report.json]
 
-# The hand calculation: 3 sites of 0.46 um by a row of 2.04 um, 1.38 x 2.04 = 2.8152 um2
+# Hand figure: 3 sites of 0.46 um by a 2.04 um row, 1.38 x 2.04 = 2.8152 um2
 test inv-area {the area of inv_1 from signoff's extraction against the hand figure} -body {
     set area [report_figure $report twindle__inv_1.area_um2]
     expr {abs($area - 2.8152) < 1e-6}
@@ -27,8 +27,7 @@ test report-no-figure {a report without the figure} -body {
     list [catch {report_figure [file join $root tests cases empty_report.json] twindle__inv_1.area_um2} message] $message
 } -match glob -result {1 {*has no figure twindle__inv_1.area_um2*}}
 
-# The reference nfet at tt from our own extraction and session against
-# signoff's extraction and bench, which is the second simulation of each figure
+# Reference nfet, second simulation
 set ours [file join $root build primitives primitives.csv]
 set theirs [file join $root build signoff primitives spec values.csv]
 
@@ -39,7 +38,7 @@ test second-slope {subthreshold slope within 1%} -body {
 } -result 1
 
 # The differences from the model lie near zero, so they are compared in
-# absolute terms, tightly enough to catch a swapped sign or a factor of 2
+# absolute terms, tightly enough to catch a swapped sign or a factor of 2.
 test second-slope-vs-model {slope against the model within 0.05 mV per decade} -body {
     set mine [primitive_value $ours twindle_pr__nfet_ref tt ss_vs_model_mv_dec]
     set other [spec_value $theirs nfet_ref_slope_vs_model tt_025C_1v80]

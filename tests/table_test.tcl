@@ -1,4 +1,4 @@
-# The cell table, and the sign-off configuration against it
+# Cell table tests
 
 package require tcltest
 namespace import ::tcltest::*

@@ -1,4 +1,4 @@
-# Views of the row cells, read from build/ after make
+# Row cell views in build/
 
 package require tcltest
 namespace import ::tcltest::*
@@ -30,7 +30,7 @@ foreach cell $cells {
     } -result twindle_6t
 }
 
-# The reader itself must refuse what it cannot read
+# Reader refusals
 test lef-missing {a LEF that is not there} -body {
     list [catch {lef_size [file join $root tests cases no_such.lef]} message] $message
 } -match glob -result {1 {*cannot read*}}
@@ -90,7 +90,7 @@ test schematic-no-pins {a schematic without pins} -body {
     list [catch {schematic_pins [file join $root tests cases schematic_no_pins.sch]} message] $message
 } -match glob -result {1 {*has no pins}}
 
-# xschem netlists a testbench that places the symbols, with the kit's xschemrc
+# Symbols in an xschem testbench
 test symbol-testbench {instances of nand2_1, tielo_1 and tap_1 in a netlisted testbench} -body {
     set folder [file join $root build test symbol_testbench]
     file delete -force $folder
@@ -103,7 +103,7 @@ test symbol-testbench {instances of nand2_1, tielo_1 and tap_1 in a netlisted te
     regexp -all -inline -line {^x\d .*$} [read_text [file join $folder testbench.spice]]
 } -result {{x1 in_a in_b vss vss vdd vdd out twindle__nand2_1} {x2 low vss vss vdd vdd twindle__tielo_1} {x3 vss vdd twindle__tap_1}}
 
-# Library views that make library writes
+# Library views from make library
 set library [file join $root build library]
 
 test library-lef {the merged LEF holds the site and then every cell's macro} -body {

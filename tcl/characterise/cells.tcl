@@ -1,17 +1,17 @@
-# Cell facts for the characteriser, from the library's cell table
+# Characteriser cell facts
 
 source [file join [file dirname [file normalize [info script]]] .. cells.tcl]
 
 namespace eval characterise {
-    # Loads (fF) of each drive strength. A drive-1 cell's run from almost
-    # nothing to about 30 inv_1 inputs.
+    # Loads in fF by drive strength. A drive-1 cell's run from almost nothing
+    # to about 30 inv_1 inputs.
     variable drive_1_loads {0.5 1.08 2.32 5 10.8 23.2 50}
     variable loads [dict create 1 $drive_1_loads]
 
-    # Kinds of the cell table as the characteriser treats them
+    # Characteriser kinds
     variable kinds {logic logic schmitt logic tie tie tap physical fill physical}
 
-    # Supply ports of the row, as the kit's libraries type them
+    # Kit supply types
     variable supplies {
         VPWR {type primary_power  level 1 bias VPB}
         VGND {type primary_ground level 0 bias VNB}
@@ -20,8 +20,7 @@ namespace eval characterise {
     }
 }
 
-# A cell's inputs, outputs as {pin function} pairs in Liberty syntax, ports,
-# and loads where it has arcs to time
+# Characteriser row of a cell
 proc characterise::cell {name} {
     variable loads
     variable kinds
@@ -43,13 +42,11 @@ proc characterise::cell {name} {
     return $row
 }
 
-# logic: has arcs to time; tie: outputs but no input; physical: supplies only
 proc characterise::cell_kind {name} {
     return [dict get [cell $name] kind]
 }
 
-# The cell's ports split into signal pins and supplies, checked against the
-# netlist's own port order
+# Netlist supplies
 proc characterise::split_ports {name ports} {
     variable supplies
     set row [cell $name]
@@ -74,7 +71,7 @@ proc characterise::evaluate {function levels} {
     return [cell_table::evaluate $function $levels]
 }
 
-# Every assignment of the inputs, as dictionaries, in binary order
+# Input states in binary order
 proc characterise::input_states {inputs} {
     set states {}
     set count [llength $inputs]
@@ -88,7 +85,7 @@ proc characterise::input_states {inputs} {
     return $states
 }
 
-# Liberty's when for one input state, such as "!A&B"
+# Liberty when (!A&B)
 proc characterise::when_text {state} {
     set terms {}
     dict for {pin level} $state {
@@ -97,9 +94,7 @@ proc characterise::when_text {state} {
     return [join $terms &]
 }
 
-# Timing arcs of a logic cell: for each output and each input it depends on,
-# the side states of the other inputs in which that input moves the output,
-# and the arc's sense
+# Timing arcs and their senses
 proc characterise::arcs {name} {
     set row [cell $name]
     return [arcs_of [dict get $row inputs] [dict get $row outputs]]

@@ -1,11 +1,8 @@
-# Reading the sign-off configuration: the corners and the cell list
+# Sign-off configuration reader
 
 namespace eval characterise {}
 
-# A TOML file as a list of {table entries}, where table is the header (such
-# as corner for [[corner]], or "" before any header) and entries a dictionary.
-# Only strings, numbers, booleans and arrays of them are read; any other value
-# is an error, so that nothing is read wrongly.
+# Strict TOML subset reader
 proc characterise::read_toml {path} {
     if {[catch {open $path r} channel]} {
         error "characterise: cannot read $path"
@@ -103,8 +100,7 @@ proc characterise::split_array {text} {
     return $kept
 }
 
-# The corners of the locked limits file, each a dictionary of name, process,
-# vdd and temp
+# Corners of the limits file
 proc characterise::corners {path} {
     set corners {}
     foreach {table entries} [read_toml $path] {

@@ -1,17 +1,17 @@
-# The ngspice deck of one cell at one corner
+# One cell at one corner
 
 namespace eval characterise {
-    # gmin = 1e-15 as in sign-off and design review finding 3
+    # gmin = 1e-15 as in sign-off, because the default gmin leak is the order of
+    # a minimum hvt pfet's current at ss_025C_0v40 (design review finding 3).
     variable options "gmin=1e-15 abstol=$dc_abstol reltol=1e-4 method=gear"
 }
 
-# Path of target as seen from folder, both relative to the same place
 proc characterise::relative_path {target folder} {
     set up [llength [file split $folder]]
     return [file join {*}[lrepeat $up ..] $target]
 }
 
-# The first .subckt line of a netlist: the cell's ports in order
+# Netlist port order
 proc characterise::netlist_ports {path cell} {
     if {[catch {open $path r} channel]} {
         error "characterise: cannot read $path"
@@ -72,8 +72,7 @@ proc characterise::deck_text {plan stage} {
         lappend lines "v$name $name 0 pwl(0 {s_$name} {t1} {s_$name} {t1+ramp} {e_$name} {t2} {e_$name} {t2+ramp} {s_$name})"
         lappend saved v($name) i(v$name)
     }
-    # The force source holds an output at half the supply for the drive
-    # current, and is zero otherwise.
+    # Output loads and force sources
     foreach output [dict keys [dict get $plan outputs]] {
         set name [node $output]
         lappend lines "cload_$name $name 0 {load}"
@@ -99,7 +98,7 @@ proc characterise::write_job {folder plan stage} {
     set channel [open [file join $folder deck.sp] w]
     puts -nonewline $channel [deck_text $plan $stage]
     close $channel
-    # ngspice's own start-up file, one thread and the kit's compatibility mode
+    # ngspice start-up file
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
     close $channel

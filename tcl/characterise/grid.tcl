@@ -1,13 +1,13 @@
-# Grids and ngspice commands of the pre-run and the sweep
+# Pre-run and sweep grids
 
 namespace eval characterise {
     # Capacitance added to a load to guess the pre-run's window before the
-    # cell's own is known
+    # cell's own is known.
     variable own_guess 2e-15
     variable slew_margin 1.2
     variable points 7
-    # Current tolerance of the operating points. The leakage of inv_1 at
-    # ss_025C_0v40 is about 1 fA, so it sits well below that.
+    # The operating points' current tolerance sits well below the inv_1
+    # leakage at ss_025C_0v40, which is about 1 fA.
     variable dc_abstol 1e-16
 }
 
@@ -15,7 +15,7 @@ proc characterise::round3 {value} {
     return [expr {double([format %.3g $value])}]
 }
 
-# The worst of a dictionary's values and its key. Ties keep the first key.
+# Worst value and its key
 proc characterise::worst {values {pick max}} {
     if {[dict size $values] == 0} {error "characterise: nothing to choose from"}
     set first 1
@@ -29,8 +29,7 @@ proc characterise::worst {values {pick max}} {
     return [list $best $best_value]
 }
 
-# Output edge after each input edge of a transient: the related input rises
-# at t1 and falls at t2, the side inputs stand still
+# Output edges per input edge
 proc characterise::output_edges {arc side function} {
     set high [evaluate $function [dict merge $side [list [dict get $arc related] 1]]]
     return [expr {$high ? {rise fall} : {fall rise}}]
@@ -40,8 +39,7 @@ proc characterise::function_of {plan output} {
     return [dict get [dict get $plan outputs] $output]
 }
 
-# Pre-run, first part: the drive current of each output edge with the output
-# held at half the supply, one operating point each
+# Pre-run drive-current points
 proc characterise::dc_points {plan} {
     set points {}
     set index 0
@@ -91,7 +89,7 @@ proc characterise::dc_names {plan} {
     return [lmap point [dc_points $plan] {dict get $point name}]
 }
 
-# Drive current of each arc, side and edge, from the operating points
+# Drive currents
 proc characterise::drive_currents {plan values} {
     set currents {}
     foreach point [dc_points $plan] {
@@ -104,10 +102,10 @@ proc characterise::drive_currents {plan values} {
     return $currents
 }
 
-# Current tolerance of the transients: a millionth of the weakest drive.
-# A fixed 1e-16 A fails at 1.8 V, where rounding in the large companion
-# conductances of a tiny first step is bigger than that. The scripts set it
-# with set, because ngspice ignores the option command in a sourced script.
+# The transients' current tolerance is a millionth of the weakest drive. A
+# fixed 1e-16 A fails at 1.8 V, where rounding in the large companion
+# conductances of a tiny first step is bigger than that. The scripts use set,
+# because ngspice ignores the option command in a sourced script.
 proc characterise::current_tolerance {currents} {
     set amperes {}
     dict for {arc sides} $currents {
@@ -116,8 +114,7 @@ proc characterise::current_tolerance {currents} {
     return [round3 [expr {[tcl::mathfunc::min {*}$amperes] / 1e6}]]
 }
 
-# Pre-run, second part: both edges of every arc and side at the lightest and
-# heaviest load, with a sharp input and a window guessed from C V / I
+# Pre-run transients
 proc characterise::prerun_transients {plan currents} {
     variable own_guess
     if {[dict size $currents] == 0} {return {}}
@@ -143,20 +140,19 @@ proc characterise::prerun_transients {plan currents} {
     return $transients
 }
 
-# Times of a transient with two input edges, each followed by settle
-# seconds, and its longest time step
+# Two-edge transient window
 proc characterise::window {transient settle step} {
     set ramp [dict get $transient ramp]
     set t1 [expr {$ramp / 2}]
     set t2 [expr {$t1 + $ramp + $settle}]
     set t3 [expr {$t2 + $ramp + $settle}]
-    # The run goes a little past the last window, whose end current is read
+    # The run goes a little past the last window, whose end current is read.
     set tstop [expr {$t3 + 0.05 * $settle}]
     return [dict merge $transient [dict create t1 [round3 $t1] t2 [round3 $t2] t3 [round3 $t3] \
         tstop [round3 $tstop] tmax [round3 $step]]]
 }
 
-# The cell's own delay and output slew at the two loads, for each arc and side
+# Pre-run delay and slew
 proc characterise::prerun_results {plan transients values} {
     set results {}
     foreach transient $transients {
@@ -172,9 +168,9 @@ proc characterise::prerun_results {plan transients values} {
     return $results
 }
 
-# The slew index: from the fastest output slew at the lightest load to past
-# the slowest at the heaviest, in equal ratios, so a cell driven by its own
-# kind at any load of the table stays inside the index
+# The index runs in equal ratios from the fastest output slew at the lightest
+# load to past the slowest at the heaviest, so a cell driven by its own kind
+# at any load of the table stays inside it.
 proc characterise::slew_index {results} {
     variable slew_margin
     variable points
@@ -202,8 +198,7 @@ proc characterise::slew_index {results} {
     return $index
 }
 
-# The pre-run's figures of an arc and side at a load, taken linearly between
-# its two loads: the longer delay plus slew, and the shorter slew
+# Interpolated pre-run figures
 proc characterise::pace {plan results arc side load} {
     set loads [dict get $plan loads]
     set light [expr {[lindex $loads 0] * 1e-15}]
@@ -227,11 +222,10 @@ proc characterise::settle_time {plan results arc side load} {
     return [dict get [pace $plan $results $arc $side $load] settle]
 }
 
-# Every transient of the sweep: each arc and side over the slew and load
-# index. Each edge gets its ramp and eight times the pre-run's delay plus
-# slew, so the supply current has settled where its standing part is read.
-# The time step is a twentieth of the quicker output slew, since a slow input
-# still gives a fast output edge in a cell with gain, such as a buffer.
+# Each edge gets its ramp and eight times the pre-run's delay plus slew, so
+# the supply current has settled where its standing part is read. The time
+# step is a twentieth of the quicker output slew, because a slow input still
+# gives a fast output edge in a cell with gain (a buffer).
 proc characterise::sweep_transients {plan pre} {
     if {[llength [dict get $plan arcs]] == 0} {return {}}
     set results [dict get $pre results]
@@ -273,7 +267,7 @@ proc characterise::supply_port {plan type} {
     error "characterise: [dict get $plan cell] has no $type supply"
 }
 
-# Supplies at the full supply, whose energy is counted
+# Supplies counted for energy
 proc characterise::raised_supplies {plan} {
     set raised {}
     dict for {port facts} [dict get $plan supplies] {
@@ -292,8 +286,7 @@ proc characterise::level_params {plan start after} {
     return $lines
 }
 
-# Sources whose charge a transient measures: the raised supplies for energy,
-# and the related input (in) for its capacitance
+# Sources for energy and capacitance
 proc characterise::charged_ports {plan transient} {
     set ports {}
     if {[dict get $transient charge]} {
@@ -305,7 +298,7 @@ proc characterise::charged_ports {plan transient} {
     return $ports
 }
 
-# Names of the measures that a transient prints
+# Transient measure names
 proc characterise::transient_names {plan transient} {
     set tag [dict get $transient tag]
     set names [list ${tag}_d1 ${tag}_t1 ${tag}_d2 ${tag}_t2]
@@ -333,6 +326,7 @@ proc characterise::transient_commands {plan transient} {
     lappend lines reset [format "set abstol=%.3g" [dict get $transient abstol]]
     lappend lines [format "tran %.3g %s 0 %s" [expr {[dict get $transient tmax] / 10}] [dict get $transient tstop] [dict get $transient tmax]]
 
+    # Delay and slew measures
     set half [format %.6g [expr {$vdd / 2}]]
     set low [format %.6g [expr {0.2 * $vdd}]]
     set high [format %.6g [expr {0.8 * $vdd}]]
@@ -347,6 +341,7 @@ proc characterise::transient_commands {plan transient} {
         }
     }
 
+    # Charge measures
     set bounds [list [dict get $transient t1] [dict get $transient t2] [dict get $transient t3]]
     foreach port [charged_ports $plan $transient] {
         set source [expr {$port eq "in" ? "v$in" : "v[node $port]"}]
@@ -361,7 +356,7 @@ proc characterise::transient_commands {plan transient} {
     return $lines
 }
 
-# Leakage: one operating point for each input state
+# Leakage per input state
 proc characterise::leakage_commands {plan} {
     variable dc_abstol
     set vdd [dict get $plan corner vdd]
@@ -394,7 +389,7 @@ proc characterise::leakage_names {plan} {
     return $names
 }
 
-# A command file that ngspice's source runs in the running session
+# Script for ngspice source
 proc characterise::write_script {path lines} {
     set channel [open $path w]
     puts $channel "*ng_script"
@@ -402,7 +397,7 @@ proc characterise::write_script {path lines} {
     close $channel
 }
 
-# The pre-run's drive currents and results, read back from the log
+# Pre-run results from the log
 proc characterise::prerun_from_log {plan path} {
     set currents [drive_currents $plan [read_measures $path [dc_names $plan] dc_end]]
     set transients [prerun_transients $plan $currents]

@@ -1,10 +1,8 @@
-# Readers and figures for device I-V sweeps
+# Device I-V readers and figures
 
 namespace eval iv {}
 
-# An ngspice wrdata file: every line holds the same number of numbers. A
-# missing file, a short or extra row, a word that is not a number and a file
-# with fewer rows than the sweep has points are all errors.
+# ngspice wrdata table
 proc iv::read_table {path columns rows} {
     if {[catch {open $path r} channel]} {
         error "iv: cannot read $path"
@@ -34,8 +32,7 @@ proc iv::read_table {path columns rows} {
     return $table
 }
 
-# Least subthreshold slope in mV per decade, over every step of the sweep in
-# which the current grows. A sweep in which it never grows has no slope.
+# Least subthreshold slope (mV/decade)
 proc iv::least_slope {voltages currents} {
     if {[llength $voltages] != [llength $currents] || [llength $voltages] < 2} {
         error "iv: a slope needs two or more points with one current each"
@@ -55,7 +52,7 @@ proc iv::least_slope {voltages currents} {
     return $least
 }
 
-# Largest relative difference in percent where the reference exceeds a floor
+# Largest relative difference (%)
 proc iv::largest_difference {currents references floor} {
     if {[llength $currents] != [llength $references]} {
         error "iv: [llength $currents] currents against [llength $references] references"
@@ -72,7 +69,7 @@ proc iv::largest_difference {currents references floor} {
     return $largest
 }
 
-# One column of a wrdata table
+# wrdata table column
 proc iv::column {table index} {
     set out {}
     foreach row $table {lappend out [lindex $row $index]}

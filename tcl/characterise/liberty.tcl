@@ -1,11 +1,10 @@
-# Writing and reading the Liberty files
+# Liberty writer and reader
 
 namespace eval characterise {
     variable command "tclsh tcl/characterise/run.tcl"
 }
 
-# Liberty numbers: time in ns, capacitance in pF, energy in pJ, leakage in nW,
-# the kit's own units
+# Liberty numbers, kit units
 proc characterise::number {value} {
     set text [format %.5g $value]
     if {$text eq "-0"} {set text 0}
@@ -43,13 +42,12 @@ proc characterise::pg_pin_lines {supplies} {
     return $lines
 }
 
-# The cell's figure is its leakiest state's
+# cell_leakage_power is the leakiest state's, not an average.
 proc characterise::largest_leakage {leakage} {
     return [lindex [worst $leakage] 1]
 }
 
-# One cell group. entry holds kind, area, supplies, and for cells with pins
-# the plan and results of the job.
+# One cell group
 proc characterise::cell_lines {name entry} {
     set lines [list "    cell ($name) \{" "        area : [number [dict get $entry area]];"]
     set kind [dict get $entry kind]
@@ -78,6 +76,7 @@ proc characterise::cell_lines {name entry} {
     if {$kind eq "logic"} {set slews [dict get $results slews]}
     set loads [lmap load [dict get $plan loads] {expr {$load * 1e-15}}]
 
+    # Input pins
     foreach pin [dict get $plan inputs] {
         set capacitance [pin_capacitance $results $pin]
         set rise [dict get $capacitance rise]
@@ -91,6 +90,7 @@ proc characterise::cell_lines {name entry} {
         lappend lines "        \}"
     }
 
+    # Output pins and arcs
     foreach {pin function} [dict get $plan outputs] {
         lappend lines "        pin ($pin) \{" "            direction : output;" "            function : \"$function\";"
         foreach line $related {lappend lines "            $line"}
@@ -120,12 +120,12 @@ proc characterise::cell_lines {name entry} {
     return $lines
 }
 
-# Library and file are both named after the corner
+# Library name of a corner
 proc characterise::library_name {corner} {
     return twindle__[dict get $corner name]
 }
 
-# The whole library of one corner; entries is a list of cell name and entry
+# Library text of one corner
 proc characterise::liberty_text {corner entries} {
     variable command
     set name [dict get $corner name]
@@ -162,8 +162,7 @@ proc characterise::liberty_text {corner entries} {
     return [join $lines \n]\n
 }
 
-# Liberty text as tokens: strings keep their quotes off, punctuation stands
-# alone, and comments and line continuations are dropped
+# Liberty tokens
 proc characterise::liberty_tokens {text} {
     set text [regsub -all {/\*.*?\*/} $text " "]
     set text [regsub -all {\\\n} $text " "]
@@ -191,9 +190,7 @@ proc characterise::liberty_tokens {text} {
     return $tokens
 }
 
-# The library as nested groups: each a dictionary of kind, names,
-# attributes (a list of name and value, values of complex attributes as
-# lists) and groups
+# Liberty as nested groups
 proc characterise::read_liberty {path} {
     if {[catch {open $path r} channel]} {
         error "characterise: cannot read $path"
@@ -275,7 +272,7 @@ proc characterise::liberty_attribute {group name} {
     error "characterise: [dict get $group kind] [dict get $group names] has no $name"
 }
 
-# The numbers of a complex attribute such as index_1 or values, row after row
+# Numbers of a complex attribute
 proc characterise::liberty_numbers {group name} {
     set numbers {}
     foreach argument [liberty_attribute $group $name] {

@@ -1,11 +1,10 @@
-# Reading measures out of an ngspice log
+# Measures from an ngspice log
 
 namespace eval characterise {}
 
-# The values of the named measures, as a dictionary. The log must hold the
-# marker line, which the deck echoes once the measures before it are done, so a
-# log cut short is refused. A measure that failed, is missing, appears twice or
-# is no number is an error: a zero is never put in its place.
+# The log must hold the marker line, which the deck echoes once the measures
+# before it are done, so a log cut short is refused. A measure that failed, is
+# missing, appears twice or is no number is an error, and never read as zero.
 proc characterise::read_measures {path names marker} {
     if {[catch {open $path r} channel]} {
         error "characterise: cannot read $path"
@@ -20,6 +19,7 @@ proc characterise::read_measures {path names marker} {
     }
     set lines [lrange $lines 0 $end]
 
+    # ngspice errors
     foreach line $lines {
         if {[regexp {^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|doAnalyses:} $line]
             && ![regexp {^\s*Error: measure\s} $line]} {
@@ -27,6 +27,7 @@ proc characterise::read_measures {path names marker} {
         }
     }
 
+    # Measure values
     set wanted [dict create]
     foreach name $names {dict set wanted [string tolower $name] $name}
     set found [dict create]

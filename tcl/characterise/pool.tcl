@@ -1,4 +1,4 @@
-# A pool of ngspice processes, as many at once as there are slots
+# ngspice process pool
 
 namespace eval characterise {
     variable pool
@@ -11,8 +11,7 @@ proc characterise::processor_count {} {
     return $count
 }
 
-# Runs deck.sp in each folder, its output in run.log there. Returns the
-# folders whose ngspice exited with an error, each with its message.
+# Parallel deck runs
 proc characterise::run_jobs {folders slots} {
     variable pool
     array unset pool

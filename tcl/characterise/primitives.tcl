@@ -1,4 +1,3 @@
-# Characterises the extracted primitives against the bare models in one ngspice session
 # Usage: tclsh tcl/characterise/primitives.tcl OUT, after tcl/draw/extract.tcl has
 # written build/primitives/extracted/CELL.spice for every primitive.
 
@@ -16,9 +15,9 @@ file mkdir $run
 set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 set extracted [file join $root build primitives extracted]
 
-# Each primitive against a bare model of the same W, L and fingers. Four
-# fingers are given as m=4, because W=4 nf=4 selects a bin whose parameters
-# the model check refuses.
+# Each primitive is set against a bare model of the same W, L and fingers.
+# Four fingers are given as m=4, because W=4 nf=4 selects a bin whose
+# parameters the model check refuses.
 set primitives {
     twindle_pr__nfet_ref   n nfet_01v8     {W=0.6 L=0.2 nf=1}
     twindle_pr__nfet_4f    n nfet_01v8     {W=1 L=0.15 nf=1 m=4}
@@ -31,7 +30,7 @@ set top 1.8
 set points [expr {round($top / $step) + 1}]
 set family_gates {0.6 0.9 1.2 1.5 1.8}
 
-# One circuit a corner, with every pair side by side
+# One circuit per corner
 foreach {corner temperature} $corners {
     set deck [open [file join $run $corner.cir] w]
     puts $deck "* Twindle primitives at $corner"
@@ -58,7 +57,7 @@ foreach {corner temperature} $corners {
     close $deck
 }
 
-# The session: both corners, both polarities, both sweeps
+# ngspice session
 set session [open [file join $run session.sp] w]
 puts $session "* Twindle primitives, one ngspice session"
 puts $session ".control"
@@ -83,7 +82,7 @@ puts $session ".endc"
 puts $session ".end"
 close $session
 
-# ngspice writes its model checks into the folder it runs in
+# ngspice writes its model checks into the folder it runs in.
 set log [file join $run session.log]
 set here [pwd]
 cd $run
@@ -95,7 +94,7 @@ if {$failed} {
 }
 
 # ngspice goes on after an aborted analysis, and wrdata then writes the
-# previous plot again, so the log decides
+# previous plot again, so the log decides.
 set channel [open $log r]
 set text [read $channel]
 close $channel

@@ -1,9 +1,9 @@
-# From a job's log to the figures of its Liberty cell
+# Job log to Liberty figures
 
 namespace eval characterise {}
 
-# Charge that a source delivered over one window of a transient, with the
-# standing current at the window's end taken off as leakage
+# The standing current at the window's end is taken off the delivered charge
+# as leakage.
 proc characterise::delivered_charge {transient values port number} {
     set tag [dict get $transient tag]
     set bounds [list [dict get $transient t1] [dict get $transient t2] [dict get $transient t3]]
@@ -22,8 +22,7 @@ proc characterise::window_energy {plan transient values number} {
     return $joules
 }
 
-# Figures of one arc, side and grid point: delay, slew and internal energy
-# for each output edge
+# Delay, slew and internal energy
 proc characterise::point_figures {plan transient values} {
     set vdd [dict get $plan corner vdd]
     set arc [lindex [dict get $plan arcs] [dict get $transient arc]]
@@ -32,7 +31,7 @@ proc characterise::point_figures {plan transient values} {
     set figures {}
     foreach edge [output_edges $arc $side [function_of $plan [dict get $arc output]]] number {1 2} {
         # A rising output draws C V^2 for its load, half kept in the load and
-        # half lost in the pull-up, which is switching and not internal energy
+        # half lost in the pull-up. That is switching, not internal, energy.
         set energy [window_energy $plan $transient $values $number]
         if {$edge eq "rise"} {
             set energy [expr {$energy - [dict get $transient load] * $vdd * $vdd}]
@@ -43,7 +42,7 @@ proc characterise::point_figures {plan transient values} {
     return $figures
 }
 
-# The side state whose delay of this output edge is longest
+# Slowest side state
 proc characterise::slowest_side {sides edge} {
     return [lindex [worst [dict map {side figures} $sides {dict get $figures $edge delay}]] 0]
 }
@@ -59,7 +58,7 @@ proc characterise::job_results {plan path} {
     set values [read_measures $path $names characterise_end]
 
     # A tie cell has no leakage path in the models, and its supply currents
-    # come out as noise of either sign near 1e-17 A; a negative figure is
+    # come out as noise of either sign near 1e-17 A. A negative figure is
     # written as no leakage.
     set leakage {}
     foreach state [input_states [dict get $plan inputs]] name [leakage_names $plan] {
@@ -68,7 +67,7 @@ proc characterise::job_results {plan path} {
     set results [dict create leakage $leakage arcs {} capacitance {}]
     if {[llength $transients] == 0} {return $results}
 
-    # Every side state's figures at each point, then the slowest side
+    # Side-state figures, then slowest side
     set seen {}
     foreach transient $transients {
         dict set seen [dict get $transient arc] [dict get $transient i] [dict get $transient j] \
@@ -108,8 +107,7 @@ proc characterise::job_results {plan path} {
     return $results
 }
 
-# The pin capacitance that Liberty states: of the arc and side state that
-# load the pin most, for each edge
+# Worst-case pin capacitance
 proc characterise::pin_capacitance {results pin} {
     set sides [dict get $results capacitance $pin]
     set figures {}

@@ -1,4 +1,4 @@
-# Liberty and Verilog of the library from its extracted cells (README.md)
+# Library Liberty and Verilog
 
 set here [file dirname [file normalize [info script]]]
 foreach part {cells config grid measure deck results liberty verilog pool} {
@@ -10,7 +10,7 @@ namespace eval characterise {
     variable out build/characterise
 }
 
-# Width times height of the one macro of a LEF file, and its pin names
+# LEF macro area and pins
 proc characterise::lef_facts {path} {
     if {[catch {open $path r} channel]} {
         error "characterise: cannot read $path"
@@ -29,8 +29,7 @@ proc characterise::lef_facts {path} {
     return [dict create area [expr {$width * $height}] pins $pins]
 }
 
-# A physical cell's supplies, from its ports in the cell table, which must
-# all be supplies and match the LEF's pins
+# Physical cell supplies
 proc characterise::supplies_of {cell lef_pins} {
     variable supplies
     set ports [dict get [cell $cell] ports]
@@ -81,7 +80,7 @@ proc characterise::main {arguments} {
     set corners [corners signoff/twindle.limits.toml]
     set cells [library_cells $config]
 
-    # Area and ports of each cell
+    # Cell areas and ports
     set facts {}
     set simulated {}
     foreach cell $cells {
@@ -95,8 +94,8 @@ proc characterise::main {arguments} {
         exec signoff extract $config {*}$simulated >@ stdout 2>@ stderr
     }
 
-    # One job for each cell with pins and each corner. Views of an earlier
-    # run go first, so a failed run leaves none behind to be compared.
+    # Views of an earlier run are deleted first, so a failed run leaves none
+    # behind to be compared.
     file mkdir $out
     file delete -force [file join $out lib] [file join $out verilog]
     set folders {}
@@ -117,7 +116,7 @@ proc characterise::main {arguments} {
     puts "running [llength $folders] ngspice jobs, $slots at a time"
     set failed [run_jobs $folders $slots]
 
-    # Each job's figures; a job that failed leaves its library unwritten
+    # Job figures
     set problems {}
     dict for {folder message} $failed {
         lappend problems "$folder: ngspice failed ($message); see $folder/run.log"
@@ -137,6 +136,7 @@ proc characterise::main {arguments} {
         error "characterise: [join $problems \n]"
     }
 
+    # Liberty of each corner
     file mkdir [file join $out lib] [file join $out verilog]
     set written {}
     foreach corner $corners {
@@ -156,7 +156,7 @@ proc characterise::main {arguments} {
         lappend written $path
     }
 
-    # Verilog from the first typical corner
+    # Verilog at the tt corner
     set typical {}
     foreach corner $corners {
         if {[dict get $corner process] eq "tt"} {set typical $corner; break}
@@ -170,7 +170,7 @@ proc characterise::main {arguments} {
         lappend written $path
     }
 
-    # One delay of each arc at each corner, for the log
+    # Sample delays for the log
     foreach corner $corners {
         set name [dict get $corner name]
         foreach cell $simulated {

@@ -1,4 +1,4 @@
-# The deck's next command file, from run.log so far (tclsh stage.tcl prerun|sweep)
+# Usage: tclsh stage.tcl prerun|sweep, from the running deck
 
 set here [file dirname [file normalize [info script]]]
 foreach part {cells grid measure} {

@@ -1,5 +1,4 @@
-# Draws one cell from layout/CELL.tcl and writes its .mag, GDS and LEF
-# Run by Magic with the kit's sky130A.magicrc; CELL and OUT come from the environment.
+# Run by Magic with the kit's sky130A.magicrc, with CELL and OUT from the environment
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 lappend auto_path [file join $root tcl]
@@ -21,7 +20,7 @@ save $cell
 gds write [file join $out gds $cell.gds]
 lef write [file join $out lef $cell.lef]
 
-# Mark the LEF as generated, so that the committed copy says where it came from
+# Mark the LEF as generated
 set path [file join $out lef $cell.lef]
 set channel [open $path r]
 set text [read $channel]

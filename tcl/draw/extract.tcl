@@ -1,5 +1,4 @@
-# Extracts one cell with Magic's extract all and ext2spice
-# Run by Magic with the kit's sky130A.magicrc; CELL and OUT come from the environment.
+# Run by Magic with the kit's sky130A.magicrc, with CELL and OUT from the environment
 
 set cell $env(CELL)
 set out [file normalize $env(OUT)]

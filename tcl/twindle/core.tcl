@@ -1,4 +1,4 @@
-# Shared helpers: parameters, grid, rule checks and painting
+# Shared package helpers
 
 namespace eval twindle {
     variable kit sky130A
@@ -93,7 +93,7 @@ proc twindle::whole {procname name value {least 1}} {
     }
 }
 
-# A box is {x1 y1 x2 y2} in um. It comes back in nm, checked on the grid.
+# Box in um to nm
 proc twindle::box_nm {procname name box} {
     if {[llength $box] != 4} {
         error "twindle: $procname $name = '$box' is not a box {x1 y1 x2 y2}"
@@ -125,8 +125,8 @@ proc twindle::to_um {box} {
     return $out
 }
 
-# Contact cuts: Magic cuts licon, mcon and via arrays out of one contact
-# rectangle, so a column of cuts is painted as one box.
+# Magic cuts licon, mcon and via arrays out of one contact rectangle, so a
+# column of cuts is painted as one box.
 proc twindle::cut_count {length size space} {
     return [expr {($length - $size) / ($size + $space) + 1}]
 }

@@ -14,11 +14,11 @@ proc twindle::mos_defaults {} {
         columns {} endcap_top 0.13 endcap_bottom 0.13 row 0 kit sky130A}
 }
 
-# A diffusion column is "-" (no contact, gates at poly spacing) or "c", or a
-# dictionary with the keys li (v or h, the direction in which li1 overlaps the
-# contact), bottom and top (the contact's inset from the diffusion edges, um)
-# width (of an inner column, wider than the rules need, contact centred) and
-# contact (0 for a wide column with no contact).
+# A diffusion column is "-" (no contact, gates at poly spacing), "c" or a
+# dictionary. Its keys are li (v or h, the direction in which li1 overlaps the
+# contact), bottom and top (the contact's inset from the diffusion edges in
+# um), width (of an inner column, wider than the rules need, with the contact
+# centred) and contact (0 for a wide column with no contact).
 proc twindle::mos_column {procname index entry} {
     set column [dict create contact 1 li v bottom [rule_nm licon.5c] top [rule_nm licon.5c] width {}]
     if {$entry eq "-"} {
@@ -109,7 +109,7 @@ proc twindle::mos {{given {}}} {
         at_most $procname "finger top y + w" $y2 $band_name $band_high
     }
 
-    # Horizontal plan: the x extent of every column and gate
+    # Column and gate x extents
     set x $x0
     set spans {}
     set gates {}
@@ -185,7 +185,7 @@ proc twindle::mos {{given {}}} {
             contact [to_um [list $kx1 $ky1 $kx2 $ky2]] li [to_um $li]]
     }
 
-    # Gate contacts, with the spacing to diffusion that the polarity needs
+    # Gate contacts
     if {$polarity eq "n"} {
         set gap [rule_nm licon.14]
         set gap_rule licon.14
@@ -217,9 +217,8 @@ proc twindle::mos {{given {}}} {
             at_least $procname "gate contact spacing to diffusion" [expr {$y1 - $py2}] $gap_rule $gap
         }
 
-        # Gates of one group share a bar and its contacts. With one group,
-        # gate_x is a list of positions, and with more it maps each group to
-        # its own list.
+        # Gates of one group share a bar and its contacts. gate_x is a list of
+        # positions with one group, and with more it maps each group to a list.
         set labels [dict get $p groups]
         if {$labels eq ""} {set labels [lrepeat $nf 0]}
         if {[llength $labels] != $nf} {
@@ -282,7 +281,7 @@ proc twindle::mos {{given {}}} {
                 gate_contacts $contact_out]
         }
 
-        # A bar must clear every gate and bar of the other groups
+        # Bar spacing between groups
         foreach {name bar members} $bars {
             foreach {other other_bar other_members} $bars {
                 if {$other eq $name} continue
@@ -309,7 +308,7 @@ proc twindle::mos {{given {}}} {
         at_least $procname endcap_top [expr {$poly_high - $y2}] poly.8
     }
 
-    # Gates go last so that they sit over the diffusion as transistors
+    # Gates are painted last so that they sit over the diffusion as transistors.
     set gate_out {}
     foreach gate $gates {
         lassign $gate gx1 gx2
@@ -320,6 +319,7 @@ proc twindle::mos {{given {}}} {
 
     paint_all $shapes
 
+    # Bounding box
     set bx1 $x0
     set by1 $poly_low
     set bx2 $x2

@@ -1,4 +1,4 @@
-# Guard rings of ptap or ntap
+# Ptap and ntap guard rings
 
 proc twindle::guard_ring_defaults {} {
     return {kind ptap box <required> width 0.29 kit sky130A}
@@ -30,7 +30,7 @@ proc twindle::guard_ring {{given {}}} {
         [list $ox1 $iy1 $ix1 $iy2] \
         [list $ix2 $iy1 $ox2 $iy2]]
 
-    # Contact strips, centred across the ring
+    # Contact strips
     set offset [expr {($width - $cont) / 2}]
     set offset [expr {$offset - $offset % 5}]
     set end [rule_nm licon.7]

@@ -1,8 +1,7 @@
-# The six-track row: plan checks and the frame of a row cell
+# Six-track row cells
 
-# Each band of the row against the rules it must keep. A plan dictionary
-# overrides the row's own numbers, which lets a test try a band that is 5 nm
-# short without touching the library.
+# A plan dictionary overrides the row's own numbers, so a test can try a band
+# that is 5 nm short without touching the library.
 proc twindle::row_check {procname {plan {}}} {
     variable row
     array set value {}
@@ -73,6 +72,7 @@ proc twindle::row_cell {{given {}}} {
     set half_li [row_nm rail_li_half]
     set overhang [row_nm nwell_overhang]
 
+    # Rails and wells
     load $name
     set shapes {}
     foreach centre [list 0 $height] {
@@ -90,11 +90,11 @@ proc twindle::row_cell {{given {}}} {
     lappend shapes [concat pwell $pwell]
     paint_all $shapes
 
-    # Implants run edge to edge through mask hints, so that neighbours merge
-    # in every flip. Magic's own implants alone leave gaps under nsdm.2. Along
-    # each rail line every cell carries the same implant, reaching a strip
-    # past the line as the flipped row's does, so that no two rows meet at a
-    # corner of unlike implants.
+    # Implants run edge to edge through mask hints so that neighbours merge in
+    # every flip, because Magic's own implants alone leave gaps under nsdm.2.
+    # Along each rail line every cell carries the same implant, reaching a
+    # strip past the line as the flipped row's does, so that no two rows meet
+    # at a corner of unlike implants.
     set w [um $width]
     set strip [row_nm strip]
     set low [um [expr {-$strip}]]
@@ -124,6 +124,7 @@ proc twindle::row_cell {{given {}}} {
     property LEFsite twindle_6t
     property LEFsymmetry "X Y"
 
+    # Supply pins
     set rails [dict create \
         VGND [to_um [list 0 [expr {-$half_rail}] $width $half_rail]] \
         VPWR [to_um [list 0 [expr {$height - $half_rail}] $width [expr {$height + $half_rail}]]]]
@@ -149,8 +150,7 @@ proc twindle::rail_tie_defaults {} {
     return {contact <required> rail <required> kit sky130A}
 }
 
-# li1 from a diffusion or tap contact straight to the li1 of a rail, the full
-# width of the contact: down to VGND's line or up to VPWR's
+# Contact to rail in li1
 proc twindle::rail_tie {{given {}}} {
     set procname twindle::rail_tie
     set p [params $procname [rail_tie_defaults] $given]

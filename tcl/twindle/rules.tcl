@@ -1,4 +1,4 @@
-# Rule values in um, named as in the SKY130 periphery rules
+# SKY130 periphery rules (um)
 
 namespace eval twindle {
     variable rule
@@ -68,7 +68,7 @@ namespace eval twindle {
         psd.10b     0.07011
     }
 
-    # Row plan, in um. These are the library's own numbers, not kit rules.
+    # Library row plan (um)
     variable row
     array set row {
         height          2.040

@@ -19,7 +19,7 @@ proc twindle::tap {{given {}}} {
     set enclosure [rule_nm licon.7]
     set area_rule [expr {$kind eq "ptap" ? "psd.10b" : "nsd.10b"}]
 
-    # The contact takes its licon.7 enclosure along the longer side
+    # Contact along the longer side
     set long [expr {max($w, $h)}]
     set short [expr {min($w, $h)}]
     at_least $procname "short side" $short licon.1

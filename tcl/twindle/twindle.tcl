@@ -1,4 +1,4 @@
-# Twindle: SKY130 device and row-cell generators for Magic
+# SKY130 device and row-cell generators
 
 namespace eval twindle {
     variable home [file dirname [file normalize [info script]]]

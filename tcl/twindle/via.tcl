@@ -1,14 +1,13 @@
-# Via stacks from li1 or metal1
+# Via stacks
 
 proc twindle::via_stack_defaults {} {
     return {bottom li1 top metal1 box <required> kit sky130A}
 }
 
-# The box is the contact area, and every layer of the stack covers it. li1
-# covers it exactly. metal1 takes met1.4 on every side and met1.5 along the
-# longer side, which also serves via1. metal2 takes the rest of met2.5 along
-# the longer side. Both metals grow along that side until they meet their
-# area rules.
+# Every layer of the stack covers the box, li1 exactly. metal1 takes met1.4
+# on every side and met1.5 along the longer side, which also serves via1.
+# metal2 takes the rest of met2.5 along the longer side. Both metals grow
+# along that side until they meet their area rules.
 proc twindle::via_stack {{given {}}} {
     set procname twindle::via_stack
     set p [params $procname [via_stack_defaults] $given]
@@ -26,7 +25,7 @@ proc twindle::via_stack {{given {}}} {
     at_least $procname height $h mcon.1
     set horizontal [expr {$w >= $h}]
 
-    # via1 is drawn in Magic as the cut with its met1 and met2 enclosure
+    # Magic draws via1 as the cut with its met1 and met2 enclosure.
     set via_min [expr {[rule_nm via.1a] + 2 * [rule_nm via.4a]}]
     if {$top eq "metal2"} {
         at_least $procname width $w "via.1a with via.4a on both sides" $via_min
@@ -54,8 +53,7 @@ proc twindle::via_stack {{given {}}} {
     return $result
 }
 
-# A metal box around a cut area: side on the short sides, end on the long
-# ones, then longer in 5 nm steps at each end until it meets the area rule
+# Metal grown to area rule
 proc twindle::grow_to_area {x1 y1 x2 y2 side end horizontal area_rule} {
     set least [expr {round($twindle::rule($area_rule) * 1e6)}]
     if {$horizontal} {

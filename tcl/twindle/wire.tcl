@@ -1,4 +1,4 @@
-# Plain wires on li1, metal1 and metal2
+# Plain wires
 
 proc twindle::wire_defaults {} {
     return {layer li1 box <required> kit sky130A}

@@ -1,5 +1,4 @@
-# One GDS of every row cell, each a top-level cell of its own
-# Run from the repository's root by Magic with the kit's sky130A.magicrc; OUT names the GDS
+# Run by Magic with the kit's sky130A.magicrc, from the repository root, with OUT naming the GDS
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tcl cells.tcl]
@@ -7,7 +6,7 @@ source [file join $root tcl cells.tcl]
 proc write_library {gds} {
     file delete $gds
 
-    # Read-only cells are copied from their GDS unchanged, as for the routed block
+    # Cells read-only from GDS
     gds readonly true
     foreach cell [cell_table::names] {
         set path build/gds/$cell.gds

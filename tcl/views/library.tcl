@@ -1,4 +1,3 @@
-# Library-wide views of the row cells: merged LEF, SPICE and black-box Verilog
 # Usage: tclsh tcl/views/library.tcl lef|spice|blackbox OUTPUT
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -11,7 +10,7 @@ proc read_text {path} {
     return $text
 }
 
-# The lines from START up to and including the first END
+# Lines from START to END
 proc section {path text start end} {
     set lines [split $text \n]
     set first [lsearch -exact $lines $start]
@@ -24,7 +23,7 @@ proc section {path text start end} {
     return [lrange $lines $first [expr {$first + $last}]]
 }
 
-# The site first, then every cell's macro, as one library
+# Site, then every macro
 proc merged_lef {} {
     set site [file join lef twindle_6t.lef]
     set lines [list \
@@ -43,7 +42,7 @@ proc merged_lef {} {
     return [join $lines \n]\n
 }
 
-# The LVS netlists without xschem's sch_path lines, which hold this machine's paths
+# Only the subcircuits are taken, because xschem's sch_path lines hold this machine's paths.
 proc merged_spice {} {
     set lines [list \
         "* Twindle row cells, from their schematics" \
@@ -65,7 +64,7 @@ proc merged_spice {} {
     return [join $lines \n]\n
 }
 
-# Supplies follow USE_POWER_PINS, as in the cells' own Verilog models
+# Black boxes, supplies under USE_POWER_PINS
 proc blackbox_verilog {} {
     set lines [list \
         "// Black boxes of the Twindle row cells" \
@@ -104,7 +103,6 @@ if {[catch {$writer} text]} {
     exit 1
 }
 
-# Written whole, so a failure leaves no partial view behind
 file mkdir [file dirname $output]
 set channel [open $output.part w]
 puts -nonewline $channel $text

@@ -1,12 +1,11 @@
-# xschem symbols of the row cells, drawn from the cell table
 # Usage: tclsh tcl/views/symbol.tcl FOLDER ?CELL ...?
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tcl cells.tcl]
 
-# The kit's standard-cell symbols carry the supplies as instance attributes,
-# not as pins, and so do ours. The format line lists every port in the
-# schematic's order, so that an instance lines up with the cell's subcircuit.
+# Supplies are instance attributes, not pins, as in the kit's standard-cell
+# symbols. The format line lists every port in the schematic's order, so that
+# an instance lines up with the cell's subcircuit.
 proc symbol_text {cell} {
     set inputs [cell_table::inputs $cell]
     set outputs [dict keys [cell_table::outputs $cell]]
@@ -36,7 +35,7 @@ proc symbol_text {cell} {
         "\}" \
         "V {}" "S {}" "E {}"]
 
-    # Tap and fill: a flat box with no pins, as the kit draws them
+    # Tap and fill, no pins
     if {[llength $inputs] == 0 && [llength $outputs] == 0} {
         lappend lines \
             "L 4 -70 -10 70 -10 {}" "L 4 -70 10 70 10 {}" \
@@ -46,7 +45,7 @@ proc symbol_text {cell} {
         return [join $lines \n]\n
     }
 
-    # Box, inputs on the left and outputs on the right, 40 apart
+    # Box and pins
     set rows [expr {max([llength $inputs], [llength $outputs])}]
     set half [expr {20 * $rows + 10}]
     lappend lines \
