@@ -44,7 +44,7 @@ foreach corner {tt_025C_0v40 ss_025C_0v40} {
 foreach bench {min_supply kit_compare} {
     set deck [file join $study ${bench}_dc.sp]
     exec tclsh benches/$bench.tcl -sweep dc > $deck
-    set reference($bench) [scratch_config [file join $study ${bench}_dc.toml] \
+    set dc_reference($bench) [scratch_config [file join $study ${bench}_dc.toml] \
         "deck = \"benches/$bench.sp\"" "deck = \"$deck\""]
 }
 
@@ -65,11 +65,11 @@ proc differences {reference staircase} {
 
 test staircase-min_supply "min_supply's staircase gives every figure of the dc sweep at ss_025C_0v40" -body {
     set figures [simulate $base ss_025C_0v40]
-    list [dict size $figures] [differences [bench_figures $reference(min_supply) min_supply ss_025C_0v40] $figures]
+    list [dict size $figures] [differences [bench_figures $dc_reference(min_supply) min_supply ss_025C_0v40] $figures]
 } -result {16 {}}
 
 test staircase-kit_compare "kit_compare's staircase gives every supply figure of the dc sweep at ss_025C_0v40" -body {
-    set dc [dict filter [bench_figures $reference(kit_compare) kit_compare ss_025C_0v40] key *_supply_vs_kit_mv]
+    set dc [dict filter [bench_figures $dc_reference(kit_compare) kit_compare ss_025C_0v40] key *_supply_vs_kit_mv]
     set staircase [dict filter [bench_figures $base kit_compare ss_025C_0v40] key *_supply_vs_kit_mv]
     list [dict size $dc] [differences $dc $staircase]
 } -result {4 {}}
