@@ -9,7 +9,7 @@ On a fresh machine with the tools below and `PDK_ROOT` set to the folder that ho
     make        # every view into build/: cells, primitives, benches' netlists, the routed block, the library views
     make test   # unit tests, signoff on the cells and on the primitives, and the pending list
 
-`make test` ends with a line `N passed, N failed`. CI runs `bash .ci/run`, which checks the tools, installs the Debian packages it needs (make, rsync, tcllib) and then runs both commands.
+`make test` ends with a line `N passed, N failed`. CI runs `bash .ci/run`, which checks the tools, installs the Debian packages it needs (make, rsync, patch, tcllib) and then runs both commands.
 
 ## Sign-off
 
@@ -27,9 +27,10 @@ The limits files under `signoff/*.limits.toml` are exact copies of the locked sp
 | ngspice | simulation, through `signoff` and our own decks | installed on the machine |
 | KLayout | the kit's DRC deck, through `signoff` | installed on the machine |
 | OpenROAD | the routed block | installed on the machine |
+| OpenSTA (`sta`) | reading the five corners' Liberty files together in a test | installed on the machine with OpenROAD |
 | signoff | sign-off | installed on the machine |
 | tclsh with tcllib | the test driver and its JSON reader | Debian packages `tcl` and `tcllib` |
-| make, rsync | the build and the lock copy | Debian packages |
+| make, rsync, patch | the build, the lock copy and the planted test bugs | Debian packages |
 
 Only the sky130A kit under `$PDK_ROOT` is used: Magic's technology file and magicrc, xschem's symbols and xschemrc, and the combined ngspice models.
 
