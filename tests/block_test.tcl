@@ -51,7 +51,12 @@ proc netlist_counts {path} {
 # Cell counts of a DEF
 proc def_components {path} {
     set text [read_text $path]
-    if {![regexp {\nCOMPONENTS\s+(\d+)\s*;(.*?)\nEND COMPONENTS} $text -> declared body]} {
+
+    # A non-greedy regexp over the whole DEF took over a minute in Tcl
+    set start [string first "\nCOMPONENTS " $text]
+    set stop [expr {$start < 0 ? -1 : [string first "\nEND COMPONENTS" $text $start]}]
+    if {$stop < 0 || ![regexp {^\nCOMPONENTS\s+(\d+)\s*;(.*)$} [string range $text $start [expr {$stop - 1}]] \
+            -> declared body]} {
         error "$path has no COMPONENTS section"
     }
     set components {}

@@ -240,3 +240,22 @@ proc bench_figures {config bench corner} {
     catch {exec signoff sim $config $bench --corner $corner --samples 0 2>@1} output
     return [sim_figures $output $bench $corner]
 }
+
+# Every figure a bench printed, from the run's own log. signoff sim cuts its
+# summary line short after 30 figures, and kit_compare prints 36.
+proc log_figures {config bench corner} {
+    catch {exec signoff sim $config $bench --corner $corner --samples 0 2>@1} output
+    set name [file rootname [file tail $config]]
+    return [run_log_figures [file join build signoff $name.sim.$bench spec $bench $corner run.log]]
+}
+
+proc run_log_figures {path} {
+    set figures {}
+    foreach line [split [read_text $path] \n] {
+        if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} continue
+        if {![is_number $value]} {error "$path: $name = '$value' is not a number"}
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {error "$path has no figure"}
+    return $figures
+}

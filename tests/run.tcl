@@ -128,6 +128,7 @@ if {[catch {
         signoff signoff/primitives.toml [list signoff run signoff/primitives.toml] \
         suite primitives [list tclsh tests/primitives_test.tcl] \
         suite benches [list tclsh tests/bench_test.tcl] \
+        suite staircase [list tclsh tests/staircase_test.tcl] \
         suite hysteresis [list tclsh tests/hysteresis_test.tcl] \
         suite criterion [list tclsh tests/criterion_test.tcl]]
     suite report [list tclsh tests/report_test.tcl]
