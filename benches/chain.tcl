@@ -92,3 +92,13 @@ proc lowest_lines {name expression node} {
         "let lowest_$name = vecmin(v($node) + 10 * (v($node) le failing_$name))" \
         "let lowest_$name = lowest_$name - (lowest_$name gt 5) * (lowest_$name - vecmax(v($node)) - 0.005)"]
 }
+
+# The staircase, or -sweep dc for the reference that solves every level afresh
+proc sweep_option {bench arguments} {
+    if {[llength $arguments] == 0} {return staircase}
+    if {[llength $arguments] == 2 && [lindex $arguments 0] eq "-sweep"
+            && [lindex $arguments 1] in {staircase dc}} {
+        return [lindex $arguments 1]
+    }
+    error "$bench: usage: tclsh benches/$bench.tcl ?-sweep staircase|dc?"
+}

@@ -8,12 +8,7 @@ set loads 4
 set step 0.005
 set bottom 0.02
 
-set sweep staircase
-if {[llength $argv] != 0 && !([llength $argv] == 2 && [lindex $argv 0] eq "-sweep"
-        && [lindex $argv 1] in {staircase dc})} {
-    error "kit_compare: usage: tclsh benches/kit_compare.tcl ?-sweep staircase|dc?"
-}
-if {[llength $argv] == 2} {set sweep [lindex $argv 1]}
+set sweep [sweep_option kit_compare $argv]
 set command [join [concat tclsh benches/kit_compare.tcl $argv] " "]
 
 # Cells with kit counterparts

@@ -9,12 +9,7 @@ set step 0.005
 set bottom 0.02
 
 # Staircase, or the dc reference
-set sweep staircase
-if {[llength $argv] != 0 && !([llength $argv] == 2 && [lindex $argv 0] eq "-sweep"
-        && [lindex $argv 1] in {staircase dc})} {
-    error "min_supply: usage: tclsh benches/min_supply.tcl ?-sweep staircase|dc?"
-}
-if {[llength $argv] == 2} {set sweep [lindex $argv 1]}
+set sweep [sweep_option min_supply $argv]
 set command [join [concat tclsh benches/min_supply.tcl $argv] " "]
 
 set chained [cell_table::names logic schmitt]

@@ -97,4 +97,9 @@ test lowest-never {a node that never fails gets the bottom level} -body {
     lowest_of 0 0.4
 } -result 0.0200
 
+test sweep-option {the reference form by name, and a sweep that does not exist} -body {
+    list [sweep_option min_supply {-sweep dc}] [sweep_option min_supply {}] \
+        [catch {sweep_option min_supply {-sweep nokit}} message] $message
+} -result {dc staircase 1 {min_supply: usage: tclsh benches/min_supply.tcl ?-sweep staircase|dc?}}
+
 cleanupTests
