@@ -7,7 +7,7 @@ proc draw_schmitt_stage {} {
     set n [twindle::mos {device nfet_01v8 w 0.42 l 0.15 nf 2 x 0.135 y 0.235 row 1 gate top gate_x 0.04
         columns {{li h} {bottom 0.1} {bottom 0.1}}}]
     set p [twindle::mos {device pfet_01v8_hvt w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none
-        endcap_bottom 0.155 columns {{li h} {top 0.1} {top 0.1}}}]
+        endcap_bottom 0.155 columns {{li h bottom 0.195} {top 0.1} {top 0.1}}}]
 
     # Feedback pair on its own diffusion: nx' and VPWR below, px' and VGND above,
     # one gate on Y. Their left contacts stay clear of Y's gate contact between them.

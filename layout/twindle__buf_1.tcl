@@ -10,7 +10,7 @@ set n [twindle::mos [dict create device nfet_01v8 w 0.42 l 0.15 nf 2 x 0.135 y 0
     groups {a n1} gate_x {a 0.415 n1 0.895} \
     columns [list {bottom 0.1} $source {bottom 0.1}]]]
 set p [twindle::mos [dict create device pfet_01v8_hvt w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none \
-    endcap_bottom 0.155 columns [list {top 0.1} [dict create li h width 0.65] {top 0.1}]]]
+    endcap_bottom 0.155 columns [list {top 0.1} {li h width 0.65 bottom 0.195} {top 0.1}]]]
 set columns_n [dict get $n columns]
 set columns_p [dict get $p columns]
 
@@ -25,18 +25,22 @@ foreach index {0 2} {
     set drain($index) [dict get [twindle::wire [list box [list $x1 $y1 $x2 $y2]]] box]
 }
 
-# n1 reaches the second gate on metal1 over the p devices, which keeps the
-# first gate's li1 open for an mcon from above
+# n1 reaches the second gate on metal1, up from both contacts and across
+# above A. The mcons sit in tall boxes so that their metal1 grows along y and
+# not toward A, and the crossing keeps met1.2 from A's landing at 1.19 um.
 lassign $drain(0) x1 - x2 -
-set top [twindle::via_stack [list box [list $x1 1.46 $x2 1.63]]]
+set left [twindle::via_stack [list box [list $x1 0.8 $x2 1.06]]]
 set second [dict get [dict get $n groups] n1 gate_contacts]
-lassign [lindex $second 0] gx1 gy1 gx2 gy2
-set gate [twindle::via_stack [list box [list $gx1 $gy1 $gx2 $gy2]]]
-lassign [dict get $top metal1] mx1 my1 mx2 my2
-lassign [dict get $gate metal1] - - gmx2 -
-twindle::wire [list layer metal1 box [list $mx1 $my1 $gmx2 $my2]]
-lassign [dict get $gate metal1] gmx1 gmy1 gmx2 gmy2
-twindle::wire [list layer metal1 box [list $gmx1 $gmy1 $gmx2 $my2]]
+lassign [lindex $second 0] gx1 - gx2 -
+set right [twindle::via_stack [list box [list $gx1 0.8 $gx2 1.06]]]
+lassign [dict get $left metal1] lx1 ly1 lx2 -
+lassign [dict get $right metal1] rx1 - rx2 -
+twindle::wire [list layer metal1 box [list $lx1 $ly1 $lx2 1.66]]
+twindle::wire [list layer metal1 box [list $rx1 $ly1 $rx2 1.66]]
+twindle::wire [list layer metal1 box [list $lx1 1.46 $rx2 1.66]]
 
-twindle::pin [dict create name A layer li1 box [dict get [dict get $n groups] a gate_li] direction input]
-twindle::pin [dict create name X layer li1 box $drain(2) direction output]
+# A reaches the tracks at 0.85 and 1.19 um, and X widens past the met2
+# column at 1.61 um
+twindle::pin {name A layer li1 box {0.515 0.765 0.86 1.275} direction input}
+lassign $drain(2) x1 y1 - y2
+twindle::pin [dict create name X layer li1 box [list $x1 $y1 1.66 $y2] direction output]

@@ -10,7 +10,7 @@ set n [twindle::mos {device nfet_01v8 w 0.42 l 0.15 nf 2 x 0.135 y 0.235 row 1 g
     groups {b a} gate_x {b 0.04 a 0.9}
     columns {{li h} {contact 0 width 0.28} {bottom 0.1 top 0.14}}}]
 set p [twindle::mos {device pfet_01v8_hvt w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none
-    endcap_bottom 0.155 columns {{li h} {top 0.1} {li h}}}]
+    endcap_bottom 0.155 columns {{li h bottom 0.195} {top 0.1} {li h bottom 0.195}}}]
 set columns_n [dict get $n columns]
 set columns_p [dict get $p columns]
 
@@ -26,7 +26,8 @@ lassign [dict get [lindex $columns_p 1] li] px1 - px2 py2
 twindle::wire [list box [list $px1 [expr {$ny2 - 0.17}] $nx2 $ny2]]
 set output [dict get [twindle::wire [list box [list $px1 [expr {$ny2 - 0.17}] $px2 $py2]]] box]
 
-set groups [dict get $n groups]
-twindle::pin [dict create name A layer li1 box [dict get $groups a gate_li] direction input]
-twindle::pin [dict create name B layer li1 box [dict get $groups b gate_li] direction input]
+# Inputs reach the tracks at 0.85 and 1.19 um over their gate contacts. The
+# pfet source contacts start at 1.445 um to keep li.3 from them.
+twindle::pin {name A layer li1 box {0.945 0.765 1.285 1.275} direction input}
+twindle::pin {name B layer li1 box {0.095 0.765 0.435 1.275} direction input}
 twindle::pin [dict create name Y layer li1 box $output direction output]

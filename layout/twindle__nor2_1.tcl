@@ -8,7 +8,7 @@ set n [twindle::mos {device nfet_01v8 w 0.42 l 0.15 nf 2 x 0.135 y 0.235 row 1 g
     groups {a b} gate_x {a 0.04 b 0.9}
     columns {{li h} {bottom 0.1} {li h}}}]
 set p [twindle::mos {device pfet_01v8_hvt w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none
-    endcap_bottom 0.155 columns {{li h} {contact 0 width 0.28} {bottom 0.095 top 0.1}}}]
+    endcap_bottom 0.155 columns {{li h bottom 0.195} {contact 0 width 0.28} {li h bottom 0.195 top 0.1}}}]
 set columns_n [dict get $n columns]
 set columns_p [dict get $p columns]
 
@@ -18,13 +18,14 @@ foreach index {0 2} {
 }
 twindle::rail_tie [list contact [dict get [lindex $columns_p 0] contact] rail VPWR]
 
-# Y runs high over the stack from the pfets' drain, then down to the nfets'
+# Y runs over the stack from the pfets' drain, then down to the nfets'. It
+# and the pfet contacts stay above 1.445 um, li.3 clear of the inputs.
 lassign [dict get [lindex $columns_p 2] li] - py1 px2 -
 lassign [dict get [lindex $columns_n 1] li] nx1 ny1 nx2 -
 twindle::wire [list box [list $nx1 $py1 $px2 [expr {$py1 + 0.17}]]]
 set output [dict get [twindle::wire [list box [list $nx1 $ny1 $nx2 [expr {$py1 + 0.17}]]]] box]
 
-set groups [dict get $n groups]
-twindle::pin [dict create name A layer li1 box [dict get $groups a gate_li] direction input]
-twindle::pin [dict create name B layer li1 box [dict get $groups b gate_li] direction input]
+# Inputs reach the tracks at 0.85 and 1.19 um over their gate contacts
+twindle::pin {name A layer li1 box {0.095 0.765 0.435 1.275} direction input}
+twindle::pin {name B layer li1 box {0.945 0.765 1.285 1.275} direction input}
 twindle::pin [dict create name Y layer li1 box $output direction output]

@@ -68,7 +68,7 @@ namespace eval twindle {
         psd.10b     0.07011
     }
 
-    # Library row plan (um)
+    # Library row plan (um), and the count of met1 tracks every input reaches
     variable row
     array set row {
         height          2.040
@@ -93,5 +93,10 @@ namespace eval twindle {
         tap_height      0.190
         ptap_bottom     0.315
         ntap_bottom     1.535
+        met1_offset     0.170
+        met1_pitch      0.340
+        met2_offset     0.230
+        met2_pitch      0.460
+        input_tracks    2
     }
 }
