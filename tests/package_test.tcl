@@ -294,6 +294,104 @@ test column-narrow {an inner column 5 nm narrower than its contact and licon.11}
     refused {twindle::mos {nf 2 columns {c {width 0.275} c}}} {*column 1 width = 0.275 um is below licon.11 on both sides of licon.1 (0.28 um)*}
 } -result refused
 
+# Pin access
+test input-two-tracks {an input that holds an mcon on the tracks at 0.85 and 1.19 um} -body {
+    accepted {twindle::pin {name A layer li1 box {0.095 0.765 0.435 1.275}}}
+} -result accepted
+
+test input-one-track {an input as tall as its gate contact's li1, one track short} -body {
+    refused {twindle::pin {name A layer li1 box {0.095 0.765 0.435 1.095}}} \
+        {*input A on li1 reaches 1 met1 track with an mcon (y = 0.85 um), below input_tracks (2)*must run up to y = 1.275 um}
+} -result refused
+
+test input-track-short-above {an input 5 nm short of an mcon on the track at 1.19 um} -body {
+    refused {twindle::pin {name A layer li1 box {0.095 0.765 0.435 1.27}}} {*below input_tracks (2)*track at y = 1.19 um, the box must run up to y = 1.275 um}
+} -result refused
+
+test input-track-short-below {an input 5 nm short of an mcon on the track at 0.51 um} -body {
+    refused {twindle::pin {name A layer li1 box {0.095 0.43 0.435 0.935}}} {*below input_tracks (2)*track at y = 0.51 um, the box must start at y = 0.425 um}
+} -result refused
+
+test input-tracks-below {an input on the tracks at 0.51 and 0.85 um} -body {
+    accepted {twindle::pin {name A layer li1 box {0.095 0.425 0.435 0.935}}}
+} -result accepted
+
+test input-tracks-flipped {the same input flipped about the row's middle} -body {
+    accepted {twindle::pin {name A layer li1 box {0.095 1.105 0.435 1.615}}}
+} -result accepted
+
+test input-narrow {an input 5 nm narrower than an mcon} -body {
+    refused {twindle::pin {name A layer li1 box {0.18 0.765 0.345 1.275}}} {*input A width = 0.165 um is below mcon.1 (0.17 um)*}
+} -result refused
+
+test input-rail {an input whose second mcon lands within met1.2 of VGND} -body {
+    refused {twindle::pin {name A layer li1 box {0.095 0.085 0.435 0.595}}} \
+        {*reaches 1 met1 track with an mcon (y = 0.51 um)*landing at y = 0.17 um comes within met1.2 (0.14 um)*}
+} -result refused
+
+# A metal1 wire drawn first, then the pin, which must leave the cell as it was
+proc refused_beside {wire pin pattern} {
+    fresh
+    twindle::wire [list layer metal1 box $wire]
+    set before [contents]
+    if {![catch {twindle::pin $pin} message]} {return "accepted"}
+    if {![string match $pattern $message]} {return "wrong message: $message"}
+    if {[contents] ne $before} {return "painted: [contents]"}
+    return "refused"
+}
+
+test input-metal1-close {cell metal1 5 nm inside met1.2 of the landing on the track at 1.19 um} -body {
+    refused_beside {0 1.44 1.38 1.65} {name A layer li1 box {0.095 0.765 0.435 1.275}} \
+        {*reaches 1 met1 track*landing at y = 1.19 um comes within met1.2 (0.14 um) of a rail or the cell's metal1*}
+} -result refused
+
+test input-metal1-clear {cell metal1 met1.2 from the landing on the track at 1.19 um} -body {
+    accepted {
+        twindle::wire {layer metal1 box {0 1.445 1.38 1.65}}
+        twindle::pin {name A layer li1 box {0.095 0.765 0.435 1.275}}
+    }
+} -result accepted
+
+test input-metal1-beside {cell metal1 that leaves room for a landing at the pin's left end only} -body {
+    accepted {
+        twindle::wire {layer metal1 box {0.4 0.5 1.38 1.65}}
+        twindle::pin {name A layer li1 box {0.06 0.765 0.435 1.275}}
+    }
+} -result accepted
+
+test input-metal1-beside-short {the same pin 5 nm shorter at its left end} -body {
+    refused_beside {0.4 0.5 1.38 1.65} {name A layer li1 box {0.065 0.765 0.435 1.275}} \
+        {*reaches 0 met1 tracks*landing at y = 0.85, 1.19 um comes within met1.2*}
+} -result refused
+
+test column-missed {an input 5 nm past the met2 column at 0.23 um} -body {
+    refused {twindle::pin {name A layer li1 box {0.235 0.765 0.68 1.275}}} \
+        {*A spans x = 0.235 to 0.68 um and crosses no met2 column*must run past x = 0.69 um or start before x = 0.23 um}
+} -result refused
+
+test column-at-edge {an input that starts on a met2 column} -body {
+    refused {twindle::pin {name A layer li1 box {0.23 0.765 0.68 1.275}}} {*crosses no met2 column*}
+} -result refused
+
+test column-crossed {an input 5 nm over the met2 column at 0.23 um} -body {
+    accepted {twindle::pin {name A layer li1 box {0.225 0.765 0.68 1.275}}}
+} -result accepted
+
+test column-output-missed {an output between the met2 columns at 1.15 and 1.61 um} -body {
+    refused {twindle::pin {name X layer li1 box {1.405 0.255 1.61 1.78} direction output}} \
+        {*X spans x = 1.405 to 1.61 um and crosses no met2 column*must run past x = 1.61 um or start before x = 1.15 um}
+} -result refused
+
+test column-output-crossed {an output 5 nm over the met2 column at 1.61 um, on one track} -body {
+    accepted {twindle::pin {name X layer li1 box {1.405 0.765 1.615 1.095} direction output}}
+} -result accepted
+
+test pin-paints {an li1 pin paints its own box} -body {
+    fresh
+    twindle::pin {name A layer li1 box {0.095 0.765 0.435 1.275}}
+    lindex [contents] 0
+} -result locali
+
 # Returned shapes
 test returned-shapes {the returned diffusion of a one-finger nfet} -body {
     fresh

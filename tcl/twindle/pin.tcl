@@ -30,13 +30,15 @@ proc twindle::pin {{given {}}} {
         pin_tracks $procname $name $box
     }
 
-    set index [expr {[port last] + 1}]
-    if {$index < 1} {set index 1}
     if {$layer in {locali metal1 metal2}} {
         paint_all [list [concat $layer $box]]
     }
+
+    # Magic answers port last only with a box present
     lassign $box x1 y1 x2 y2
     box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+    set index [expr {[port last] + 1}]
+    if {$index < 1} {set index 1}
     label $name c $layer
     port make $index
     port class $class

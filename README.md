@@ -78,7 +78,7 @@ Magic must be started with the kit's `sky130A.magicrc`. Every procedure takes a 
     package require twindle
     twindle::row_cell {name my_inv sites 3}
     set n [twindle::mos {device nfet_01v8 w 0.42 l 0.15 x 0.18 y 0.235 row 1 gate top}]
-    dict get $n gate_li    ;# the li1 box over the gate contact, ready for a pin
+    dict get $n gate_li    ;# the li1 box over the gate contact
 
 | Procedure | Paints |
 |---|---|
@@ -88,7 +88,9 @@ Magic must be started with the kit's `sky130A.magicrc`. Every procedure takes a 
 | `twindle::via_stack` | mcon and via1 from li1 or metal1 up to metal1 or metal2 |
 | `twindle::wire` | a plain rectangle on li1, metal1 or metal2 |
 | `twindle::rail_tie` | li1 from a contact straight to the VGND or VPWR rail |
-| `twindle::pin` | a port label with its direction and use |
+| `twindle::pin` | the pin's box on li1, metal1 or metal2 and a port label with its direction and use |
 | `twindle::row_cell` | the frame of a row cell: boundary, rails, wells and implant bands |
 
 The rule values sit in `tcl/twindle/rules.tcl`, each named after its rule in the kit's periphery rules, together with the numbers of the row.
+
+`twindle::pin` also holds every pin to what the router needs. An input on li1 must hold a whole mcon centred on at least two met1 tracks (y = 0.17 + k * 0.34 um), and an mcon's smallest metal1 landing there must keep met1.2 from the rails and from any metal1 already in the cell. Every signal input or output on li1 or metal1 must cross a met2 column (x = 0.23 + k * 0.46 um) inside its box. The gate contact's li1 alone (0.17 x 0.33 um) reaches one track, so a cell script draws its input pins larger. For example, the inverter's A runs from (0.095, 0.765) to (0.435, 1.275) and reaches the tracks at 0.85 and 1.19 um and the column at 0.23 um.
