@@ -39,8 +39,8 @@ twindle::wire [list layer metal1 box [list $lx1 $ly1 $lx2 1.66]]
 twindle::wire [list layer metal1 box [list $rx1 $ly1 $rx2 1.66]]
 twindle::wire [list layer metal1 box [list $lx1 1.46 $rx2 1.66]]
 
-# A reaches the tracks at 0.85 and 1.19 um, and X widens past the met2
-# column at 1.61 um
-twindle::pin {name A layer li1 box {0.515 0.765 0.86 1.275} direction input}
+# A covers its gate contact and an mcon on the met2 column at 0.69 um, on the
+# tracks at 0.85 and 1.19 um. X widens past the met2 column at 1.61 um.
+twindle::pin {name A layer li1 box {0.55 0.765 0.775 1.275} direction input}
 lassign $drain(2) x1 y1 - y2
 twindle::pin [dict create name X layer li1 box [list $x1 $y1 1.66 $y2] direction output]

@@ -16,7 +16,8 @@ lassign [dict get [lindex [dict get $n columns] 1] li] x1 y1
 lassign [dict get [lindex [dict get $p columns] 1] li] - - x2 y2
 set output [dict get [twindle::wire [list box [list $x1 $y1 $x2 $y2]]] box]
 
-# A covers the gate contact and reaches the tracks at 0.85 and 1.19 um. The
-# source contact above starts at 1.445 um to keep li.3 from it.
-twindle::pin {name A layer li1 box {0.095 0.765 0.435 1.275} direction input}
+# A covers the gate contact and an mcon on the met2 column at 0.23 um, on the
+# tracks at 0.85 and 1.19 um. The source contact above starts at 1.445 um to
+# keep li.3 from it.
+twindle::pin {name A layer li1 box {0.145 0.765 0.39 1.275} direction input}
 twindle::pin [dict create name Y layer li1 box $output direction output]

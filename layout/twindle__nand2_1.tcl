@@ -26,8 +26,9 @@ lassign [dict get [lindex $columns_p 1] li] px1 - px2 py2
 twindle::wire [list box [list $px1 [expr {$ny2 - 0.17}] $nx2 $ny2]]
 set output [dict get [twindle::wire [list box [list $px1 [expr {$ny2 - 0.17}] $px2 $py2]]] box]
 
-# Inputs reach the tracks at 0.85 and 1.19 um over their gate contacts. The
-# pfet source contacts start at 1.445 um to keep li.3 from them.
-twindle::pin {name A layer li1 box {0.945 0.765 1.285 1.275} direction input}
-twindle::pin {name B layer li1 box {0.095 0.765 0.435 1.275} direction input}
+# Each input covers its gate contact and an mcon on a met2 column (1.15 and
+# 0.23 um), on the tracks at 0.85 and 1.19 um. The pfet source contacts start
+# at 1.445 um to keep li.3 from them.
+twindle::pin {name A layer li1 box {1.035 0.765 1.235 1.275} direction input}
+twindle::pin {name B layer li1 box {0.145 0.765 0.345 1.275} direction input}
 twindle::pin [dict create name Y layer li1 box $output direction output]

@@ -25,7 +25,11 @@ lassign [dict get [lindex $columns_n 1] li] nx1 ny1 nx2 -
 twindle::wire [list box [list $nx1 $py1 $px2 [expr {$py1 + 0.17}]]]
 set output [dict get [twindle::wire [list box [list $nx1 $ny1 $nx2 [expr {$py1 + 0.17}]]]] box]
 
-# Inputs reach the tracks at 0.85 and 1.19 um over their gate contacts
+# Each input covers its gate contact and an mcon on a met2 column (0.23 and
+# 1.15 um), on the tracks at 0.85 and 1.19 um. They run as wide as li.3 to Y
+# allows. With pins as narrow as the other cells', ngspice aborted one
+# tt_025C_0v40 point of the characteriser on a last timestep of 4e-19 s just
+# short of its stop time, so we keep the boxes that characterise cleanly.
 twindle::pin {name A layer li1 box {0.095 0.765 0.435 1.275} direction input}
 twindle::pin {name B layer li1 box {0.945 0.765 1.285 1.275} direction input}
 twindle::pin [dict create name Y layer li1 box $output direction output]

@@ -24,6 +24,6 @@ lassign [dict get [lindex $columns_inverter_p 1] li] - - x2 y2
 set output [dict get [twindle::wire [list box [list $x1 $y1 $x2 $y2]]] box]
 
 # A as in schmittinv_1, and X widens past the met2 column at 3.45 um
-twindle::pin {name A layer li1 box {0.095 0.765 0.435 1.275} direction input}
+twindle::pin {name A layer li1 box {0.145 0.765 0.345 1.275} direction input}
 lassign $output x1 y1 - y2
 twindle::pin [dict create name X layer li1 box [list $x1 $y1 3.47 $y2] direction output]

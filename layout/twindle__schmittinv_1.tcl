@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] schmitt.tcl]
 twindle::row_cell {name twindle__schmittinv_1 sites 6}
 set stage [draw_schmitt_stage]
 
-# A reaches the tracks at 0.85 and 1.19 um
-twindle::pin {name A layer li1 box {0.095 0.765 0.435 1.275} direction input}
+# A covers the gate contact and an mcon on the met2 column at 0.23 um, on the
+# tracks at 0.85 and 1.19 um
+twindle::pin {name A layer li1 box {0.145 0.765 0.345 1.275} direction input}
 twindle::pin [dict create name Y layer li1 box [dict get $stage output] direction output]

@@ -20,7 +20,7 @@ module twindle__nand2_1 (
 
     // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.153 ns) and index_2 entry 4 (0.005 pF)
     specify
-        (A => Y) = (0.161, 0.113);
+        (A => Y) = (0.162, 0.113);
         (B => Y) = (0.173, 0.109);
     endspecify
 endmodule

@@ -18,10 +18,10 @@ module twindle__nor2_1 (
 );
     assign Y = ~(A | B);
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.163 ns) and index_2 entry 4 (0.005 pF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.165 ns) and index_2 entry 4 (0.005 pF)
     specify
-        (A => Y) = (0.263, 0.096);
-        (B => Y) = (0.252, 0.091);
+        (A => Y) = (0.265, 0.097);
+        (B => Y) = (0.255, 0.092);
     endspecify
 endmodule
 `endcelldefine

@@ -19,7 +19,7 @@ module twindle__schmittinv_1 (
 
     // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.27 ns) and index_2 entry 4 (0.005 pF)
     specify
-        (A => Y) = (0.417, 0.245);
+        (A => Y) = (0.418, 0.245);
     endspecify
 endmodule
 `endcelldefine

@@ -5,7 +5,7 @@ proc twindle::pin_defaults {} {
 }
 
 # A pin on a routing layer paints its own box, so that the box judged for
-# access below is exactly the shape in the LEF port.
+# access below is always drawn.
 proc twindle::pin {{given {}}} {
     set procname twindle::pin
     set p [params $procname [pin_defaults] $given]
@@ -85,6 +85,7 @@ proc twindle::near_rail {y1 y2} {
     return 0
 }
 
+# Some landing on the track keeps met1.2 from both rails
 proc twindle::clear_of_rails {track} {
     set space [rule_nm met1.2]
     foreach landing [landings] {

@@ -93,4 +93,4 @@ Magic must be started with the kit's `sky130A.magicrc`. Every procedure takes a 
 
 The rule values sit in `tcl/twindle/rules.tcl`, each named after its rule in the kit's periphery rules, together with the numbers of the row.
 
-`twindle::pin` also holds every pin to what the router needs. An input on li1 must hold a whole mcon centred on at least two met1 tracks (y = 0.17 + k * 0.34 um), and an mcon's smallest metal1 landing there must keep met1.2 from the rails and from any metal1 already in the cell. Every signal input or output on li1 or metal1 must cross a met2 column (x = 0.23 + k * 0.46 um) inside its box. The gate contact's li1 alone (0.17 x 0.33 um) reaches one track, so a cell script draws its input pins larger. For example, the inverter's A runs from (0.095, 0.765) to (0.435, 1.275) and reaches the tracks at 0.85 and 1.19 um and the column at 0.23 um.
+`twindle::pin` also holds every pin to what the router needs. An input on li1 must hold a whole mcon centred on at least two met1 tracks (y = 0.17 + k * 0.34 um), and an mcon's smallest metal1 landing there must keep met1.2 from the rails and from any metal1 already in the cell. Every signal input or output on li1 or metal1 must cross a met2 column (x = 0.23 + k * 0.46 um) inside its box. The gate contact's li1 alone (0.17 x 0.33 um) reaches one track, so a cell script draws its input pins larger. For example, the inverter's A runs from (0.145, 0.765) to (0.39, 1.275) and reaches the tracks at 0.85 and 1.19 um and the column at 0.23 um. Most cells draw an input only as wide as its gate contact and an mcon on a met2 column need, which keeps its capacitance low (nor2_1's script says why its inputs are wider).
