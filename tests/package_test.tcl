@@ -102,6 +102,22 @@ test contact-band-short-n {the plan's gate-contact band made 5 nm short at ndiff
     list [catch {twindle::row_check test {ndiff_top 0.66}} message] $message
 } -match glob -result {1 {*gate contact to ndiff 0.185 um, below licon.14 (0.19 um)*}}
 
+test tracks-flip {met1 tracks 5 nm off their mirror image} -body {
+    list [catch {twindle::row_check test {met1_offset 0.175}} message] $message
+} -match glob -result {1 {*met1 tracks off their mirror image*height - 2 * met1_offset (1.69 um) is not a whole number of met1_pitch (0.34 um)}}
+
+test columns-flip {met2 columns 5 nm off their mirror image} -body {
+    list [catch {twindle::row_check test {met2_offset 0.235}} message] $message
+} -match glob -result {1 {*met2 columns off their mirror image*2 \* met2_offset (0.47 um) is not a whole number of met2_pitch (0.46 um)}}
+
+test columns-site {a site 5 nm wider than the met2 pitch} -body {
+    list [catch {twindle::row_check test {site 0.465}} message] $message
+} -match glob -result {1 {*met2 columns off their mirror image*because site (0.465 um)*}}
+
+test tracks-on-rail-lines {met1 tracks on the rail lines also flip onto themselves} -body {
+    twindle::row_check test {met1_offset 0.34}
+} -result {}
+
 test contact-band-plan {the plan's own bands pass every row check} -body {
     twindle::row_check test
 } -result {}

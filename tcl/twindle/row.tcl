@@ -45,6 +45,19 @@ proc twindle::row_check {procname {plan {}}} {
             error "twindle: $procname row plan gives $what [um $measured] um, below $rulename ([um $limit] um)"
         }
     }
+
+    # Tracks and columns map onto themselves in both flips
+    set span [expr {$value(height) - 2 * $value(met1_offset)}]
+    if {$span % $value(met1_pitch) != 0} {
+        error "twindle: $procname row plan puts the met1 tracks off their mirror image in a flipped row,\
+            because height - 2 * met1_offset ([um $span] um) is not a whole number of met1_pitch ([um $value(met1_pitch)] um)"
+    }
+    foreach {what span} [list site $value(site) "2 * met2_offset" [expr {2 * $value(met2_offset)}]] {
+        if {$span % $value(met2_pitch) != 0} {
+            error "twindle: $procname row plan puts the met2 columns off their mirror image in a flipped cell,\
+                because $what ([um $span] um) is not a whole number of met2_pitch ([um $value(met2_pitch)] um)"
+        }
+    }
 }
 
 proc twindle::row_cell_defaults {} {
