@@ -119,7 +119,7 @@ block: $(BLOCK)/6_final.gds
 $(BLOCK)/twindle_block.v: block/netlist.tcl tcl/cells.tcl signoff/twindle.toml
 	tclsh block/netlist.tcl
 
-$(BLOCK)/6_final.odb: block/flow.tcl $(BLOCK)/twindle_block.v lef/twindle_6t.lef $(LEF)
+$(BLOCK)/6_final.odb: block/flow.tcl block/taps.tcl block/grid.tcl $(BLOCK)/twindle_block.v lef/twindle_6t.lef $(LEF)
 	openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.log 2>&1 < /dev/null || \
 		{ tail -40 $(BLOCK)/flow.log; exit 1; }
 	@test -s $(BLOCK)/6_final.def

@@ -1,6 +1,8 @@
 # Usage: openroad -exit -no_init block/flow.tcl (from the repository root)
 
 set out build/block
+source block/taps.tcl
+source block/grid.tcl
 set techlef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 file delete $out/6_final.odb $out/6_final.def
 
@@ -31,31 +33,14 @@ timed read {
 timed floorplan {
     initialize_floorplan -site twindle_6t -utilization 40 -aspect_ratio 1 \
         -core_space {4.08 4.08 4.14 4.14}
-    make_tracks li1  -x_pitch 0.46 -x_offset 0.23 -y_pitch 0.34 -y_offset 0.17
-    make_tracks met1 -x_pitch 0.34 -x_offset 0.17 -y_pitch 0.34 -y_offset 0.17
-    make_tracks met2 -x_pitch 0.46 -x_offset 0.23 -y_pitch 0.46 -y_offset 0.23
-    make_tracks met3 -x_pitch 0.68 -x_offset 0.34 -y_pitch 0.68 -y_offset 0.34
-    make_tracks met4 -x_pitch 0.92 -x_offset 0.46 -y_pitch 0.92 -y_offset 0.46
-    make_tracks met5 -x_pitch 3.40 -x_offset 1.70 -y_pitch 3.40 -y_offset 1.70
+    grid::tracks
     place_pins -hor_layers met3 -ver_layers met2
 
-    # A distance of 14 gives a checkerboard with taps 28 um apart along a row
-    # and alternate rows offset by 14 um.
-    tapcell -distance 14 -tapcell_master twindle__tap_1
+    taps::place twindle__tap_1 14
 }
 
 timed pdn {
-    add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
-    add_global_connection -net VPWR -pin_pattern {^VPB$}
-    add_global_connection -net VGND -pin_pattern {^VGND$} -ground
-    add_global_connection -net VGND -pin_pattern {^VNB$}
-    global_connect
-    set_voltage_domain -power VPWR -ground VGND
-    define_pdn_grid -name core -pins met4
-    add_pdn_stripe -grid core -layer met1 -width 0.48 -followpins
-    add_pdn_stripe -grid core -layer met4 -width 1.6 -pitch 13.8 -offset 6.9
-    add_pdn_connect -grid core -layers {met1 met4}
-    pdngen
+    grid::power
 }
 
 timed place {
@@ -100,4 +85,16 @@ if {$violations != 0} {
 timed write {
     write_db $out/6_final.odb
     write_def $out/6_final.def
+}
+
+# Tap reach, read back from the DEF
+set tap [[ord::get_db] findMaster twindle__tap_1]
+set units [[ord::get_db_block] getDefUnits]
+set report [taps::check_def $out/6_final.def twindle__tap_1 \
+    [expr {double([$tap getWidth]) / $units}] [expr {double([$tap getHeight]) / $units}] 14]
+puts [format "flow: %d taps in %d rows, every point within %.3f um of a tap" \
+    [dict get $report taps] [dict get $report rows] [dict get $report worst]]
+if {[llength [dict get $report problems]] > 0} {
+    file delete $out/6_final.odb $out/6_final.def
+    error "taps: [join [dict get $report problems] {; }]"
 }

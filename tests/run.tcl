@@ -127,6 +127,7 @@ if {[catch {
         signoff signoff/twindle.toml [list signoff run signoff/twindle.toml] \
         signoff signoff/primitives.toml [list signoff run signoff/primitives.toml] \
         suite primitives [list tclsh tests/primitives_test.tcl] \
+        suite taps [list tclsh tests/taps_test.tcl] \
         suite benches [list tclsh tests/bench_test.tcl] \
         suite staircase [list tclsh tests/staircase_test.tcl] \
         suite hysteresis [list tclsh tests/hysteresis_test.tcl] \
