@@ -31,7 +31,7 @@ NETLISTS   := $(CELLS:%=build/xschem/%.spice) $(PRIMITIVES:%=build/xschem/%.spic
 EXTRACTED  := $(PRIMITIVES:%=build/primitives/extracted/%.spice)
 SCHEMATICS := $(BENCHED:%=build/bench/%_sch.spice)
 
-.PHONY: all views netlists primitives benches block library characterise install-views test clean
+.PHONY: all views netlists primitives benches block library characterise install-views test clean benchmark
 .DELETE_ON_ERROR:
 
 all: views netlists primitives benches block library characterise
@@ -128,6 +128,19 @@ $(BLOCK)/6_final.gds: block/gds.tcl $(BLOCK)/6_final.odb $(CELLS:%=build/gds/%.g
 	$(MAGIC) block/gds.tcl > $(BLOCK)/gds.log 2>&1 < /dev/null || \
 		{ tail -40 $(BLOCK)/gds.log; exit 1; }
 	@test -s $@
+
+# Routing benchmark, ours against the kit's cells (not part of all)
+benchmark: build/benchmark/routing.md
+
+build/benchmark/%/flow.log: block/benchmark.tcl block/taps.tcl block/grid.tcl tcl/cells.tcl \
+		$(BLOCK)/twindle_block.v lef/twindle_6t.lef $(LEF)
+	@mkdir -p $(@D)
+	LIBRARY=$* openroad -exit -no_init block/benchmark.tcl > $@.partial 2>&1 < /dev/null || \
+		{ tail -40 $@.partial; exit 1; }
+	mv $@.partial $@
+
+build/benchmark/routing.md: block/benchmark_report.tcl build/benchmark/ours/flow.log build/benchmark/kit/flow.log
+	tclsh block/benchmark_report.tcl build/benchmark
 
 # Library views
 LIBRARY := build/library
