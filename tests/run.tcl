@@ -121,6 +121,7 @@ if {[catch {
     suite table [list tclsh tests/table_test.tcl]
     suite views [list tclsh tests/views_test.tcl]
     suite block [list tclsh tests/block_test.tcl]
+    suite benchmark [list tclsh tests/benchmark_test.tcl]
     suite characterise [list tclsh tests/characterise_test.tcl]
     suite liberty [list tclsh tests/liberty_test.tcl]
     together [list \

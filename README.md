@@ -8,6 +8,7 @@ On a fresh machine with the tools below and `PDK_ROOT` set to the folder that ho
 
     make        # every view into build/: cells, primitives, benches' netlists, the routed block, the library views
     make test   # unit tests, signoff on the cells and on the primitives, and the pending list
+    make benchmark   # routing on our cells against the kit's, outside make, make test and CI
 
 `make test` ends with a line `N passed, N failed`. CI runs `bash .ci/run`, which checks the tools, installs the Debian packages it needs (make, rsync, patch, tcllib) and then runs both commands.
 
@@ -49,10 +50,26 @@ Only the sky130A kit under `$PDK_ROOT` is used: Magic's technology file and magi
 | `lib/` | Liberty at each locked corner, written by the characteriser |
 | `lef/` | the site LEF and the committed cell LEF files, written by Magic's `lef write` |
 | `benches/` | sign-off benches (`min_supply`, `hysteresis`, `kit_compare`, `nfet_iv`), the generated decks beside their generators |
-| `block/` | the routed block: netlist generator, OpenROAD flow and Magic GDS script |
+| `block/` | the routed block: netlist generator, OpenROAD flow, tap placement, tracks and power grid, Magic GDS script, and the routing benchmark with its log reader |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tcltest suites, `tests/cases/` (inputs we wrote), `tests/faults/` (deliberate test bugs as patches), `tests/misses` (cases that fail today) |
 | `doc/` | the datasheet, the design review record and the primitives' report |
+
+## Routed block
+
+The block flow (`block/flow.tcl`) places its own taps with `block/taps.tcl` instead of OpenROAD's `tapcell`, whose checkerboard leaves rows of a narrow core without a tap. Every row gets a tap, taps in a row are at most 27.6 um apart, and alternate rows are staggered by half that. The flow then reads its DEF back and fails when a row holds no tap or when a point of a row lies more than 14 um from a tap of its own row or of the neighbour row that shares the well in question.
+
+`make benchmark` places and routes the block's netlist (`build/block/twindle_block.v`) at 70% utilization twice, once on our cells and once with every cell replaced by its `sky130_fd_sc_hd` counterpart on the kit's `unithd` rows. A Schmitt cell has no counterpart, so it takes the kit cell of its function (`buf_1` or `inv_1`). Both runs use the flow's tracks, taps, power grid and router settings on one thread, each in its own folder under `build/benchmark/`, and `block/benchmark_report.tcl` writes the figures side by side to `build/benchmark/routing.md` and `routing.csv`:
+
+| Figure | Read from the OpenROAD log |
+|---|---|
+| Effective utilization | the floorplan's report |
+| Detailed router iterations | the iterations started before routing completed |
+| Violations after the first iteration | the count after iteration 0 |
+| Violations left | the count after the last iteration |
+| Valid access points | planar and via access points in the pin access summary |
+| Pins without an access point | the same summary |
+| Route time (s) | global and detailed routing, wall clock |
 
 ## Library views
 
