@@ -61,7 +61,7 @@ proc taps::place {master_name distance {prefix TAP_}} {
     return $count
 }
 
-# DEF reading. Anything we cannot read is an error, never an empty result.
+# DEF reading. What cannot be read is an error, not an empty result.
 proc taps::read_def {path} {
     if {[catch {open $path r} channel]} {error "taps: cannot read $path"}
     set text [read $channel]

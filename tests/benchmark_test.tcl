@@ -106,7 +106,7 @@ test report-files {the script writes routing.md and routing.csv} -body {
     exec [info nameofexecutable] [file join $root block benchmark_report.tcl] [file join $scratch written]
     list [llength [split [string trim [read_text [file join $scratch written routing.csv]]] \n]] \
         [string match "# Routing benchmark*| Route time (s) | 10.5 | 10.5 |*" [read_text [file join $scratch written routing.md]]]
-} -result {8 1}
+} -result {9 1}
 
 test report-refused {the script fails when one run's log is missing} -body {
     file mkdir [file join $scratch half kit]
