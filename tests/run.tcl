@@ -121,12 +121,14 @@ if {[catch {
     suite table [list tclsh tests/table_test.tcl]
     suite views [list tclsh tests/views_test.tcl]
     suite block [list tclsh tests/block_test.tcl]
+    suite benchmark [list tclsh tests/benchmark_test.tcl]
     suite characterise [list tclsh tests/characterise_test.tcl]
     suite liberty [list tclsh tests/liberty_test.tcl]
     together [list \
         signoff signoff/twindle.toml [list signoff run signoff/twindle.toml] \
         signoff signoff/primitives.toml [list signoff run signoff/primitives.toml] \
         suite primitives [list tclsh tests/primitives_test.tcl] \
+        suite taps [list tclsh tests/taps_test.tcl] \
         suite benches [list tclsh tests/bench_test.tcl] \
         suite staircase [list tclsh tests/staircase_test.tcl] \
         suite hysteresis [list tclsh tests/hysteresis_test.tcl] \
