@@ -196,7 +196,7 @@ These came from runs on the landed cells rather than from the plan: a combinatio
      - At 70% utilization a combinational design routed clean on our row, but it needed 8 router iterations and about ten times the kit's run time, with 227 violations after the first iteration against the kit's 50. Most were met1 shorts at the li1 input pins, which leave room for one mcon on one met1 track. The block flow's tap checkerboard also left 5 of 12 rows without a tap in a core 26 um wide.
      - high
      - Every input pin reaches two met1 tracks and crosses a met2 column in both flips, and the block flow places a tap in every row whatever the core's width.
-     - a package test of pin reach, a routing benchmark against the kit's cells, and a narrow-core tap test. All three come with the pin-access work and stand in ``signoff/pending``.
+     - the package tests of ``twindle::pin``, which refuse an input one track short or off every met2 column, ``tests/taps_test.tcl`` on a 9.2 um, a 20.24 um and a 100.28 um core, and ``make benchmark``. At 70% on a09b315 our row took 4 router iterations like the kit's (11 before), with 63 violations after the first against the kit's 6 (196 before), which stays in ``signoff/pending``.
    * - 15
      - Under 30 mismatch samples at 0.4 V the Schmitt inverter fell below 15% hysteresis in 8 samples at tt and 9 at ss, the lowest at 7.4%, and one nor2_1 sample needed 255 mV.
      - high
