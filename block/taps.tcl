@@ -81,6 +81,13 @@ proc taps::read_def {path} {
     }
     if {[llength $rows] == 0} {error "taps: $path has no ROW lines"}
 
+    set components [components $text $path]
+    return [dict create units $units rows $rows components $components]
+}
+
+# The COMPONENTS section, each as {name master placement}, where placement is
+# {x y orient} or empty for an unplaced component
+proc taps::components {text path} {
     # A non-greedy regexp over a whole DEF is slow in Tcl
     set start [string first "\nCOMPONENTS " $text]
     set stop [expr {$start < 0 ? -1 : [string first "\nEND COMPONENTS" $text $start]}]
@@ -107,7 +114,7 @@ proc taps::read_def {path} {
     if {[llength $components] != $declared} {
         error "taps: $path declares $declared components and holds [llength $components]"
     }
-    return [dict create units $units rows $rows components $components]
+    return $components
 }
 
 # Which well each edge of a row holds. Rows flip about their rails, so a row

@@ -151,7 +151,7 @@ These cases came up in our own runs after the reviews. Each changed the design o
 Review of the changed plan
 --------------------------
 
-Once the first cells had landed, the plan was extended with the flip-flop, the threshold-adjustable Schmitt cells, the ring-oscillator row and the fast corner, and reviewed again against small stand-in decks. These are findings 11 to 13 of that review.
+Once the first cells had landed, the plan was extended with the flip-flop, the threshold-adjustable Schmitt cells, the ring-oscillator row and the fast corner. Its second review worked concrete cases through it with small stand-in decks, and found 11 to 13.
 
 .. list-table::
    :header-rows: 1

@@ -6,6 +6,7 @@ configure -verbose {pass body error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests lib.tcl]
+source [file join $root block taps.tcl]
 
 set generator [file join $root block netlist.tcl]
 set scratch [file join $root build block test]
@@ -50,26 +51,12 @@ proc netlist_counts {path} {
 
 # Cell counts of a DEF
 proc def_components {path} {
-    set text [read_text $path]
-
-    # A non-greedy regexp over the whole DEF took over a minute in Tcl
-    set start [string first "\nCOMPONENTS " $text]
-    set stop [expr {$start < 0 ? -1 : [string first "\nEND COMPONENTS" $text $start]}]
-    if {$stop < 0 || ![regexp {^\nCOMPONENTS\s+(\d+)\s*;(.*)$} [string range $text $start [expr {$stop - 1}]] \
-            -> declared body]} {
-        error "$path has no COMPONENTS section"
-    }
     set components {}
-    foreach entry [split $body ";"] {
-        if {[string trim $entry] eq ""} continue
-        if {![regexp {^\s*-\s+(\S+)\s+(\S+)\s.*\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\S+\s*$} $entry \
-                -> name master x y]} {
-            error "$path: component is not placed or does not parse: [string trim $entry]"
-        }
+    foreach component [taps::components [read_text $path] $path] {
+        lassign $component name master placement
+        if {$placement eq ""} {error "$path: $name is not placed or does not parse"}
+        lassign $placement x y
         lappend components [list $name $master $x $y]
-    }
-    if {[llength $components] != $declared} {
-        error "$path declares $declared components and holds [llength $components]"
     }
     return $components
 }
