@@ -121,7 +121,7 @@ These cases came up in our own runs after the reviews. Each changed the design o
      - At ss_025C_0v40 the chains read 10 to 15 mV lower with gmin = 1e-16 than with 1e-15 (inv_1 130 to 120 mV, nand2_1 140 to 125 mV, nor2_1 145 to 135 mV), and at tt_025C_0v40 nand2_1 moves by one 5 mV step. The leak still sets the last few millivolts, so the figures err high, on the safe side of the 250 mV limit.
      - low
      - None yet. The plan keeps gmin = 1e-15 everywhere, and a lower value would need the characteriser and both configurations to move together.
-     - ``benches:gmin-ss_025C_0v40`` and ``benches:gmin-tt_025C_0v40``, listed misses in ``tests/misses``
+     - ``benches:gmin-ss_025C_0v40`` and ``benches:gmin-tt_025C_0v40``, listed misses in ``tests/misses``. Since the new pins (a09b315) the Schmitt hysteresis at ss_025C_0v40 also moves by 1.15 points of VDD (20.76% to 21.91%), past the 1% allowed, on the safe side, and ``hysteresis:gmin-ss_025C_0v40`` is a listed miss too.
    * - 5
      - ``signoff`` runs ngspice with ``ngbehavior=hsa``, under which every point of a ``dc`` sweep is solved afresh instead of from the last point. The Schmitt inverter's up and down sweeps then both read 160.27 mV at ss_025C_0v40, which is no hysteresis at all, where a true continuation in ngspice's own mode gives 243.23 and 160.27 mV.
      - high
