@@ -47,7 +47,7 @@ Static hysteresis as a share of the corner's supply, from quasi-static ramps of 
 | schmittinv_1 | 30.96% | 29.74% | 32.15% | 21.71% | 20.76% |
 | schmittbuf_1 | 30.94% | 29.75% | 32.15% | 21.67% | 20.85% |
 
-The limit is 15%. The extracted hysteresis is within 0.4% of the schematic's at every corner.
+The limit is 15%. The extracted hysteresis is within 0.4% of the schematic's at every corner. At ss_025C_0v40 it reads about 1.1 points higher with gmin lowered to 1e-16 S, so that figure errs low.
 
 ## Local mismatch
 
