@@ -17,7 +17,8 @@ sizing::study
 # schematic sits within one 5 mV step of it
 test bench-inv_1-ss_100C_1v60 {today's inv_1 needs 205 mV at ss_100C_1v60, within 5 mV} -body {
     set candidate [dict get $sizing::candidates inv_a]
-    lassign [sizing::supply_deck $candidate [sizing::corner ss_100C_1v60]] lines checks
+    lassign [sizing::supply_deck inv_a inv [sizing::subckt inv_a] [list [sizing::netlist $candidate]] \
+        [sizing::corner ss_100C_1v60]] lines checks
     set folder [file join $sizing::work inv_a]
     sizing::write [file join $folder deck.sp] $lines
     sizing::run_all [list $folder]

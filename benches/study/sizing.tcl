@@ -220,19 +220,17 @@ proc sizing::cell_nets {candidate input output {power vdd}} {
 }
 
 # Chains of four down the bench's staircase, written out at every level's end
-proc sizing::supply_deck {candidate corner {seed ""}} {
+proc sizing::supply_deck {name cell subckt netlists corner {seed ""}} {
     variable stages
-    set name [dict get $candidate name]
-    set cell [dict get $candidate cell]
     set lines [header "sizing: lowest supply of $name at [dict get $corner name]" $corner \
-        [expr {$seed ne ""}] $seed [list [netlist $candidate]]]
+        [expr {$seed ne ""}] $seed $netlists]
     lassign [staircase Vsup vdd [supply_levels]] source seconds
     lappend lines $source
     set others {}
     foreach {pin level} [side_inputs $cell] {dict set others $pin [expr {$level ? "vdd" : "0"}]}
     set checks {}
     foreach input {low high} start {0 vdd} {
-        lassign [chain $input [subckt $name] [ports $cell] Y $others $start \
+        lassign [chain $input $subckt [ports $cell] Y $others $start \
             [expr {$input eq "high"}] 1 $stages] more stage_checks
         lappend lines {*}$more
         lappend checks {*}$stage_checks
@@ -515,6 +513,7 @@ proc sizing::schmitt {name family pullup length pwidth larger note} {
         P1 [list $pullup A $pwidth $length] P2 [list $pullup A $pwidth $length] P3 [list $pullup Y $pwidth $length]]
     set stack {VGND N1 nx N2 Y}
     set feedback {VPWR N3 nx}
+    set pfeedback {VGND P3 px}
     switch -- [lindex $larger 0] {
         "" {}
         length {
@@ -525,48 +524,66 @@ proc sizing::schmitt {name family pullup length pwidth larger note} {
             set stack {nx N1 VGND N1 nx N2 Y}
             set feedback {VPWR N3 nx N3 VPWR}
         }
+        nfeedback {
+            set feedback {VPWR N3 nx N3 VPWR}
+        }
+        feedback {
+            set feedback {VPWR N3 nx N3 VPWR}
+            set pfeedback {VGND P3 px P3 VGND}
+        }
         default {error "sizing: no enlargement '$larger'"}
     }
     candidate $name schmittinv $family [expr {$pullup eq "ph" ? "hvt" : "svt"}] $note $roles \
-        [list $stack $feedback {VPWR P1 px P2 Y} {VGND P3 px}]
+        [list $stack $feedback {VPWR P1 px P2 Y} $pfeedback]
 }
 
-proc sizing::logic {suffix pullup nlength plength pwidth pfingers note} {
+# An inverter, nand2 and nor2 of one sizing, with n fingers of at most 0.42
+# um and p fingers of at most 0.555 um
+proc sizing::logic {suffix pullup nlength plength note args} {
+    set options [dict merge {-nwidth 0.42 -pwidth 0.55 -nfingers 1 -pfingers 1 -cells {inv nand2 nor2}} $args]
+    dict with options {}
+    set type [expr {$pullup eq "ph" ? "hvt" : "svt"}]
     set family inv_$suffix
-    set p [list $pullup A $pwidth $plength]
-    if {$pfingers == 2} {
-        set pisland {Y P VPWR P Y}
-    } else {
-        set pisland {VPWR P Y}
+    set n [list n A ${-nwidth} $nlength]
+    set p [list $pullup A ${-pwidth} $plength]
+    set nisland [expr {${-nfingers} == 2 ? {Y N VGND N Y} : {VGND N Y}}]
+    set pisland [expr {${-pfingers} == 2 ? {Y P VPWR P Y} : {VPWR P Y}}]
+    if {"inv" in ${-cells}} {
+        candidate inv_$suffix inv $family $type $note [list N $n P $p] [list $nisland $pisland]
     }
-    candidate inv_$suffix inv $family [expr {$pullup eq "ph" ? "hvt" : "svt"}] $note \
-        [list N [list n A 0.42 $nlength] P $p] [list {VGND N Y} $pisland]
-    if {$pfingers == 2} return
     foreach cell {nand2 nor2} {
-        set roles [list NA [list n A 0.42 $nlength] NB [list n B 0.42 $nlength] \
-            PA [list $pullup A $pwidth $plength] PB [list $pullup B $pwidth $plength]]
+        if {$cell ni ${-cells}} continue
+        set roles [list NA [list n A ${-nwidth} $nlength] NB [list n B ${-nwidth} $nlength] \
+            PA [list $pullup A ${-pwidth} $plength] PB [list $pullup B ${-pwidth} $plength]]
         set islands [expr {$cell eq "nand2" ? {{VGND NB m NA Y} {VPWR PA Y PB VPWR}}
                                              : {{VGND NA Y NB VGND} {VPWR PA m PB Y}}}]
-        candidate ${cell}_$suffix $cell $family [expr {$pullup eq "ph" ? "hvt" : "svt"}] $note $roles $islands
+        candidate ${cell}_$suffix $cell $family $type $note $roles $islands
     }
 }
 
 proc sizing::study {} {
     today
-    logic b ph 0.25 0.25 0.55 1 "hvt, L 0.25"
-    logic b2 ph 0.15 0.15 0.55 2 "hvt, two p fingers"
-    logic c p 0.25 0.25 0.55 1 "svt, L 0.25"
-    logic c15 p 0.15 0.15 0.55 1 "svt, L 0.15"
-    logic bp ph 0.15 0.25 0.55 1 "hvt, p L 0.25"
-    logic cp p 0.15 0.25 0.55 1 "svt, p L 0.25"
+    logic b ph 0.25 0.25 "hvt, L 0.25"
+    logic bp ph 0.15 0.25 "hvt, p L 0.25"
+    logic b2 ph 0.15 0.15 "hvt, two p fingers" -pfingers 2 -cells inv
+    logic b3 ph 0.15 0.15 "hvt, two n fingers" -nfingers 2 -cells inv
+    logic b4 ph 0.15 0.15 "hvt, p W 0.42" -pwidth 0.42
+    logic c p 0.25 0.25 "svt, L 0.25"
+    logic c15 p 0.15 0.15 "svt, L 0.15"
+    logic cp p 0.15 0.25 "svt, p L 0.25"
+    logic c4 p 0.25 0.25 "svt, L 0.25, p W 0.42" -pwidth 0.42
+    logic c6 p 0.25 0.25 "svt, L 0.25, n W 0.30" -nwidth 0.30
     schmitt schmittinv_a5 inv_a ph 0.15 0.55 {length 0.5} "today, N1 N3 L 0.5"
     schmitt schmittinv_a2 inv_a ph 0.15 0.55 fingers "today, N1 N3 two fingers"
     schmitt schmittinv_b5 inv_b ph 0.25 0.55 {length 0.5} "hvt, L 0.25, N1 N3 L 0.5"
     schmitt schmittinv_c inv_c p 0.25 0.55 {} "svt, L 0.25"
     schmitt schmittinv_c5 inv_c p 0.25 0.55 {length 0.5} "svt, L 0.25, N1 N3 L 0.5"
-    schmitt schmittinv_c2 inv_c p 0.25 0.55 fingers "svt, L 0.25, N1 N3 two fingers"
     schmitt schmittinv_c8 inv_c p 0.25 0.55 {length 0.8} "svt, L 0.25, N1 N3 L 0.8"
+    schmitt schmittinv_c2 inv_c p 0.25 0.55 fingers "svt, L 0.25, N1 N3 two fingers"
+    schmitt schmittinv_cn inv_c p 0.25 0.55 nfeedback "svt, L 0.25, N3 two fingers"
+    schmitt schmittinv_cf inv_c p 0.25 0.55 feedback "svt, L 0.25, N3 P3 two fingers"
 }
+
 
 proc sizing::main {arguments} {
     variable candidates
@@ -595,7 +612,8 @@ proc sizing::main {arguments} {
     }
     study
     set chosen [lmap name [dict keys $candidates] {expr {[string match $only $name] ? $name : [continue]}}]
-    if {[llength $chosen] == 0} {error "sizing: no candidate matches '$only'"}
+    set kits [lmap kit {kit_inv_1 kit_nand2_1 kit_nor2_1} {expr {[string match $only $kit] ? $kit : [continue]}}]
+    if {[llength $chosen] + [llength $kits] == 0} {error "sizing: no candidate matches '$only'"}
     set started [clock seconds]
 
     # Decks
@@ -606,7 +624,7 @@ proc sizing::main {arguments} {
         set folder [file join $work $name]
         foreach corner_name $corners {
             set corner [corner $corner_name]
-            lassign [supply_deck $candidate $corner] lines checks
+            lassign [supply_deck $name $cell [subckt $name] [list [netlist $candidate]] $corner] lines checks
             write [file join $folder supply_$corner_name deck.sp] $lines
             lappend runs [list $name supply $corner_name "" $checks [file join $folder supply_$corner_name]]
             if {$cell eq "schmittinv" && [dict get $corner vdd] < 1} {
@@ -617,7 +635,7 @@ proc sizing::main {arguments} {
         if {"mismatch" ni $skip} {
             set corner [corner $mismatch_corner]
             for {set seed 1} {$seed <= $samples} {incr seed} {
-                lassign [supply_deck $candidate $corner $seed] lines checks
+                lassign [supply_deck $name $cell [subckt $name] [list [netlist $candidate]] $corner $seed] lines checks
                 set here [file join $folder mismatch supply_$seed]
                 write [file join $here deck.sp] $lines
                 lappend runs [list $name mm_supply $mismatch_corner $seed $checks $here]
@@ -644,8 +662,24 @@ proc sizing::main {arguments} {
             }
         }
     }
-    # The kit's counterparts
+    # The kit's counterparts. Its schematic netlists give no junction areas.
     foreach cell {inv nand2 nor2} kit {inv_1 nand2_1 nor2_1} {
+        if {"kit_$kit" ni $kits} continue
+        set netlists [kit_subckts $kit]
+        foreach corner_name $corners {
+            set folder [file join $work kit_$kit supply_$corner_name]
+            lassign [supply_deck kit_$kit $cell sky130_fd_sc_hd__$kit $netlists [corner $corner_name]] lines checks
+            write [file join $folder deck.sp] $lines
+            lappend runs [list kit_$kit supply $corner_name "" $checks $folder]
+        }
+        if {"mismatch" ni $skip} {
+            for {set seed 1} {$seed <= $samples} {incr seed} {
+                set folder [file join $work kit_$kit mismatch supply_$seed]
+                lassign [supply_deck kit_$kit $cell sky130_fd_sc_hd__$kit $netlists [corner $mismatch_corner] $seed] lines checks
+                write [file join $folder deck.sp] $lines
+                lappend runs [list kit_$kit mm_supply $mismatch_corner $seed $checks $folder]
+            }
+        }
         if {"speed" ni $skip} {
             set netlists [kit_subckts [lsort -unique [list inv_1 $kit]]]
             foreach corner_name $speed_corners {
