@@ -573,6 +573,8 @@ proc sizing::study {} {
     logic cp p 0.15 0.25 "svt, p L 0.25"
     logic c4 p 0.25 0.25 "svt, L 0.25, p W 0.42" -pwidth 0.42
     logic c6 p 0.35 0.25 "svt, n L 0.35, p L 0.25"
+    logic c7 p 0.25 0.35 "svt, n L 0.25, p L 0.35, p W 0.42" -pwidth 0.42
+    logic c9 p 0.35 0.35 "svt, L 0.35, p W 0.42" -pwidth 0.42
     schmitt schmittinv_a5 inv_a ph 0.15 0.55 {length 0.5} "today, N1 N3 L 0.5"
     schmitt schmittinv_a2 inv_a ph 0.15 0.55 fingers "today, N1 N3 two fingers"
     schmitt schmittinv_b5 inv_b ph 0.25 0.55 {length 0.5} "hvt, L 0.25, N1 N3 L 0.5"
