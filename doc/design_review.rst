@@ -212,3 +212,474 @@ These came from runs on the landed cells rather than from the plan: a combinatio
      - medium
      - Each corner's library is named after its file (``twindle__tt_025C_1v80``) and uses the kit's units (1 ns, 1 pF).
      - ``tests/liberty_test.tcl``, which reads all five corners into one OpenSTA session with ``define_corners`` and fails on any warning, with a clashing library name as a case that must fail
+
+Sizing study
+------------
+
+The study below decides the device choice and sizes that the cells are redrawn to. It is a schematic study with the kit's models. Each candidate is an inv_1, nand2_1, nor2_1 or Schmitt inverter netlisted with the junction areas of the row's diffusion columns (0.265 um at an end, half of a shared 0.28 um column), so drain leakage is counted. Today's inv_1 keeps xschem's default 0.29 um junctions, as its schematic does. The figures are those of our benches:
+
+* Lowest supply: a chain of four at each input level, every stage within 10% of its rail, on the bench's staircase (50 mV levels to 0.5 V, 5 mV below) at the five corners.
+* Mismatch: the kit's local mismatch (``MC_MM_SWITCH=1``) at tt_025C_0v40 with seeds 1 to 30, every sample must hold 250 mV and 15% hysteresis. The table gives the least, median and greatest of the 30 samples.
+* Hysteresis: the input ramped up and back at 0.5 mV/s with a point every 0.5 mV, the output loaded by one inverter of the same family, as a share of VDD.
+* Standby current: the worst over every input level, from VPWR and VPB together, at tt 25 C with 0.4 V and 1.8 V supplies.
+* Delay and energy: the kit_compare arrangement with the cell driven by an inverter of its own family and loaded by four, at tt_025C_1v80 and tt_025C_0v40. Delay is the mean of the rising and falling output, and energy is what the cell's own supply gives over one cycle. The kit's rows use its schematic netlists (``sky130_fd_sc_hd__inv_1``, ``nand2_1``, ``nor2_1``) with its own inv_1 as driver and load.
+
+A candidate's width is estimated from its fingers. A row's length is the sum over its diffusion islands of two end columns, the gates, the shared columns between them and a 0.27 um gap, and the cell takes the whole 0.46 um sites over the longer of its two rows. This rule gives today's inv_1, nand2_1, nor2_1 and schmittinv_1 their 3, 3, 3 and 6 sites. The Schmitt inverter's devices are named as in its schematic: N1 and N2 are the n stack from VGND, N3 the feedback nfet on the stack's mid node, and P1, P2 and P3 their p counterparts.
+
+Today's sizing reproduces the benches. inv_1 needs 85, 210, 130, 85 and 130 mV at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v40 and ss_025C_0v40, where min_supply gives 85, 205, 130, 85 and 130 mV on the extracted cell. At ss_100C_1v60 the schematic's worst stage is 10.10% off its rail at 205 mV, so it fails by one 5 mV step, within the 5 mV by which the benches' schematics and extractions agree. nand2_1, nor2_1 and schmittinv_1 give exactly the datasheet's five figures, and schmittinv_1 holds 21.67% hysteresis at tt_025C_0v40 and 20.89% at ss_025C_0v40 (datasheet 21.71% and 20.76%). ngspice runs with ``ngbehavior=hsa`` as signoff runs it, because without it inv_1 reads 120 mV at ff_n40C_1v95 instead of 130. Under mismatch today's inv_1 spreads from 80 to 210 mV with a median of 135 mV, the datasheet's row for the extracted cell, and schmittinv_1 falls below 15% in 10 of our 30 samples (8 in the sign-off run on the extracted cell).
+
+The figures come from ``tclsh benches/study/sizing.tcl`` on 84e41a5, which wrote ``build/study/sizing/results.csv`` and ``results.md``. It ran 2144 decks, four at a time, in 641 s. Lowest supplies are in mV at the five corners in the order above, the mismatch columns give least / median / greatest, standby is in fA at 0.4 V and pA at 1.8 V, delay in ns at 1.8 V and us at 0.4 V, and energy in fJ at 1.8 V and 0.4 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 5 14 12 8 12 9 9 9
+
+   * - Candidate
+     - Sites
+     - Lowest supply (mV)
+     - Under mismatch (mV)
+     - Hysteresis (%)
+     - Hysteresis under mismatch (%)
+     - Standby (fA, pA)
+     - Delay (ns, us)
+     - Energy (fJ)
+   * - ``inv_a``, today: nfet 0.42/0.15, pfet_01v8_hvt 0.55/0.15
+     - 3
+     - 85, 210, 130, 85, 130
+     - 80 / 135 / 210
+     -
+     -
+     - 6.1 / 1.42
+     - 0.081 / 9.37
+     - 19.1 / 0.69
+   * - ``inv_b``, pfet_01v8_hvt, L 0.25 on both
+     - 3
+     - 285, 245, 335, 285, 305
+     - 270 / 315 / 365 (30 over 250)
+     -
+     -
+     - 79.4 / 1.42
+     - 0.153 / 174.00
+     - 26.4 / 0.97
+   * - ``inv_bp``, pfet_01v8_hvt, L 0.25 on the pfet
+     - 3
+     - 195, 215, 305, 195, 185
+     - 170 / 245 / 335 (13 over 250)
+     -
+     -
+     - 6.0 / 1.42
+     - 0.132 / 157.40
+     - 22.7 / 0.78
+   * - ``inv_b2``, pfet_01v8_hvt, two p fingers
+     - 3
+     - 75, 235, 115, 75, 145
+     - 80 / 135 / 185
+     -
+     -
+     - 6.0 / 2.84
+     - 0.079 / 9.25
+     - 28.3 / 0.97
+   * - ``inv_b3``, pfet_01v8_hvt, two n fingers
+     - 3
+     - 100, 180, 150, 100, 140
+     - 100 / 147.5 / 245
+     -
+     -
+     - 12.1 / 1.42
+     - 0.098 / 10.26
+     - 28.5 / 1.06
+   * - ``inv_b4``, pfet_01v8_hvt, p W 0.42
+     - 3
+     - 100, 205, 125, 100, 140
+     - 95 / 145 / 235
+     -
+     -
+     - 6.0 / 2.25
+     - 0.085 / 10.57
+     - 16.8 / 0.61
+   * - ``inv_c``, pfet_01v8, L 0.25 on both
+     - 3
+     - 75, 140, 130, 75, 70
+     - 70 / 102.5 / 130
+     -
+     -
+     - 79.5 / 1.37
+     - 0.148 / 5.97
+     - 27.1 / 1.10
+   * - ``inv_c15``, pfet_01v8, L 0.15
+     - 3
+     - 280, 380, 215, 280, 320
+     - 255 / 332.5 / 405 (30 over 250)
+     -
+     -
+     - 4814.0 / 59.52
+     - 0.070 / 4.57
+     - 19.3 / 8.44
+   * - ``inv_cp``, pfet_01v8, L 0.25 on the pfet
+     - 3
+     - 140, 290, 90, 140, 225
+     - 120 / 187.5 / 295 (1 over 250)
+     -
+     -
+     - 52.8 / 1.37
+     - 0.127 / 8.38
+     - 23.3 / 0.90
+   * - ``inv_c4``, pfet_01v8, L 0.25 on both, p W 0.42
+     - 3
+     - 80, 115, 110, 80, 85
+     - 70 / 105 / 135
+     -
+     -
+     - 79.5 / 2.94
+     - 0.145 / 5.54
+     - 23.8 / 0.94
+   * - ``inv_c6``, pfet_01v8, n L 0.35, p L 0.25
+     - 3
+     - 85, 130, 135, 85, 80
+     - 75 / 100 / 125
+     -
+     -
+     - 91.0 / 1.37
+     - 0.172 / 6.11
+     - 30.8 / 1.17
+   * - ``inv_c7``, pfet_01v8, n L 0.25, p L 0.35 and W 0.42
+     - 3
+     - 165, 125, 225, 165, 155
+     - 150 / 192.5 / 225
+     -
+     -
+     - 79.5 / 1.49
+     - 0.199 / 10.75
+     - 26.4 / 0.92
+   * - ``inv_c9``, pfet_01v8, L 0.35 on both, p W 0.42
+     - 3
+     - 170, 135, 225, 170, 170
+     - 160 / 195 / 220
+     -
+     -
+     - 91.0 / 1.49
+     - 0.227 / 11.25
+     - 30.1 / 1.01
+   * - ``sky130_fd_sc_hd__inv_1``, the kit's schematic, no junction areas
+     -
+     - 150, 105, 270, 150, 195
+     - 145 / 175 / 220
+     -
+     -
+     - 30.8 / 1.51
+     - 0.070 / 12.14
+     - 29.9 / 1.08
+   * - ``nand2_a``, today: nfet 0.42/0.15, pfet_01v8_hvt 0.55/0.15
+     - 3
+     - 90, 205, 135, 90, 140
+     - 85 / 142.5 / 235
+     -
+     -
+     - 6.0 / 2.84
+     - 0.093 / 11.11
+     - 19.5 / 0.70
+   * - ``nand2_b``, pfet_01v8_hvt, L 0.25 on both
+     - 4
+     - 285, 250, 335, 285, 305
+     - 275 / 310 / 380 (30 over 250)
+     -
+     -
+     - 79.4 / 2.83
+     - 0.175 / 177.80
+     - 27.1 / 0.99
+   * - ``nand2_bp``, pfet_01v8_hvt, L 0.25 on the pfet
+     - 4
+     - 195, 210, 300, 195, 190
+     - 185 / 240 / 375 (10 over 250)
+     -
+     -
+     - 6.0 / 2.83
+     - 0.146 / 162.60
+     - 23.2 / 0.81
+   * - ``nand2_b4``, pfet_01v8_hvt, p W 0.42
+     - 3
+     - 100, 195, 130, 100, 145
+     - 95 / 137.5 / 260 (1 over 250)
+     -
+     -
+     - 6.0 / 4.51
+     - 0.097 / 12.16
+     - 17.2 / 0.63
+   * - ``nand2_c``, pfet_01v8, L 0.25 on both
+     - 4
+     - 95, 195, 130, 95, 105
+     - 95 / 120 / 160
+     -
+     -
+     - 104.9 / 2.74
+     - 0.170 / 6.15
+     - 27.7 / 1.20
+   * - ``nand2_c15``, pfet_01v8, L 0.15
+     - 3
+     - 330, 440, 255, 330, 365
+     - 320 / 385 / 405 (30 over 250)
+     -
+     -
+     - 9578.0 / 119.00
+     - 0.082 / 7.15
+     - 19.8 / 15.97
+   * - ``nand2_cp``, pfet_01v8, L 0.25 on the pfet
+     - 4
+     - 185, 345, 115, 185, 270
+     - 180 / 235 / 330 (8 over 250)
+     -
+     -
+     - 104.9 / 2.74
+     - 0.142 / 10.51
+     - 23.8 / 1.01
+   * - ``nand2_c4``, pfet_01v8, L 0.25 on both, p W 0.42
+     - 4
+     - 90, 165, 110, 90, 85
+     - 90 / 117.5 / 155
+     -
+     -
+     - 85.3 / 5.87
+     - 0.165 / 5.73
+     - 24.3 / 1.02
+   * - ``nand2_c6``, pfet_01v8, n L 0.35, p L 0.25
+     - 4
+     - 90, 185, 130, 90, 95
+     - 90 / 107.5 / 140
+     -
+     -
+     - 104.9 / 2.74
+     - 0.205 / 6.36
+     - 31.5 / 1.27
+   * - ``nand2_c7``, pfet_01v8, n L 0.25, p L 0.35 and W 0.42
+     - 4
+     - 160, 130, 225, 160, 150
+     - 150 / 195 / 255 (1 over 250)
+     -
+     -
+     - 79.5 / 2.97
+     - 0.221 / 11.00
+     - 27.0 / 0.94
+   * - ``nand2_c9``, pfet_01v8, L 0.35 on both, p W 0.42
+     - 4
+     - 170, 135, 225, 170, 170
+     - 170 / 195 / 235
+     -
+     -
+     - 91.0 / 2.97
+     - 0.259 / 11.49
+     - 30.8 / 1.03
+   * - ``sky130_fd_sc_hd__nand2_1``, the kit's schematic, no junction areas
+     -
+     - 145, 105, 205, 145, 180
+     - 145 / 172.5 / 220
+     -
+     -
+     - 46.9 / 3.03
+     - 0.080 / 13.31
+     - 31.0 / 1.15
+   * - ``nor2_a``, today: nfet 0.42/0.15, pfet_01v8_hvt 0.55/0.15
+     - 3
+     - 115, 225, 170, 115, 145
+     - 115 / 175 / 270 (2 over 250)
+     -
+     -
+     - 11.5 / 1.42
+     - 0.142 / 13.01
+     - 21.7 / 0.78
+   * - ``nor2_b``, pfet_01v8_hvt, L 0.25 on both
+     - 4
+     - 330, 295, 370, 330, 350
+     - 330 / 360 / 405 (30 over 250)
+     -
+     -
+     - 158.0 / 1.42
+     - 0.300 / 400.20
+     - 29.6 / 1.15
+   * - ``nor2_bp``, pfet_01v8_hvt, L 0.25 on the pfet
+     - 4
+     - 240, 230, 345, 240, 210
+     - 235 / 297.5 / 400 (29 over 250)
+     -
+     -
+     - 11.5 / 1.42
+     - 0.260 / 343.00
+     - 25.8 / 0.86
+   * - ``nor2_b4``, pfet_01v8_hvt, p W 0.42
+     - 3
+     - 135, 220, 160, 135, 160
+     - 130 / 192.5 / 290 (5 over 250)
+     -
+     -
+     - 11.5 / 2.25
+     - 0.157 / 16.29
+     - 18.9 / 0.69
+   * - ``nor2_c``, pfet_01v8, L 0.25 on both
+     - 4
+     - 115, 140, 170, 115, 105
+     - 100 / 142.5 / 210
+     -
+     -
+     - 158.3 / 1.37
+     - 0.287 / 7.13
+     - 30.4 / 1.28
+   * - ``nor2_c15``, pfet_01v8, L 0.15
+     - 3
+     - 275, 380, 210, 275, 320
+     - 250 / 327.5 / 405 (29 over 250)
+     -
+     -
+     - 4809.0 / 59.52
+     - 0.118 / 5.19
+     - 22.2 / 7.30
+   * - ``nor2_cp``, pfet_01v8, L 0.25 on the pfet
+     - 4
+     - 140, 295, 130, 140, 225
+     - 110 / 187.5 / 300 (2 over 250)
+     -
+     -
+     - 52.8 / 1.37
+     - 0.250 / 9.58
+     - 26.6 / 0.98
+   * - ``nor2_c4``, pfet_01v8, L 0.25 on both, p W 0.42
+     - 4
+     - 115, 120, 150, 115, 120
+     - 105 / 145 / 215
+     -
+     -
+     - 158.3 / 2.94
+     - 0.288 / 6.48
+     - 26.5 / 1.15
+   * - ``nor2_c6``, pfet_01v8, n L 0.35, p L 0.25
+     - 4
+     - 120, 135, 170, 120, 120
+     - 115 / 142.5 / 190
+     -
+     -
+     - 181.5 / 1.37
+     - 0.316 / 7.36
+     - 34.0 / 1.39
+   * - ``nor2_c7``, pfet_01v8, n L 0.25, p L 0.35 and W 0.42
+     - 4
+     - 210, 170, 265, 210, 195
+     - 195 / 235 / 305 (7 over 250)
+     -
+     -
+     - 158.3 / 1.49
+     - 0.409 / 17.31
+     - 29.6 / 1.13
+   * - ``nor2_c9``, pfet_01v8, L 0.35 on both, p W 0.42
+     - 4
+     - 215, 180, 265, 215, 210
+     - 205 / 237.5 / 285 (4 over 250)
+     -
+     -
+     - 181.4 / 1.49
+     - 0.456 / 18.28
+     - 33.2 / 1.24
+   * - ``sky130_fd_sc_hd__nor2_1``, the kit's schematic, no junction areas
+     -
+     - 195, 155, 315, 195, 240
+     - 195 / 215 / 260 (1 over 250)
+     -
+     -
+     - 61.6 / 1.51
+     - 0.120 / 22.05
+     - 34.2 / 1.27
+   * - ``schmittinv_a``, today: nfet 0.42/0.15, pfet_01v8_hvt 0.55/0.15
+     - 6
+     - 80, 220, 140, 80, 145
+     - 85 / 137.5 / 205
+     - 21.67, 20.89
+     - 7.40 / 18.96 / 26.92 (10 under 15)
+     - 10.9 / 1.58
+     - 0.217 / 19.05
+     - 38.1 / 1.19
+   * - ``schmittinv_a5``, today's devices, N1 and N3 at L 0.5
+     - 7
+     - 80, 210, 140, 80, 135
+     - 85 / 110 / 175
+     - 22.64, 21.88
+     - 16.17 / 21.95 / 27.67
+     - 75.8 / 1.65
+     - 0.263 / 16.80
+     - 35.0 / 1.90
+   * - ``schmittinv_a2``, today's devices, N1 and N3 in two fingers
+     - 7
+     - 80, 215, 140, 80, 140
+     - 80 / 120 / 180
+     - 22.51, 21.7
+     - 10.86 / 20.97 / 27.59 (3 under 15)
+     - 16.9 / 1.61
+     - 0.221 / 18.62
+     - 50.8 / 1.38
+   * - ``schmittinv_b5``, pfet_01v8_hvt, L 0.25, N1 and N3 at L 0.5
+     - 7
+     - 180, 210, 310, 180, 205
+     - 180 / 202.5 / 235
+     - 21.37, 21.23
+     - 17.09 / 20.79 / 23.17
+     - 74.1 / 1.55
+     - 0.501 / 533.70
+     - 47.2 / 3.22
+   * - ``schmittinv_c``, pfet_01v8, L 0.25
+     - 6
+     - 75, 120, 105, 75, 75
+     - 75 / 105 / 135
+     - 21.8, 21.68
+     - 15.58 / 21.65 / 26.18
+     - 130.2 / 1.70
+     - 0.434 / 9.85
+     - 54.0 / 2.09
+   * - ``schmittinv_c5``, pfet_01v8, L 0.25, N1 and N3 at L 0.5
+     - 7
+     - 75, 120, 105, 75, 75
+     - 75 / 90 / 125
+     - 21.5, 21.97
+     - 14.93 / 20.88 / 25.72 (1 under 15)
+     - 124.3 / 1.58
+     - 0.486 / 10.24
+     - 48.8 / 2.00
+   * - ``schmittinv_c8``, pfet_01v8, L 0.25, N1 and N3 at L 0.8
+     - 9
+     - 75, 120, 105, 75, 75
+     - 75 / 90 / 125
+     - 21.46, 22.03
+     - 14.66 / 21.04 / 25.19 (1 under 15)
+     - 122.0 / 1.57
+     - 0.554 / 10.38
+     - 50.0 / 2.02
+   * - ``schmittinv_c2``, pfet_01v8, L 0.25, N1 and N3 in two fingers
+     - 9
+     - 75, 115, 105, 75, 75
+     - 70 / 95 / 135
+     - 22.68, 22.58
+     - 16.47 / 22.02 / 27.00
+     - 209.6 / 1.91
+     - 0.442 / 10.08
+     - 72.4 / 2.74
+   * - ``schmittinv_cn``, pfet_01v8, L 0.25, N3 in two fingers
+     - 7
+     - 85, 130, 100, 85, 85
+     - 90 / 117.5 / 170
+     - 23.76, 23.7
+     - 13.83 / 23.14 / 28.11 (1 under 15)
+     - 209.6 / 1.91
+     - 0.464 / 10.19
+     - 63.6 / 2.44
+   * - ``schmittinv_cf``, pfet_01v8, L 0.25, N3 and P3 in two fingers
+     - 7
+     - 90, 125, 105, 90, 90
+     - 90 / 115 / 165
+     - 25.96, 25.73
+     - 17.11 / 26.16 / 29.68
+     - 211.4 / 2.93
+     - 0.512 / 11.03
+     - 70.2 / 2.82
+
+The library takes pfet_01v8 pull-ups, and L = 0.25 um on every device. inv_1, nand2_1 and nor2_1 take a 0.42 um pfet beside the 0.42 um nfet (``*_c4``), in 3, 4 and 4 sites. With the 0.55 um pfet of today's cells they need 20 to 30 mV more at ss_100C_1v60, and 0.42 um is the narrowest width that the kit's models bin. Against the kit's extracted cells in the datasheet's kit comparison on a09b315 (inv_1 135, 145, 210, 135 and 170 mV, nand2_1 135, 150, 210, 135 and 170 mV, nor2_1 180, 170, 250, 180 and 210 mV), inv_1 and nor2_1 now work at a lower supply at every corner, by 30 and 50 mV at ss_100C_1v60. nand2_1 improves from 205 to 165 mV there but stays 15 mV behind the kit's 150 mV, and leads at the other four corners. Under mismatch no sample needs more than 215 mV, where today's nor2_1 needs 270 mV in 2 of 30. The price is standby current. At tt_025C_0v40 the cells draw 13 to 14 times today's current (79 to 158 fA), and 2 times at 1.8 V. They are 2.1 to 2.4 times slower than the kit's cells at tt_025C_1v80 and 2.2 to 3.4 times faster at tt_025C_0v40, and take less energy than the kit's at both.
+
+No candidate with the hvt pull-up reaches the kit at ss_100C_1v60. The best inv_1 needs 180 mV there (two n fingers), and the best nand2_1 and nor2_1 need 195 and 220 mV (pfet 0.42 um wide). A longer hvt pfet loses at 25 C, where it needs 285 mV with L = 0.25 um on both devices. A pfet_01v8 at L = 0.15 um leaks so much that the cells need 275 to 330 mV at tt_025C_0v40. A pfet at L = 0.35 um brings nand2_1 to 130 mV at ss_100C_1v60, but every cell then needs 160 mV or more at tt_025C_0v40 and 225 mV or more at ff_n40C_1v95.
+
+schmittinv_1 takes the same devices with N3 and P3 in two fingers each (``schmittinv_cf``), in 7 sites. All 30 samples hold at least 17.11% hysteresis, and its lowest supply is at most 125 mV at every corner and 165 mV under mismatch. The 6-site cell with L = 0.25 um alone (``schmittinv_c``) also holds in every sample, but by only 0.58 points (15.58%), so we take the larger feedback pair for margin. Longer N1 and N3 with the pfet_01v8 pull-up lower the median hysteresis, and one sample then falls below 15%. With the hvt pull-up, N1 and N3 at L = 0.5 um hold 16.17% but keep 210 mV at ss_100C_1v60. schmittbuf_1 has the same input stage, so it takes the same sizing with inv_1's devices at its output. It was not simulated in this study. Once the row cells use pfet_01v8, the hvtp band goes away from every one of them as they are redrawn.
+
+``tests/sizing_test.tcl`` holds the study's readers and rules (the ngspice figures and level tables, the lowest-supply rule around the 10% line, the spread, the site rule against today's cells) and runs in the test suite. ``tests/sizing_study_test.tcl`` simulates today's inv_1 at ss_100C_1v60 against min_supply's 205 mV and is run by hand, because it needs ngspice.
