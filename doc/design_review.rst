@@ -228,7 +228,7 @@ A candidate's width is estimated from its fingers. A row's length is the sum ove
 
 Today's sizing reproduces the benches. inv_1 needs 85, 210, 130, 85 and 130 mV at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v40 and ss_025C_0v40, where min_supply gives 85, 205, 130, 85 and 130 mV on the extracted cell. At ss_100C_1v60 the schematic's worst stage is 10.10% off its rail at 205 mV, so it fails by one 5 mV step, within the 5 mV by which the benches' schematics and extractions agree. nand2_1, nor2_1 and schmittinv_1 give exactly the datasheet's five figures, and schmittinv_1 holds 21.67% hysteresis at tt_025C_0v40 and 20.89% at ss_025C_0v40 (datasheet 21.71% and 20.76%). ngspice runs with ``ngbehavior=hsa`` as signoff runs it, because without it inv_1 reads 120 mV at ff_n40C_1v95 instead of 130. Under mismatch today's inv_1 spreads from 80 to 210 mV with a median of 135 mV, the datasheet's row for the extracted cell, and schmittinv_1 falls below 15% in 10 of our 30 samples (8 in the sign-off run on the extracted cell).
 
-The figures come from ``tclsh benches/study/sizing.tcl`` on 84e41a5, which wrote ``build/study/sizing/results.csv`` and ``results.md``. It ran 2144 decks, four at a time, in 641 s. Lowest supplies are in mV at the five corners in the order above, the mismatch columns give least / median / greatest, standby is in fA at 0.4 V and pA at 1.8 V, delay in ns at 1.8 V and us at 0.4 V, and energy in fJ at 1.8 V and 0.4 V.
+The figures come from ``tclsh benches/study/sizing.tcl`` on af12aab, which wrote ``build/study/sizing/results.csv`` and ``results.md``. It ran 2144 decks, four at a time, in 668 s, and gave every figure of the run on 84e41a5 again. Lowest supplies are in mV at the five corners in the order above, the mismatch columns give least / median / greatest, standby is in fA at 0.4 V and pA at 1.8 V, delay in ns at 1.8 V and us at 0.4 V, and energy in fJ at 1.8 V and 0.4 V.
 
 .. list-table::
    :header-rows: 1
