@@ -224,7 +224,7 @@ The study below decides the device choice and sizes that the cells are redrawn t
 * Standby current: the worst over every input level, from VPWR and VPB together, at tt 25 C with 0.4 V and 1.8 V supplies.
 * Delay and energy: the kit_compare arrangement with the cell driven by an inverter of its own family and loaded by four, at tt_025C_1v80 and tt_025C_0v40. Delay is the mean of the rising and falling output, and energy is what the cell's own supply gives over one cycle. The kit's rows use its schematic netlists (``sky130_fd_sc_hd__inv_1``, ``nand2_1``, ``nor2_1``) with its own inv_1 as driver and load.
 
-A candidate's width is estimated from its fingers. A row's length is the sum over its diffusion islands of two end columns, the gates, the shared columns between them and a 0.27 um gap, and the cell takes the whole 0.46 um sites over the longer of its two rows. This rule gives today's inv_1, nand2_1, nor2_1 and schmittinv_1 their 3, 3, 3 and 6 sites. The Schmitt inverter's devices are named as in its schematic: N1 and N2 are the n stack from VGND, N3 the feedback nfet on the stack's mid node, and P1, P2 and P3 their p counterparts.
+A candidate's width is estimated from its fingers. A row's length is the sum over its diffusion islands of two end columns, the gates, the shared columns between them and a 0.27 um gap, and the cell takes the whole 0.46 um sites over the longer of its two rows. This rule gives today's inv_1, nand2_1, nor2_1 and schmittinv_1 their 3, 3, 3 and 6 sites. In the Schmitt inverter, N1 and N2 are the n stack from VGND (M1 and M2 in its schematic), N3 is the feedback nfet on the stack's mid node (M3), and P1, P2 and P3 are their p counterparts (M4 to M6).
 
 Today's sizing reproduces the benches. inv_1 needs 85, 210, 130, 85 and 130 mV at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v40 and ss_025C_0v40, where min_supply gives 85, 205, 130, 85 and 130 mV on the extracted cell. At ss_100C_1v60 the schematic's worst stage is 10.10% off its rail at 205 mV, so it fails by one 5 mV step, within the 5 mV by which the benches' schematics and extractions agree. nand2_1, nor2_1 and schmittinv_1 give exactly the datasheet's five figures, and schmittinv_1 holds 21.67% hysteresis at tt_025C_0v40 and 20.89% at ss_025C_0v40 (datasheet 21.71% and 20.76%). ngspice runs with ``ngbehavior=hsa`` as signoff runs it, because without it inv_1 reads 120 mV at ff_n40C_1v95 instead of 130. Under mismatch today's inv_1 spreads from 80 to 210 mV with a median of 135 mV, the datasheet's row for the extracted cell, and schmittinv_1 falls below 15% in 10 of our 30 samples (8 in the sign-off run on the extracted cell).
 
@@ -676,7 +676,7 @@ The figures come from ``tclsh benches/study/sizing.tcl`` on af12aab, which wrote
      - 0.512 / 11.03
      - 70.2 / 2.82
 
-The library takes pfet_01v8 pull-ups, and L = 0.25 um on every device. inv_1, nand2_1 and nor2_1 take a 0.42 um pfet beside the 0.42 um nfet (``*_c4``), in 3, 4 and 4 sites. With the 0.55 um pfet of today's cells they need 20 to 30 mV more at ss_100C_1v60, and 0.42 um is the narrowest width that the kit's models bin. Against the kit's extracted cells in the datasheet's kit comparison on a09b315 (inv_1 135, 145, 210, 135 and 170 mV, nand2_1 135, 150, 210, 135 and 170 mV, nor2_1 180, 170, 250, 180 and 210 mV), inv_1 and nor2_1 now work at a lower supply at every corner, by 30 and 50 mV at ss_100C_1v60. nand2_1 improves from 205 to 165 mV there but stays 15 mV behind the kit's 150 mV, and leads at the other four corners. Under mismatch no sample needs more than 215 mV, where today's nor2_1 needs 270 mV in 2 of 30. The price is standby current. At tt_025C_0v40 the cells draw 13 to 14 times today's current (79 to 158 fA), and 2 times at 1.8 V. They are 2.1 to 2.4 times slower than the kit's cells at tt_025C_1v80 and 2.2 to 3.4 times faster at tt_025C_0v40, and take less energy than the kit's at both.
+The library takes pfet_01v8 pull-ups, and L = 0.25 um on every device. inv_1, nand2_1 and nor2_1 take a 0.42 um pfet beside the 0.42 um nfet (``*_c4``), in 3, 4 and 4 sites. With the 0.55 um pfet of today's cells they need 20 to 30 mV more at ss_100C_1v60, and 0.42 um is the narrowest width that the kit's models bin. Against the kit's extracted cells in the datasheet's kit comparison on a09b315 (inv_1 135, 145, 210, 135 and 170 mV, nand2_1 135, 150, 210, 135 and 170 mV, nor2_1 180, 170, 250, 180 and 210 mV), inv_1 and nor2_1 now work at a lower supply at every corner, by 30 and 50 mV at ss_100C_1v60. nand2_1 improves from 205 to 165 mV there but stays 15 mV behind the kit's 150 mV, and leads at the other four corners. Under mismatch no sample needs more than 215 mV, where today's nor2_1 needs more than 250 mV in 2 of 30 samples (270 mV at worst). The price is standby current. At tt_025C_0v40 the cells draw 13 to 14 times today's current (79 to 158 fA), and 2 times at 1.8 V. They are 2.1 to 2.4 times slower than the kit's cells at tt_025C_1v80 and 2.2 to 3.4 times faster at tt_025C_0v40, and take less energy than the kit's at both.
 
 No candidate with the hvt pull-up reaches the kit at ss_100C_1v60. The best inv_1 needs 180 mV there (two n fingers), and the best nand2_1 and nor2_1 need 195 and 220 mV (pfet 0.42 um wide). A longer hvt pfet loses at 25 C, where it needs 285 mV with L = 0.25 um on both devices. A pfet_01v8 at L = 0.15 um leaks so much that the cells need 275 to 330 mV at tt_025C_0v40. A pfet at L = 0.35 um brings nand2_1 to 130 mV at ss_100C_1v60, but every cell then needs 160 mV or more at tt_025C_0v40 and 225 mV or more at ff_n40C_1v95.
 
