@@ -682,4 +682,4 @@ No candidate with the hvt pull-up reaches the kit at ss_100C_1v60. The best inv_
 
 schmittinv_1 takes the same devices with N3 and P3 in two fingers each (``schmittinv_cf``), in 7 sites. All 30 samples hold at least 17.11% hysteresis, and its lowest supply is at most 125 mV at every corner and 165 mV under mismatch. The 6-site cell with L = 0.25 um alone (``schmittinv_c``) also holds in every sample, but by only 0.58 points (15.58%), so we take the larger feedback pair for margin. Longer N1 and N3 with the pfet_01v8 pull-up lower the median hysteresis, and one sample then falls below 15%. With the hvt pull-up, N1 and N3 at L = 0.5 um hold 16.17% but keep 210 mV at ss_100C_1v60. schmittbuf_1 has the same input stage, so it takes the same sizing with inv_1's devices at its output. It was not simulated in this study. Once the row cells use pfet_01v8, the hvtp band goes away from every one of them as they are redrawn.
 
-``tests/sizing_test.tcl`` holds the study's readers and rules (the ngspice figures and level tables, the lowest-supply rule around the 10% line, the spread, the site rule against today's cells) and runs in the test suite. ``tests/sizing_study_test.tcl`` simulates today's inv_1 at ss_100C_1v60 against min_supply's 205 mV and is run by hand, because it needs ngspice.
+``tests/sizing_test.tcl`` holds the study's readers and rules (the ngspice figures and level tables, the lowest-supply rule around the 10% line, the spread, the site rule against today's cells) and runs in the test suite. ``tests/sizing_study_test.tcl`` simulates today's inv_1 at ss_100C_1v60 against min_supply's 205 mV, also in the test suite.

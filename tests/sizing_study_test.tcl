@@ -1,4 +1,4 @@
-# The study against the bench, by simulation, so it stays out of tests/run.tcl
+# The sizing study against the bench, by simulation
 
 package require tcltest
 namespace import ::tcltest::*
