@@ -7,6 +7,7 @@ configure -verbose {pass body error}
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests lib.tcl]
 source [file join $root tcl cells.tcl]
+source [file join $root benches study sizing.tcl]
 cd $root
 
 set corner tt_025C_0v40
@@ -124,31 +125,9 @@ proc log_values {path pattern} {
 
 # Our own ngspice runs
 
-# The files of one section of the kit's combined model library. ngspice
-# takes about 9 s over '.lib FILE tt' and a fraction of a second over the
-# section's own includes, so we include those directly.
+# The kit's section without mismatch, read as the sizing study reads it
 proc kit_models {process} {
-    global env
-    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set lines {}
-    set inside 0
-    foreach line [split [read_text $library] \n] {
-        set line [string trim $line]
-        if {[regexp {^\.lib\s+(\S+)$} $line -> section] && $section eq $process} {
-            set inside 1
-            continue
-        }
-        if {!$inside} continue
-        if {[regexp {^\.endl\M} $line]} {
-            if {![llength [lsearch -all -glob $lines .include*]]} {error "section $process of $library includes nothing"}
-            return $lines
-        }
-        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
-            set line ".include \"[file join [file dirname $library] $path]\""
-        }
-        if {$line ne "" && [string index $line 0] ne "*"} {lappend lines $line}
-    }
-    error "$library has no whole section $process"
+    return [sizing::kit_models $process 0]
 }
 
 proc spice_header {title corner netlists} {

@@ -59,6 +59,9 @@ proc sizing::kit_models {process mismatch} {
         if {!$inside} continue
         if {[regexp {^\.endl\M} $line]} {
             if {$mismatch && !$switched} {error "sizing: section $process of $library has no MC_MM_SWITCH"}
+            if {[llength [lsearch -all -glob $lines .include*]] == 0} {
+                error "sizing: section $process of $library includes nothing"
+            }
             return $lines
         }
         if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
