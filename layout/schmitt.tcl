@@ -6,14 +6,14 @@ proc draw_schmitt_stage {} {
     # Input stack: VGND, nx, Y below and VPWR, px, Y above, both gates on A
     set n [twindle::mos {device nfet_01v8 w 0.42 l 0.15 nf 2 x 0.135 y 0.235 row 1 gate top gate_x 0.04
         columns {{li h} {bottom 0.1} {bottom 0.1}}}]
-    set p [twindle::mos {device pfet_01v8_hvt w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none
+    set p [twindle::mos {device pfet_01v8 w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none
         endcap_bottom 0.155 columns {{li h bottom 0.195} {top 0.1} {top 0.1}}}]
 
     # Feedback pair on its own diffusion: nx' and VPWR below, px' and VGND above,
     # one gate on Y. Their left contacts stay clear of Y's gate contact between them.
     set feedback_n [twindle::mos {device nfet_01v8 w 0.42 l 0.15 x 1.515 y 0.235 row 1 gate top gate_x 0.04
         columns {{bottom 0.1 top 0.14} {bottom 0.1}}}]
-    set feedback_p [twindle::mos {device pfet_01v8_hvt w 0.55 l 0.15 x 1.515 y 1.25 row 1 gate none
+    set feedback_p [twindle::mos {device pfet_01v8 w 0.55 l 0.15 x 1.515 y 1.25 row 1 gate none
         endcap_bottom 0.155 columns {{bottom 0.095 top 0.1} {li h}}}]
 
     set columns_n [dict get $n columns]

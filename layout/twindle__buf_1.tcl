@@ -9,7 +9,7 @@ set source {li h width 0.65}
 set n [twindle::mos [dict create device nfet_01v8 w 0.42 l 0.15 nf 2 x 0.135 y 0.235 row 1 gate top \
     groups {a n1} gate_x {a 0.415 n1 0.895} \
     columns [list {bottom 0.1} $source {bottom 0.1}]]]
-set p [twindle::mos [dict create device pfet_01v8_hvt w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none \
+set p [twindle::mos [dict create device pfet_01v8 w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none \
     endcap_bottom 0.155 columns [list {top 0.1} {li h width 0.65 bottom 0.195} {top 0.1}]]]
 set columns_n [dict get $n columns]
 set columns_p [dict get $p columns]

@@ -1,10 +1,10 @@
-# twindle__inv_1: nfet_01v8 pull-down and pfet_01v8_hvt pull-up on three sites
+# twindle__inv_1: nfet_01v8 pull-down and pfet_01v8 pull-up on three sites
 
 twindle::row_cell {name twindle__inv_1 sites 3}
 
 set n [twindle::mos {device nfet_01v8 w 0.42 l 0.15 x 0.18 y 0.235 row 1 gate top gate_x 0.04
     columns {{li h} {bottom 0.1}}}]
-set p [twindle::mos {device pfet_01v8_hvt w 0.55 l 0.15 x 0.18 y 1.25 row 1 gate none
+set p [twindle::mos {device pfet_01v8 w 0.55 l 0.15 x 0.18 y 1.25 row 1 gate none
     endcap_bottom 0.155 columns {{li h bottom 0.195} {top 0.1}}}]
 
 # Sources to the rails

@@ -1,4 +1,4 @@
-# twindle__nand2_1: series nfet_01v8 pull-down and parallel pfet_01v8_hvt pull-up on three sites
+# twindle__nand2_1: series nfet_01v8 pull-down and parallel pfet_01v8 pull-up on three sites
 
 twindle::row_cell {name twindle__nand2_1 sites 3}
 
@@ -9,7 +9,7 @@ twindle::row_cell {name twindle__nand2_1 sites 3}
 set n [twindle::mos {device nfet_01v8 w 0.42 l 0.15 nf 2 x 0.135 y 0.235 row 1 gate top
     groups {b a} gate_x {b 0.04 a 0.9}
     columns {{li h} {contact 0 width 0.28} {bottom 0.1 top 0.14}}}]
-set p [twindle::mos {device pfet_01v8_hvt w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none
+set p [twindle::mos {device pfet_01v8 w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none
     endcap_bottom 0.155 columns {{li h bottom 0.195} {top 0.1} {li h bottom 0.195}}}]
 set columns_n [dict get $n columns]
 set columns_p [dict get $p columns]

@@ -1,4 +1,4 @@
-# twindle__nor2_1: parallel nfet_01v8 pull-down and series pfet_01v8_hvt pull-up on three sites
+# twindle__nor2_1: parallel nfet_01v8 pull-down and series pfet_01v8 pull-up on three sites
 
 twindle::row_cell {name twindle__nor2_1 sites 3}
 
@@ -7,7 +7,7 @@ twindle::row_cell {name twindle__nor2_1 sites 3}
 set n [twindle::mos {device nfet_01v8 w 0.42 l 0.15 nf 2 x 0.135 y 0.235 row 1 gate top
     groups {a b} gate_x {a 0.04 b 0.9}
     columns {{li h} {bottom 0.1} {li h}}}]
-set p [twindle::mos {device pfet_01v8_hvt w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none
+set p [twindle::mos {device pfet_01v8 w 0.55 l 0.15 nf 2 x 0.135 y 1.25 row 1 gate none
     endcap_bottom 0.155 columns {{li h bottom 0.195} {contact 0 width 0.28} {li h bottom 0.195 top 0.1}}}]
 set columns_n [dict get $n columns]
 set columns_p [dict get $p columns]

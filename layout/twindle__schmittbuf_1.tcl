@@ -11,7 +11,7 @@ set x0 2.705
 set gate_x [expr {[lindex [dict get $stage feedback_n gate_contacts] 0 0] - $x0}]
 set inverter_n [twindle::mos [dict create device nfet_01v8 w 0.42 l 0.15 x $x0 y 0.235 row 1 gate top gate_x $gate_x \
     columns {{li h} {bottom 0.1}}]]
-set inverter_p [twindle::mos [dict create device pfet_01v8_hvt w 0.55 l 0.15 x $x0 y 1.25 row 1 gate none \
+set inverter_p [twindle::mos [dict create device pfet_01v8 w 0.55 l 0.15 x $x0 y 1.25 row 1 gate none \
     endcap_bottom 0.155 columns {{li h} {top 0.1}}]]
 set columns_inverter_n [dict get $inverter_n columns]
 set columns_inverter_p [dict get $inverter_p columns]

@@ -1,4 +1,4 @@
-# twindle__tiehi_1: HI from a pfet_01v8_hvt whose gate an nfet_01v8 holds low, on three sites
+# twindle__tiehi_1: HI from a pfet_01v8 whose gate an nfet_01v8 holds low, on three sites
 
 twindle::row_cell {name twindle__tiehi_1 sites 3}
 
@@ -6,7 +6,7 @@ twindle::row_cell {name twindle__tiehi_1 sites 3}
 # with each gate contact over the far side of its own device
 set n [twindle::mos {device nfet_01v8 w 0.42 l 0.15 x 0.135 y 0.235 row 1 gate top gate_x 0.04
     columns {{li h} {bottom 0.1}}}]
-set p [twindle::mos {device pfet_01v8_hvt w 0.42 l 0.15 x 0.565 y 1.25 row 1 gate bottom gate_x 0.47
+set p [twindle::mos {device pfet_01v8 w 0.42 l 0.15 x 0.565 y 1.25 row 1 gate bottom gate_x 0.47
     columns {{top 0.1} {li h}}}]
 set columns_n [dict get $n columns]
 set columns_p [dict get $p columns]

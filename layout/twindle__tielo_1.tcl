@@ -1,10 +1,10 @@
-# twindle__tielo_1: LO from an nfet_01v8 whose gate a pfet_01v8_hvt holds high, on three sites
+# twindle__tielo_1: LO from an nfet_01v8 whose gate a pfet_01v8 holds high, on three sites
 
 twindle::row_cell {name twindle__tielo_1 sites 3}
 
 # The pfet (gate LO, drain y) sits left and the nfet (gate y, drain LO) right,
 # with each gate contact over the far side of its own device
-set p [twindle::mos {device pfet_01v8_hvt w 0.42 l 0.15 x 0.135 y 1.25 row 1 gate bottom gate_x 0.04
+set p [twindle::mos {device pfet_01v8 w 0.42 l 0.15 x 0.135 y 1.25 row 1 gate bottom gate_x 0.04
     columns {{li h} {top 0.1}}}]
 set n [twindle::mos {device nfet_01v8 w 0.42 l 0.15 x 0.565 y 0.235 row 1 gate top gate_x 0.47
     columns {{bottom 0.1} {li h}}}]

@@ -75,11 +75,19 @@ test n-finger-fits {an n finger as tall as its band} -body {
 } -result accepted
 
 test p-finger-too-tall {a p finger 5 nm taller than its band} -body {
-    refused {twindle::mos {device pfet_01v8_hvt w 0.56 y 1.25 row 1 gate bottom}} {*above the row's p-device band (1.805 um)*}
+    refused {twindle::mos {device pfet_01v8 w 0.56 y 1.25 row 1 gate bottom}} {*above the row's p-device band (1.805 um)*}
 } -result refused
 
 test p-finger-fits {a p finger as tall as its band} -body {
-    accepted {twindle::mos {device pfet_01v8_hvt w 0.555 y 1.25 row 1 gate bottom}}
+    accepted {twindle::mos {device pfet_01v8 w 0.555 y 1.25 row 1 gate bottom}}
+} -result accepted
+
+test hvt-in-row {an hvt pfet in a row cell, which carries no hvtp} -body {
+    refused {twindle::mos {device pfet_01v8_hvt w 0.42 y 1.25 row 1 gate bottom}} {*pfet_01v8_hvt has no place in a row cell*hvtp.4*0.36 um*}
+} -result refused
+
+test hvt-outside-row {an hvt pfet outside the row keeps its own hvtp} -body {
+    accepted {twindle::mos {device pfet_01v8_hvt w 0.42 y 1.25 gate bottom}}
 } -result accepted
 
 test n-finger-below-band {an n finger 5 nm into the rail keep-out} -body {
@@ -237,6 +245,10 @@ test ring-ntap-well {an ntap ring brings its nwell} -body {
 test frame-no-sites {a frame of no sites} -body {
     list [catch {twindle::row_cell {name twindle_frame sites 0}} message] $message
 } -match glob -result {1 {*sites = '0' is not a whole number of at least 1*}}
+
+test frame-no-hvtp {the frame has no hvtp band to ask for} -body {
+    list [catch {twindle::row_cell {name twindle_frame sites 1 hvtp 1}} message] $message
+} -match glob -result {1 {*row_cell has no parameter 'hvtp'*}}
 
 # Gate contact order
 test gate-order {gate contact positions in both orders} -body {

@@ -15,12 +15,12 @@ C {lab_pin.sym} 20 170 0 0 {name=l1 lab=n1}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 230 0 0 {name=l3 lab=VGND}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2
 W=0.55
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=VPWR}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=A}
@@ -37,12 +37,12 @@ C {lab_pin.sym} 220 170 0 0 {name=l9 lab=X}
 C {lab_pin.sym} 180 200 0 0 {name=l10 lab=n1}
 C {lab_pin.sym} 220 230 0 0 {name=l11 lab=VGND}
 C {lab_pin.sym} 220 200 0 0 {name=l12 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M4
 W=0.55
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=VPWR}
 C {lab_pin.sym} 180 0 0 0 {name=l14 lab=n1}

@@ -11,12 +11,12 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M2
 W=0.55
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l1 lab=A}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=A}

@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 370 0 0 {name=l5 lab=m}
 C {lab_pin.sym} -20 400 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 20 430 0 0 {name=l7 lab=VGND}
 C {lab_pin.sym} 20 400 0 0 {name=l8 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3
 ad=0.077
 pd=0.83
 as=0.14575
@@ -44,13 +44,13 @@ W=0.55
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=VPWR}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=A}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=Y}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 0 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M4
 ad=0.077
 pd=0.83
 as=0.14575
@@ -59,7 +59,7 @@ W=0.55
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l13 lab=VPWR}
 C {lab_pin.sym} 180 0 0 0 {name=l14 lab=B}

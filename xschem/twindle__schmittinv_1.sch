@@ -50,7 +50,7 @@ C {lab_pin.sym} 220 270 0 0 {name=l9 lab=VPWR}
 C {lab_pin.sym} 180 300 0 0 {name=l10 lab=Y}
 C {lab_pin.sym} 220 330 0 0 {name=l11 lab=nx}
 C {lab_pin.sym} 220 300 0 0 {name=l12 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -200 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M4
 ad=0.077
 pd=0.83
 as=0.14575
@@ -59,13 +59,13 @@ W=0.55
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l13 lab=VPWR}
 C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=A}
 C {lab_pin.sym} 20 -170 0 0 {name=l15 lab=px}
 C {lab_pin.sym} 20 -200 0 0 {name=l16 lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M5
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M5
 ad=0.14575
 pd=1.63
 as=0.077
@@ -74,13 +74,13 @@ W=0.55
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=px}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=A}
 C {lab_pin.sym} 20 30 0 0 {name=l19 lab=Y}
 C {lab_pin.sym} 20 0 0 0 {name=l20 lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -100 0 0 {name=M6
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M6
 ad=0.14575
 pd=1.63
 as=0.14575
@@ -89,7 +89,7 @@ W=0.55
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 0 {name=l21 lab=px}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 lab=Y}

@@ -15,12 +15,12 @@ C {lab_pin.sym} 20 170 0 0 {name=l17 lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=HI}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=VGND}
 C {lab_pin.sym} 20 200 0 0 {name=l20 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2
 W=0.42
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l21 lab=VPWR}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=x}

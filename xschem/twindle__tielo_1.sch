@@ -15,12 +15,12 @@ C {lab_pin.sym} 20 170 0 0 {name=l25 lab=LO}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=VGND}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 0 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2
 W=0.42
 L=0.15
 nf=1
 mult=1
-model=pfet_01v8_hvt
+model=pfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l29 lab=VPWR}
 C {lab_pin.sym} -20 0 0 0 {name=l30 lab=LO}

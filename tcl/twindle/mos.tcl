@@ -94,6 +94,13 @@ proc twindle::mos {{given {}}} {
     # Row bands
     if {$row} {
         row_check $procname
+
+        # hvtp.4 keeps every pfet_01v8 gate 0.36 um from hvtp, and a
+        # neighbour's gate can sit 0.135 um from the cell edge
+        if {$device eq "pfet_01v8_hvt"} {
+            error "twindle: $procname device pfet_01v8_hvt has no place in a row cell, because the row carries\
+                no hvtp and hvtp.4 keeps its neighbours' pfet_01v8 gates [um [rule_nm hvtp.4]] um from any"
+        }
         if {$polarity eq "n"} {
             set band_low [row_nm ndiff_bottom]
             set band_high [row_nm ndiff_top]

@@ -26,7 +26,6 @@ proc twindle::row_check {procname {plan {}}} {
         "nsdm enclosure of ndiff" [expr {$value(nsdm_top) - $value(ndiff_top)}] nsdm.5a [rule_nm nsdm.5a] \
         "ndiff to nwell" [expr {$value(nwell_bottom) - $value(ndiff_top)}] difftap.9 [rule_nm difftap.9] \
         "nwell enclosure of pdiff" [expr {$value(pdiff_bottom) - $value(nwell_bottom)}] difftap.8 [rule_nm difftap.8] \
-        "hvtp enclosure of pdiff" [expr {$value(pdiff_bottom) - $value(hvtp_bottom)}] hvtp.3 [rule_nm hvtp.3] \
         "n finger" [expr {$value(ndiff_top) - $value(ndiff_bottom)}] difftap.2 [rule_nm difftap.2] \
         "p finger" [expr {$value(pdiff_top) - $value(pdiff_bottom)}] difftap.2 [rule_nm difftap.2] \
         "npc enclosure of the gate contact" [expr {$value(pcont_bottom) - $value(npc_bottom)}] licon.15 [rule_nm licon.15] \
@@ -61,7 +60,7 @@ proc twindle::row_check {procname {plan {}}} {
 }
 
 proc twindle::row_cell_defaults {} {
-    return {name <required> sites <required> hvtp 1 implants logic class CORE kit sky130A}
+    return {name <required> sites <required> implants logic class CORE kit sky130A}
 }
 
 proc twindle::row_cell {{given {}}} {
@@ -72,7 +71,6 @@ proc twindle::row_cell {{given {}}} {
     set sites [dict get $p sites]
     whole $procname sites $sites
     one_of $procname implants [dict get $p implants] {logic tap}
-    one_of $procname hvtp [dict get $p hvtp] {0 1}
     one_of $procname class [dict get $p class] {CORE {CORE WELLTAP}}
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "twindle: $procname name '$name' is not a cell name"
@@ -129,9 +127,6 @@ proc twindle::row_cell {{given {}}} {
     }
     property MASKHINTS_NSDM [hint {*}$nsdm]
     property MASKHINTS_PSDM [hint {*}$psdm]
-    if {[dict get $p hvtp]} {
-        property MASKHINTS_HVTP [hint [list 0 [um [row_nm hvtp_bottom]] $w [um $height]]]
-    }
     property FIXED_BBOX [hint [list 0 0 $w [um $height]]]
     property LEFclass [dict get $p class]
     property LEFsite twindle_6t

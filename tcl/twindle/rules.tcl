@@ -58,7 +58,6 @@ namespace eval twindle {
         met2.6      0.0676
 
         licon.15       0.100
-        hvtp.3      0.180
         hvtp.4      0.360
         nsdm.2      0.380
         nsdm.5a     0.125
@@ -85,7 +84,6 @@ namespace eval twindle {
         psdm_bottom     1.125
         pdiff_bottom    1.250
         pdiff_top       1.805
-        hvtp_bottom     1.070
         npc_bottom      0.745
         npc_top         1.115
         strip           0.190
