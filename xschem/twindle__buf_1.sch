@@ -4,9 +4,14 @@ K {}
 V {}
 S {}
 E {}
+T {Junction areas follow the row's diffusion columns: 0.265 um at an end, half of a shared 0.28 um column.} -400 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1
+ad=0.1113
+pd=1.37
+as=0.0588
+ps=0.7
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8
@@ -16,8 +21,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l2 lab=A}
 C {lab_pin.sym} 20 230 0 0 {name=l3 lab=VGND}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2
-W=0.55
-L=0.15
+ad=0.1113
+pd=1.37
+as=0.0588
+ps=0.7
+W=0.42
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -27,8 +36,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l6 lab=A}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=n1}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M3
+ad=0.1113
+pd=1.37
+as=0.0588
+ps=0.7
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8
@@ -38,8 +51,12 @@ C {lab_pin.sym} 180 200 0 0 {name=l10 lab=n1}
 C {lab_pin.sym} 220 230 0 0 {name=l11 lab=VGND}
 C {lab_pin.sym} 220 200 0 0 {name=l12 lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M4
-W=0.55
-L=0.15
+ad=0.1113
+pd=1.37
+as=0.0588
+ps=0.7
+W=0.42
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8

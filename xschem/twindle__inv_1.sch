@@ -4,16 +4,25 @@ K {}
 V {}
 S {}
 E {}
+T {Junction areas follow the row's diffusion columns: 0.265 um at an end, half of a shared 0.28 um column.} -400 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M1
+ad=0.1113
+pd=1.37
+as=0.1113
+ps=1.37
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M2
-W=0.55
-L=0.15
+ad=0.1113
+pd=1.37
+as=0.1113
+ps=1.37
+W=0.42
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8

@@ -11,7 +11,7 @@ pd=1.37
 as=0.0588
 ps=0.7
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8
@@ -26,7 +26,7 @@ pd=0.7
 as=0.1113
 ps=1.37
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8
@@ -36,12 +36,12 @@ C {lab_pin.sym} -20 400 0 0 {name=l6 lab=B}
 C {lab_pin.sym} 20 430 0 0 {name=l7 lab=VGND}
 C {lab_pin.sym} 20 400 0 0 {name=l8 lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3
-ad=0.077
-pd=0.83
-as=0.14575
-ps=1.63
-W=0.55
-L=0.15
+ad=0.0588
+pd=0.7
+as=0.1113
+ps=1.37
+W=0.42
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -51,12 +51,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l10 lab=A}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=Y}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M4
-ad=0.077
-pd=0.83
-as=0.14575
-ps=1.63
-W=0.55
-L=0.15
+ad=0.0588
+pd=0.7
+as=0.1113
+ps=1.37
+W=0.42
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8

@@ -4,7 +4,12 @@ K {}
 V {}
 S {}
 E {}
+T {Junction areas follow the row's diffusion columns: 0.265 um at an end, half of a shared 0.28 um column.} -400 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1
+ad=0.1113
+pd=1.37
+as=0.1113
+ps=1.37
 W=0.42
 L=0.15
 nf=1
@@ -16,6 +21,10 @@ C {lab_pin.sym} -20 200 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=VGND}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2
+ad=0.1113
+pd=1.37
+as=0.1113
+ps=1.37
 W=0.42
 L=0.15
 nf=1
