@@ -168,7 +168,7 @@ proc candidate_devices {name} {
     return [lsort $devices]
 }
 
-foreach {candidate cell} {nand2_a nand2_1 nor2_a nor2_1 schmittinv_a schmittinv_1} {
+foreach {candidate cell} {nand2_a nand2_1 nor2_a nor2_1 schmittinv_cf schmittinv_1} {
     test today-$cell "$candidate has the devices and junctions of xschem/twindle__$cell.sch" -body {
         expr {[candidate_devices $candidate] eq [schematic_devices xschem/twindle__$cell.sch]}
     } -result 1
@@ -178,7 +178,7 @@ test today-inv_1 {inv_a takes xschem's default 0.29 um junctions, as its schemat
     lmap device [candidate_devices inv_a] {lindex $device 3}
 } -result {{{0.1218 1.42} {0.1218 1.42}} {{0.1595 1.68} {0.1595 1.68}}}
 
-foreach {candidate cell} {inv_a inv_1 nand2_a nand2_1 nor2_a nor2_1 schmittinv_a schmittinv_1} {
+foreach {candidate cell} {inv_a inv_1 nand2_a nand2_1 nor2_a nor2_1 schmittinv_cf schmittinv_1} {
     test sites-$cell "the site rule gives $candidate the width of twindle__$cell" -body {
         lassign [lef_size lef/twindle__$cell.lef] width
         expr {[sizing::sites [dict get $sizing::candidates $candidate]] == round($width / 0.46)}

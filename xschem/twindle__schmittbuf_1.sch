@@ -11,7 +11,7 @@ pd=0.7
 as=0.1113
 ps=1.37
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8
@@ -26,7 +26,7 @@ pd=1.37
 as=0.0588
 ps=0.7
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8
@@ -35,28 +35,43 @@ C {lab_pin.sym} 20 170 0 0 {name=l5 lab=Y}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=A}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=nx}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M3
-ad=0.1113
-pd=1.37
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M3A
+ad=0.0588
+pd=0.7
 as=0.1113
 ps=1.37
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 220 270 0 0 {name=l9 lab=VPWR}
+C {lab_pin.sym} 220 270 0 0 {name=l9 lab=nx}
 C {lab_pin.sym} 180 300 0 0 {name=l10 lab=Y}
-C {lab_pin.sym} 220 330 0 0 {name=l11 lab=nx}
+C {lab_pin.sym} 220 330 0 0 {name=l11 lab=VPWR}
 C {lab_pin.sym} 220 300 0 0 {name=l12 lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M3B
+ad=0.1113
+pd=1.37
+as=0.0588
+ps=0.7
+W=0.42
+L=0.25
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 220 470 0 0 {name=l33 lab=VPWR}
+C {lab_pin.sym} 180 500 0 0 {name=l34 lab=Y}
+C {lab_pin.sym} 220 530 0 0 {name=l35 lab=nx}
+C {lab_pin.sym} 220 500 0 0 {name=l36 lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M4
 ad=0.077
 pd=0.83
 as=0.14575
 ps=1.63
 W=0.55
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -71,7 +86,7 @@ pd=1.63
 as=0.077
 ps=0.83
 W=0.55
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
@@ -80,28 +95,43 @@ C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=px}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=A}
 C {lab_pin.sym} 20 30 0 0 {name=l19 lab=Y}
 C {lab_pin.sym} 20 0 0 0 {name=l20 lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M6
-ad=0.14575
-pd=1.63
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M6A
+ad=0.077
+pd=0.83
 as=0.14575
 ps=1.63
 W=0.55
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 220 -130 0 0 {name=l21 lab=px}
+C {lab_pin.sym} 220 -130 0 0 {name=l21 lab=VGND}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 lab=Y}
-C {lab_pin.sym} 220 -70 0 0 {name=l23 lab=VGND}
+C {lab_pin.sym} 220 -70 0 0 {name=l23 lab=px}
 C {lab_pin.sym} 220 -100 0 0 {name=l24 lab=VPB}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M6B
+ad=0.14575
+pd=1.63
+as=0.077
+ps=0.83
+W=0.55
+L=0.25
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 220 -330 0 0 {name=l37 lab=px}
+C {lab_pin.sym} 180 -300 0 0 {name=l38 lab=Y}
+C {lab_pin.sym} 220 -270 0 0 {name=l39 lab=VGND}
+C {lab_pin.sym} 220 -300 0 0 {name=l40 lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M7
 ad=0.1113
 pd=1.37
 as=0.1113
 ps=1.37
 W=0.42
-L=0.15
+L=0.25
 nf=1
 mult=1
 model=nfet_01v8
@@ -111,12 +141,12 @@ C {lab_pin.sym} 380 200 0 0 {name=l26 lab=Y}
 C {lab_pin.sym} 420 230 0 0 {name=l27 lab=VGND}
 C {lab_pin.sym} 420 200 0 0 {name=l28 lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M8
-ad=0.14575
-pd=1.63
-as=0.14575
-ps=1.63
-W=0.55
-L=0.15
+ad=0.1113
+pd=1.37
+as=0.1113
+ps=1.37
+W=0.42
+L=0.25
 nf=1
 mult=1
 model=pfet_01v8
