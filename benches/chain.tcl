@@ -32,6 +32,21 @@ proc chain {prefix subckt order output others source level inverting stages {pow
     return [list $lines $checks]
 }
 
+# One view of a cell (x extracted, s schematic) in a chain from a low input
+# and a second from a high one, with the expression that holds while both do
+proc cell_chains {name view subckt order output others inverting stages} {
+    set lines {}
+    set checks {}
+    foreach input {low high} source {0 vdd} {
+        lappend lines "" "* $name, [expr {$view eq "x" ? "extracted" : "schematic"}], input $input"
+        lassign [chain ${name}_${view}_$input $subckt $order $output $others $source \
+            [expr {$input eq "high"}] $inverting $stages] more stage_checks
+        lappend lines {*}$more
+        lappend checks {*}$stage_checks
+    }
+    return [list $lines [holds $checks]]
+}
+
 # Chain pass vector
 proc holds {checks {power vdd}} {
     set terms {}
@@ -83,14 +98,64 @@ proc staircase {source node levels} {
 }
 
 # The figure is the lowest supply above the highest level at which ok_NAME
-# is 0. A cell that holds at every level gets the lowest level, and one that
-# fails at the top gets 5 mV above it.
+# is 0, and a chain that holds at every level gets the lowest level. A chain
+# that fails at the corner's supply has no level above it, so held_NAME is 0
+# and it gets no figure.
 proc lowest_lines {name expression node} {
     return [list \
         "let ok_$name = $expression" \
         "let failing_$name = vecmax((1 - ok_$name) * v($node))" \
-        "let lowest_$name = vecmin(v($node) + 10 * (v($node) le failing_$name))" \
-        "let lowest_$name = lowest_$name - (lowest_$name gt 5) * (lowest_$name - vecmax(v($node)) - 0.005)"]
+        "let held_$name = failing_$name lt vecmax(v($node))" \
+        "let lowest_$name = vecmin(v($node) + 10 * (v($node) le failing_$name))"]
+}
+
+# The reference form solves the staircase's levels afresh, each a point of a
+# dc sweep of the level's index. It starts at the first level at or below the
+# corner's supply, which clips the levels above it.
+proc reference_source {source node index levels} {
+    set points {}
+    foreach level $levels {
+        lappend points "[llength $points], $level"
+    }
+    set lines [list "V$index $index 0 0" "$source $node 0 V = min({vdd}, pwl(v($index),"]
+    for {set start 0} {$start < [llength $points]} {incr start 8} {
+        lappend lines "+ [join [lrange $points $start [expr {$start + 7}]] ", "],"
+    }
+    set last [string trimright [lindex $lines end] ,]
+    return [lreplace $lines end end "$last))"]
+}
+
+# The first index is the count of levels at or above the corner's supply,
+# less one. dc takes no parameters, so it reaches the sweep through a variable.
+proc reference_sweep {node index levels} {
+    return [list \
+        "op" \
+        "let supply = v($node)" \
+        "compose levels values [join $levels]" \
+        "let first = mean(levels ge (supply - 1e-6)) * length(levels) - 1" \
+        "let first = nint(first + (first lt 0) * (0 - first))" \
+        "set first = \"\$&first\"" \
+        "dc V$index \$first [expr {[llength $levels] - 1}] 1"]
+}
+
+# A figure is printed only when every chain that it reads has held, so
+# signoff finds no value and fails its row
+proc never_lines {name} {
+    return [list "if held_$name eq 0" "echo \"chain $name never held, not even at the corner's supply\"" "end"]
+}
+
+proc figure_lines {figure expression chains} {
+    set held [join [lmap chain $chains {string cat held_$chain}] " * "]
+    return [list "if $held" "let $figure = $expression" "print $figure" "end"]
+}
+
+# A cell's figure and its extraction against its schematic, from the chains
+# NAME_x and NAME_s
+proc cell_figure_lines {name} {
+    return [concat [never_lines ${name}_x] [never_lines ${name}_s] \
+        [figure_lines ${name}_mv "1000 * lowest_${name}_x" ${name}_x] \
+        [figure_lines ${name}_vs_schematic_mv "1000 * (lowest_${name}_x - lowest_${name}_s)" \
+            [list ${name}_x ${name}_s]]]
 }
 
 # The staircase, or -sweep dc for the reference that solves every level afresh

@@ -5,8 +5,6 @@ source [file join $root tcl cells.tcl]
 source [file join $root benches chain.tcl]
 
 set loads 4
-set step 0.005
-set bottom 0.02
 
 set sweep [sweep_option kit_compare $argv]
 set command [join [concat tclsh benches/kit_compare.tcl $argv] " "]
@@ -33,7 +31,13 @@ puts "* into build/extracted. Each cell is driven by its own family's inv_1 and"
 puts "* loaded by four of them, and draws from a supply of its own. Delay is the"
 puts "* mean of the rising and falling output, from 50% of its input, on the second"
 puts "* cycle, and energy is what its supply gives over that cycle. The lowest"
-puts "* supply is found as in min_supply, with chains of four."
+puts "* supply is found as in min_supply, with chains of four, and a chain that"
+puts "* fails even at the corner's supply leaves its cell's comparison out."
+if {$sweep eq "dc"} {
+    puts "*"
+    puts "* Reference form: the supply search is a dc sweep that solves every level of"
+    puts "* min_supply's staircase afresh, 50 mV steps above 0.5 V and 5 mV below."
+}
 puts ""
 foreach {cell kit} $cells {
     puts ".include \"\$ROOT/build/extracted/$kit.spice\""
@@ -41,7 +45,11 @@ foreach {cell kit} $cells {
 puts ""
 puts "* The period is long enough for ss_025C_0v40, where an inv_1 takes up to 0.3 ms"
 puts ".param period = {vdd < 1 ? 8e-3 : 40e-9}"
-puts "Vsup vdd 0 {vdd}"
+if {$sweep eq "staircase"} {
+    puts "Vsup vdd 0 {vdd}"
+} else {
+    puts [join [reference_source Bsup vdd level [supply_levels]] \n]
+}
 puts "Vin in 0 pulse(0 {vdd} {period / 8} {period / 100} {period / 100} {period / 2} {period})"
 if {$sweep eq "staircase"} {
     lassign [staircase Vlow $low [supply_levels]] source seconds
@@ -87,7 +95,6 @@ puts "* Corner constants reach the analyses as variables, because dc, tran and"
 puts "* meas take no parameters and a vector stays behind in its own plot"
 puts "op"
 puts "let supply = v(vdd)"
-puts "set top = \"\$&supply\""
 puts "let value = supply / 2"
 puts "set half = \"\$&value\""
 puts "let value = (supply lt 1) * 8e-3 + (supply ge 1) * 40e-9"
@@ -124,26 +131,19 @@ if {$sweep eq "staircase"} {
     puts "reset"
     puts "tran 1 $seconds"
     puts "linearize"
-    foreach {cell kit} $cells {
-        set short [cell_table::short $cell]
-        foreach family {ours kit} {
-            puts [join [lowest_lines ${family}_$short [holds $checks(${family}_$short) $low] $low] \n]
-        }
-        puts "let ${short}_supply_vs_kit_mv = 1000 * (lowest_ours_$short - lowest_kit_$short)"
-        puts "print ${short}_supply_vs_kit_mv"
-    }
 } else {
-    puts "dc Vsup \$top $bottom -$step"
-    foreach {cell kit} $cells {
-        set short [cell_table::short $cell]
-        foreach family {ours kit} {
-            puts "let ok_${family}_$short = [holds $checks(${family}_$short)]"
-            puts "let lowest_${family}_$short = vecmax((1 - ok_${family}_$short) * v(vdd)) + $step"
-            puts "let lowest_${family}_$short = lowest_${family}_$short + (lowest_${family}_$short lt $bottom) * ($bottom - lowest_${family}_$short)"
-        }
-        puts "let ${short}_supply_vs_kit_mv = 1000 * (lowest_ours_$short - lowest_kit_$short)"
-        puts "print ${short}_supply_vs_kit_mv"
+    puts [join [reference_sweep vdd level [supply_levels]] \n]
+}
+foreach {cell kit} $cells {
+    set short [cell_table::short $cell]
+    set chains {}
+    foreach family {ours kit} {
+        set name ${family}_$short
+        puts [join [lowest_lines $name [holds $checks($name) $low] $low] \n]
+        puts [join [never_lines $name] \n]
+        lappend chains $name
     }
+    puts [join [figure_lines ${short}_supply_vs_kit_mv "1000 * (lowest_ours_$short - lowest_kit_$short)" $chains] \n]
 }
 puts ".endc"
 puts ""

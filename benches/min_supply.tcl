@@ -5,8 +5,7 @@ source [file join $root tcl cells.tcl]
 source [file join $root benches chain.tcl]
 
 set stages 4
-set step 0.005
-set bottom 0.02
+set bottom [lindex [supply_levels] end]
 
 # Staircase, or the dc reference
 set sweep [sweep_option min_supply $argv]
@@ -32,8 +31,13 @@ if {$sweep eq "staircase"} {
     puts "* point afresh with gmin stepping, and that took over a minute a corner."
 } else {
     puts "*"
-    puts "* Reference form: a dc sweep from the corner's supply in 5 mV steps."
+    puts "* Reference form: a dc sweep that solves every level of the staircase afresh,"
+    puts "* from the corner's supply. Above 0.5 V it takes the staircase's 50 mV steps,"
+    puts "* because the figures are read below that, and 5 mV steps from there on."
 }
+puts "*"
+puts "* A chain that fails even at the corner's supply gets no figure, and a line"
+puts "* names it instead. Its cell's comparison with the schematic is left out too."
 puts ""
 foreach cell [concat $chained $ties] {
     puts ".include \"\$ROOT/build/bench/${cell}_sch.spice\""
@@ -43,7 +47,7 @@ if {$sweep eq "staircase"} {
     lassign [staircase Vsup vdd [supply_levels]] source seconds
     puts $source
 } else {
-    puts "Vsup vdd 0 {vdd}"
+    puts [join [reference_source Bsup vdd level [supply_levels]] \n]
 }
 
 # Chains
@@ -55,16 +59,9 @@ foreach cell $chained {
     lassign [cell_table::sensitize $cell A] side inverting
     set others [dict map {pin level} $side {expr {$level ? "vdd" : "0"}}]
     foreach view {x s} subckt [list $cell ${cell}_sch] {
-        set stage_checks {}
-        foreach input {low high} source {0 vdd} {
-            puts ""
-            puts "* $name, [expr {$view eq "x" ? "extracted" : "schematic"}], input $input"
-            lassign [chain ${name}_${view}_$input $subckt $order $output $others $source \
-                [expr {$input eq "high"}] $inverting $stages] lines more
-            puts [join $lines \n]
-            lappend stage_checks {*}$more
-        }
-        lappend checks ${name}_$view [holds $stage_checks]
+        lassign [cell_chains $name $view $subckt $order $output $others $inverting $stages] lines expression
+        puts [join $lines \n]
+        lappend checks ${name}_$view $expression
     }
 }
 
@@ -91,28 +88,14 @@ puts ".control"
 if {$sweep eq "staircase"} {
     puts "tran 1 $seconds"
     puts "linearize"
-    foreach {name expression} $checks {
-        puts [join [lowest_lines $name $expression vdd] \n]
-    }
 } else {
-    puts "* The corner's supply reaches the sweep through a variable, because dc takes"
-    puts "* no parameters"
-    puts "op"
-    puts "let supply = v(vdd)"
-    puts "set top = \"\$&supply\""
-    puts "dc Vsup \$top $bottom -$step"
-    foreach {name expression} $checks {
-        puts "let ok_$name = $expression"
-        puts "let lowest_$name = vecmax((1 - ok_$name) * v(vdd)) + $step"
-        puts "let lowest_$name = lowest_$name + (lowest_$name lt $bottom) * ($bottom - lowest_$name)"
-    }
+    puts [join [reference_sweep vdd level [supply_levels]] \n]
+}
+foreach {name expression} $checks {
+    puts [join [lowest_lines $name $expression vdd] \n]
 }
 foreach cell [concat $chained $ties] {
-    set name [cell_table::short $cell]
-    puts "let ${name}_mv = 1000 * lowest_${name}_x"
-    puts "let ${name}_vs_schematic_mv = 1000 * (lowest_${name}_x - lowest_${name}_s)"
-    puts "print ${name}_mv"
-    puts "print ${name}_vs_schematic_mv"
+    puts [join [cell_figure_lines [cell_table::short $cell]] \n]
 }
 puts ".endc"
 puts ""

@@ -134,7 +134,8 @@ if {[catch {
         suite benches [list tclsh tests/bench_test.tcl] \
         suite staircase [list tclsh tests/staircase_test.tcl] \
         suite hysteresis [list tclsh tests/hysteresis_test.tcl] \
-        suite criterion [list tclsh tests/criterion_test.tcl]]
+        suite criterion [list tclsh tests/criterion_test.tcl] \
+        suite mismatch [list tclsh tests/mismatch_test.tcl]]
     suite report [list tclsh tests/report_test.tcl]
 } message]} {
     puts "test driver: $message"
