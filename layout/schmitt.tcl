@@ -57,16 +57,17 @@ proc draw_schmitt_stage {} {
     # pair's mcons are placed from the column, not its contact, so that they
     # stay in place when a fault test removes the contact. The stack's nx mcon
     # is taller, so that its metal1 grows along y and leaves room for the
-    # VGND drop beside it.
+    # VGND drop beside it. Between the mcons nx's wire ends 0.155 um below a
+    # landing on the track at 0.85 um, which the router needs to reach Y.
     set links {}
     foreach stack [list [lindex $columns_n 1] [lindex $columns_p 1]] \
             feedback [list [lindex $columns_feedback_n 1] [lindex $columns_feedback_p 1]] \
-            stack_span {{0.44 0.69} {1.46 1.63}} span {{0.41 0.58} {1.46 1.63}} {
+            stack_span {{0.44 0.69} {1.46 1.63}} span {{0.41 0.58} {1.46 1.63}} wire_span {{0.38 0.58} {1.43 1.66}} {
         set near [twindle::via_stack [list box [mcon_box $stack {*}$stack_span]]]
         set far [twindle::via_stack [list box [mcon_box $feedback {*}$span]]]
         lassign [dict get $near metal1] x1
-        lassign [dict get $far metal1] - y1 x2 y2
-        twindle::wire [list layer metal1 box [list $x1 $y1 $x2 $y2]]
+        lassign [dict get $far metal1] - - x2
+        twindle::wire [list layer metal1 box [list $x1 [lindex $wire_span 0] $x2 [lindex $wire_span 1]]]
         lappend links [dict get $far metal1]
     }
 
