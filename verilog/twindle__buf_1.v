@@ -17,9 +17,9 @@ module twindle__buf_1 (
 );
     assign X = A;
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.148 ns) and index_2 entry 4 (0.005 pF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.228 ns) and index_2 entry 4 (0.005 pF)
     specify
-        (A => X) = (0.161, 0.171);
+        (A => X) = (0.256, 0.275);
     endspecify
 endmodule
 `endcelldefine

@@ -17,9 +17,9 @@ module twindle__inv_1 (
 );
     assign Y = ~A;
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.105 ns) and index_2 entry 4 (0.005 pF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.15 ns) and index_2 entry 4 (0.005 pF)
     specify
-        (A => Y) = (0.136, 0.073);
+        (A => Y) = (0.222, 0.093);
     endspecify
 endmodule
 `endcelldefine

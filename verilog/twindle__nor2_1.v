@@ -18,10 +18,10 @@ module twindle__nor2_1 (
 );
     assign Y = ~(A | B);
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.165 ns) and index_2 entry 4 (0.005 pF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.238 ns) and index_2 entry 4 (0.005 pF)
     specify
-        (A => Y) = (0.265, 0.097);
-        (B => Y) = (0.255, 0.092);
+        (A => Y) = (0.450, 0.123);
+        (B => Y) = (0.433, 0.116);
     endspecify
 endmodule
 `endcelldefine

@@ -17,9 +17,9 @@ module twindle__schmittbuf_1 (
 );
     assign X = A;
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.189 ns) and index_2 entry 4 (0.005 pF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.307 ns) and index_2 entry 4 (0.005 pF)
     specify
-        (A => X) = (0.271, 0.334);
+        (A => X) = (0.494, 0.663);
     endspecify
 endmodule
 `endcelldefine

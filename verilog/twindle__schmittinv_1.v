@@ -17,9 +17,9 @@ module twindle__schmittinv_1 (
 );
     assign Y = ~A;
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.27 ns) and index_2 entry 4 (0.005 pF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.491 ns) and index_2 entry 4 (0.005 pF)
     specify
-        (A => Y) = (0.418, 0.245);
+        (A => Y) = (0.835, 0.456);
     endspecify
 endmodule
 `endcelldefine

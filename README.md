@@ -91,6 +91,8 @@ The symbols follow the kit's standard-cell symbols. Inputs are on the left and o
 
 Magic must be started with the kit's `sky130A.magicrc`. Every procedure takes a dictionary of parameters in microns, refuses a value off the 5 nm grid or below a rule, and paints nothing when it refuses.
 
+A row cell is drawn from nfet_01v8 and pfet_01v8 only. The row carries no hvtp, because hvtp.4 would keep every pfet_01v8 gate of a neighbouring cell 0.36 um from it, so `twindle::mos` refuses pfet_01v8_hvt with `row 1`. The reference primitives outside the row keep their hvt device.
+
     lappend auto_path [file join $twindle_root tcl]
     package require twindle
     twindle::row_cell {name my_inv sites 3}
