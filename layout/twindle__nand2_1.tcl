@@ -1,15 +1,16 @@
-# twindle__nand2_1: series nfet_01v8 pull-down and parallel pfet_01v8 pull-up on four sites
+# twindle__nand2_1: series nfet_01v8 pull-down and parallel pfet_01v8 pull-up (L 0.28 um) on four sites
 
 twindle::row_cell {name twindle__nand2_1 sites 4}
 
-# The stacked nfets keep the pfets' gate pitch, so that each gate runs
-# straight from one device to the other. B's contact sits over the source
-# column at the left and A's just right of its gate, over the n output
-# column, whose contact stays low for it.
+# The pfets are 30 nm longer than the nfets, which hold them at ss_100C_1v60.
+# Each nfet gate starts where its pfet gate does, so each gate runs from one
+# device to the other with a 30 nm step on its right. B's contact sits over
+# the source column at the left and A's just right of its gate, over the n
+# output column, whose contact stays low for it.
 set n [twindle::mos {device nfet_01v8 w 0.42 l 0.25 nf 2 x 0.135 y 0.235 row 1 gate top
-    groups {b a} gate_x {b 0.04 a 0.915}
+    groups {b a} gate_x {b 0.04 a 0.945}
     columns {{li h} {contact 0 width 0.28} {bottom 0.1 top 0.14}}}]
-set p [twindle::mos {device pfet_01v8 w 0.42 l 0.25 nf 2 x 0.135 y 1.385 row 1 gate none
+set p [twindle::mos {device pfet_01v8 w 0.42 l 0.28 nf 2 x 0.135 y 1.385 row 1 gate none
     endcap_bottom 0.29 columns {{li h} {top 0.1} {li h}}}]
 set columns_n [dict get $n columns]
 set columns_p [dict get $p columns]
@@ -28,8 +29,10 @@ lassign [dict get [lindex $columns_p 1] li] - - px2 py2
 twindle::wire [list box [list 0.6 [expr {$ny2 - 0.17}] $nx2 $ny2]]
 set output [dict get [twindle::wire [list box [list 0.6 [expr {$ny2 - 0.17}] $px2 $py2]]] box]
 
-# Each input covers its gate contact and an mcon on a met2 column (1.15 and
-# 0.23 um), on the tracks at 0.85 and 1.19 um
-twindle::pin {name A layer li1 box {1.045 0.765 1.245 1.275} direction input}
+# Each input covers its gate contact and an mcon on a met2 column, on the
+# tracks at 0.85 and 1.19 um. A keeps li.3 from Y's drain contact, which the
+# longer pfet gate moves right, so it reaches the column at 1.61 um and not
+# the one at 1.15 um. B takes the column at 0.23 um.
+twindle::pin {name A layer li1 box {1.075 0.765 1.695 1.275} direction input}
 twindle::pin {name B layer li1 box {0.145 0.765 0.345 1.275} direction input}
 twindle::pin [dict create name Y layer li1 box $output direction output]

@@ -169,7 +169,7 @@ proc candidate_devices {name} {
 }
 
 # The drawn cells are the study's chosen candidates
-foreach {candidate cell} {inv_c4 inv_1 nand2_c4 nand2_1 nor2_c4 nor2_1 schmittinv_cf schmittinv_1} {
+foreach {candidate cell} {inv_c4 inv_1 nand2_p28 nand2_1 nor2_c4 nor2_1 schmittinv_cf schmittinv_1} {
     test today-$cell "$candidate has the devices and junctions of xschem/twindle__$cell.sch" -body {
         expr {[candidate_devices $candidate] eq [schematic_devices xschem/twindle__$cell.sch]}
     } -result 1
@@ -179,7 +179,7 @@ test junctions-xschem {inv_a takes xschem's default 0.29 um junctions, as the fi
     lmap device [candidate_devices inv_a] {lindex $device 3}
 } -result {{{0.1218 1.42} {0.1218 1.42}} {{0.1595 1.68} {0.1595 1.68}}}
 
-foreach {candidate cell} {inv_c4 inv_1 nand2_c4 nand2_1 nor2_c4 nor2_1 schmittinv_cf schmittinv_1} {
+foreach {candidate cell} {inv_c4 inv_1 nand2_p28 nand2_1 nor2_c4 nor2_1 schmittinv_cf schmittinv_1} {
     test sites-$cell "the site rule gives $candidate the width of twindle__$cell" -body {
         lassign [lef_size build/lef/twindle__$cell.lef] width
         expr {[sizing::sites [dict get $sizing::candidates $candidate]] == round($width / 0.46)}

@@ -18,10 +18,10 @@ module twindle__nand2_1 (
 );
     assign Y = ~(A & B);
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.224 ns) and index_2 entry 4 (0.005 pF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.233 ns) and index_2 entry 4 (0.005 pF)
     specify
-        (A => Y) = (0.263, 0.146);
-        (B => Y) = (0.291, 0.137);
+        (A => Y) = (0.281, 0.149);
+        (B => Y) = (0.311, 0.139);
     endspecify
 endmodule
 `endcelldefine

@@ -41,7 +41,7 @@ pd=0.7
 as=0.1113
 ps=1.37
 W=0.42
-L=0.25
+L=0.28
 nf=1
 mult=1
 model=pfet_01v8
@@ -56,7 +56,7 @@ pd=0.7
 as=0.1113
 ps=1.37
 W=0.42
-L=0.25
+L=0.28
 nf=1
 mult=1
 model=pfet_01v8

@@ -543,10 +543,10 @@ proc sizing::schmitt {name family pullup length pwidth larger note} {
 # An inverter, nand2 and nor2 of one sizing, with n fingers of at most 0.42
 # um and p fingers of at most 0.555 um
 proc sizing::logic {suffix pullup nlength plength note args} {
-    set options [dict merge {-nwidth 0.42 -pwidth 0.55 -nfingers 1 -pfingers 1 -cells {inv nand2 nor2}} $args]
+    set options [dict merge {-nwidth 0.42 -pwidth 0.55 -nfingers 1 -pfingers 1 -cells {inv nand2 nor2} -family ""} $args]
     dict with options {}
     set type [expr {$pullup eq "ph" ? "hvt" : "svt"}]
-    set family inv_$suffix
+    set family [expr {${-family} eq "" ? "inv_$suffix" : ${-family}}]
     set n [list n A ${-nwidth} $nlength]
     set p [list $pullup A ${-pwidth} $plength]
     set nisland [expr {${-nfingers} == 2 ? {Y N VGND N Y} : {VGND N Y}}]
@@ -578,6 +578,10 @@ proc sizing::study {} {
     logic c6 p 0.35 0.25 "svt, n L 0.35, p L 0.25"
     logic c7 p 0.25 0.35 "svt, n L 0.25, p L 0.35, p W 0.42" -pwidth 0.42
     logic c9 p 0.35 0.35 "svt, L 0.35, p W 0.42" -pwidth 0.42
+    foreach length {0.27 0.28 0.29 0.30} {
+        logic p[string range $length 2 end] p 0.25 $length "svt, n L 0.25, p L $length, p W 0.42" \
+            -pwidth 0.42 -cells nand2 -family inv_c4
+    }
     schmitt schmittinv_a5 inv_a ph 0.15 0.55 {length 0.5} "today, N1 N3 L 0.5"
     schmitt schmittinv_a2 inv_a ph 0.15 0.55 fingers "today, N1 N3 two fingers"
     schmitt schmittinv_b5 inv_b ph 0.25 0.55 {length 0.5} "hvt, L 0.25, N1 N3 L 0.5"
