@@ -80,7 +80,7 @@ Two more cases were found by reading the plan and the specification. Each was ch
    * - 1
      - Implant and hvtp bands of neighbouring rows meet only at a corner where the cells above and below a rail line differ, so DRC depends on placement. With the plan's one-site tap (ptap in psdm from 0 to 0.67 um, ntap in nsdm from 1.37 to 2.04 um), ``signoff run`` abutment failed nsdm.1, nsdm.2, psdm.1 and psdm.2 where a tap met the other cells across a rail line, and a lone tap failed nsdm.2 on its own.
      - high
-     - Every row cell now carries the same implant along each rail line (nsdm at VGND, psdm at VPWR) and extends it 0.19 um past the line, so two rows always meet the same layer there. The tap takes two sites, with a flat ptap (0.41 by 0.19 um) and ntap in implant islands that run edge to edge between the strips. Every row cell draws hvtp from 1.07 um to the top edge, so no hvtp band can end at a rail-line corner. The tap misses its area goal (1.8768 against 1.2512 um2), and a cell with a pfet_01v8 needs an hvtp hole that is not drawn yet. Both are in the pending list.
+     - Every row cell now carries the same implant along each rail line (nsdm at VGND, psdm at VPWR) and extends it 0.19 um past the line, so two rows always meet the same layer there. The tap takes two sites, with a flat ptap (0.41 by 0.19 um) and ntap in implant islands that run edge to edge between the strips. At the time every row cell drew hvtp from 1.07 um to the top edge, so that no hvtp band could end at a rail-line corner. The tap misses its area goal (1.8768 against 1.2512 um2), which is in the pending list. Since the sizing study below, no row cell carries hvtp at all. Every pull-up is a pfet_01v8, ``twindle::row_cell`` draws no hvtp band and ``twindle::mos`` refuses a pfet_01v8_hvt in a row, so the hvtp rules no longer bear on abutment.
      - ``signoff run`` abutment, whose sample places taps one site apart in neighbouring rows
    * - 2
      - The ties have no input, so the four-cell min_supply chain cannot measure them, and the limits file has no row for them. A tie that is valid at 0.4 V but 15% low at 0.25 V would pass every row.
@@ -121,7 +121,7 @@ These cases came up in our own runs after the reviews. Each changed the design o
      - At ss_025C_0v40 the chains read 10 to 15 mV lower with gmin = 1e-16 than with 1e-15 (inv_1 130 to 120 mV, nand2_1 140 to 125 mV, nor2_1 145 to 135 mV), and at tt_025C_0v40 nand2_1 moves by one 5 mV step. The leak still sets the last few millivolts, so the figures err high, on the safe side of the 250 mV limit.
      - low
      - None yet. The plan keeps gmin = 1e-15 everywhere, and a lower value would need the characteriser and both configurations to move together.
-     - ``benches:gmin-ss_025C_0v40`` and ``benches:gmin-tt_025C_0v40``, listed misses in ``tests/misses``. Since the new pins (a09b315) the Schmitt hysteresis at ss_025C_0v40 also moves by 1.15 points of VDD (20.76% to 21.91%), past the 1% allowed, on the safe side, and ``hysteresis:gmin-ss_025C_0v40`` is a listed miss too.
+     - ``benches:gmin-ss_025C_0v40``, ``benches:gmin-tt_025C_0v40`` and ``hysteresis:gmin-ss_025C_0v40``, which were listed misses until the cells were redrawn to the sizing study's devices. The pfet_01v8 pull-ups carry far more than the gmin leak, and since then every 0.4 V figure moves by less than 5 mV and the hysteresis by less than 1% of VDD between the two values, so all three pass.
    * - 5
      - ``signoff`` runs ngspice with ``ngbehavior=hsa``, under which every point of a ``dc`` sweep is solved afresh instead of from the last point. The Schmitt inverter's up and down sweeps then both read 160.27 mV at ss_025C_0v40, which is no hysteresis at all, where a true continuation in ngspice's own mode gives 243.23 and 160.27 mV.
      - high
@@ -130,8 +130,8 @@ These cases came up in our own runs after the reviews. Each changed the design o
    * - 6
      - The ties hold their output within 10% of the rail down to the bottom of the sweep (20 mV), so a search that waits for the first failure finds none and gives no figure.
      - low
-     - The bench gives the bottom of the sweep to a cell that never fails there, and a step above the corner's supply to one that fails at the top.
-     - ``signoff run`` spec rows ``tiehi_min_supply`` and ``tielo_min_supply``
+     - The bench gives the bottom of the sweep to a cell that never fails there. A chain that fails even at the corner's supply gets no figure at all, only a line naming it, so that its row fails as not measured. It used to get a step above the supply, which a row could only judge by its limit.
+     - ``signoff run`` spec rows ``tiehi_min_supply`` and ``tielo_min_supply``, and the ``lowest-*`` cases of ``tests/staircase_test.tcl``, with a stand-in inverter stuck at VGND whose chain must print no figure in both sweep forms
    * - 7
      - xschem's default junction areas give every device its own 0.29 um drain and source. Where two devices share a column, as in the stacks and the shared output of nand2_1, the schematic carried twice the layout's p junction on Y, and at ss_100C_1v60 its chain needed 50 mV more than the extraction, past the 20 mV row.
      - medium
@@ -141,7 +141,7 @@ These cases came up in our own runs after the reviews. Each changed the design o
      - Under ``ngbehavior=hsa`` every point of min_supply's ``dc`` sweep was solved from scratch with gmin stepping, about 1.3 s a point. From 1.8 V in 5 mV steps that was over 5 minutes a corner, kit_compare repeated it, and each of the 30 mismatch samples at tt_025C_0v40 took about 100 s.
      - medium
      - Both benches take the supply down a staircase in one transient, 50 mV a level to 0.5 V and 5 mV below, each level held until it settles and sampled at its end, so each point starts from the last. A min_supply run at 0.4 V takes about 15 s. The staircase gave every figure of the 5 mV ``dc`` sweep from the top, min_supply at all five corners and kit_compare's supply figures at ss_100C_1v60 and ss_025C_0v40, on the commit that brought it in.
-     - ``tests/bench_test.tcl``: ``staircase-min_supply`` and ``staircase-kit_compare`` compare the two at ss_025C_0v40 on every landing, and the ``lowest-*`` cases check the figure rule on a node with a known limit
+     - ``tests/staircase_test.tcl`` compares the staircase with a reference that solves every level afresh, for every min_supply figure at ss_025C_0v40 and ss_100C_1v60 and for kit_compare's supply figures at ss_025C_0v40, on every landing. The ``lowest-*`` cases check the figure rule on a node with a known limit. The reference takes the staircase's own levels, 50 mV apart above 0.5 V, because the 5 mV sweep from the top found a second dc solution of the extracted schmittinv_1 chain at 0.25 V and ss_100C_1v60 (stage 3 at 0.173 V where the staircase holds 0.020 V) on an interim schmittinv_1 with L 0.15 um pfet_01v8 pull-ups, so its figure there hung on the solver's path.
    * - 9
      - In a draw of eight planted faults (seed 20261220), two changes to the benches' own criteria passed every sign-off check. Moving min_supply's criterion from 10% to 40% of the rail lowered every figure by 20 to 65 mV. Reading the hysteresis thresholds at a quarter of the supply instead of half moved them by less than 0.02 mV, because the outputs snap.
      - medium

@@ -1,8 +1,8 @@
 # Twindle cell library
 
-Twindle's cells sit on a six-track row 2.04 um high with 0.46 um sites (`twindle_6t`), 25% lower than the kit's high-density row. Every cell is drawn by the `twindle` Magic package from nfet_01v8 and pfet_01v8_hvt devices, and its pull-ups are sized so that the pull-up and pull-down networks carry similar currents below threshold. That is what sets a cell's lowest working supply, and it is the reason for the hvt pull-ups.
+Twindle's cells sit on a six-track row 2.04 um high with 0.46 um sites (`twindle_6t`), 25% lower than the kit's high-density row. Every cell is drawn by the `twindle` Magic package from nfet_01v8 and pfet_01v8 devices at L = 0.25 um (the pull-ups of nand2_1 at 0.28 um), and no row cell carries hvtp. The devices were chosen so that every cell works at a lower supply than the kit's cell of the same function at every locked corner, and holds its levels and its hysteresis in each of the specification's 30 mismatch samples. The sizing study in `doc/design_review.rst` gives the candidates and the reasons.
 
-The figures below come from `signoff run signoff/twindle.toml` on commit a09b315, read from the spec table it leaves in `build/signoff/twindle/spec/values.csv`, and from the committed Liberty files. The cells, benches and Liberty files are the same at the head of this release. Every figure is taken on the extracted netlist.
+The figures below come from `signoff run signoff/twindle.toml` (inside `make test`) on commit 39007ff, read from the spec table it leaves in `build/signoff/twindle/spec/values.csv`, and from the committed Liberty files of that commit. Every figure is taken on the extracted netlist.
 
 ## Cells
 
@@ -10,10 +10,10 @@ The figures below come from `signoff run signoff/twindle.toml` on commit a09b315
 |---|---|---|---|---|
 | twindle__inv_1 | Y = !A | 3 | 2.8152 | 3.7536 |
 | twindle__buf_1 | X = A | 4 | 3.7536 | 3.7536 |
-| twindle__nand2_1 | Y = !(A & B) | 3 | 2.8152 | 3.7536 |
-| twindle__nor2_1 | Y = !(A \| B) | 3 | 2.8152 | 3.7536 |
-| twindle__schmittinv_1 | Y = !A with hysteresis | 6 | 5.6304 | none |
-| twindle__schmittbuf_1 | X = A with hysteresis | 8 | 7.5072 | none |
+| twindle__nand2_1 | Y = !(A & B) | 4 | 3.7536 | 3.7536 |
+| twindle__nor2_1 | Y = !(A \| B) | 4 | 3.7536 | 3.7536 |
+| twindle__schmittinv_1 | Y = !A with hysteresis | 7 | 6.5688 | none |
+| twindle__schmittbuf_1 | X = A with hysteresis | 10 | 9.3840 | none |
 | twindle__tiehi_1 | HI = 1 | 3 | 2.8152 | 3.7536 (conb_1) |
 | twindle__tielo_1 | LO = 0 | 3 | 2.8152 | 3.7536 (conb_1) |
 | twindle__tap_1 | ties VPB to VPWR and VNB to VGND | 2 | 1.8768 | 1.2512 |
@@ -27,16 +27,16 @@ The lowest supply, in 5 mV steps, at which a chain of four cells holds every sta
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_0v40 | ss_025C_0v40 |
 |---|---|---|---|---|---|
-| inv_1 | 85 mV | 205 mV | 130 mV | 85 mV | 130 mV |
-| buf_1 | 85 mV | 205 mV | 130 mV | 85 mV | 130 mV |
-| nand2_1 | 90 mV | 205 mV | 135 mV | 90 mV | 140 mV |
-| nor2_1 | 115 mV | 225 mV | 170 mV | 115 mV | 145 mV |
-| schmittinv_1 | 80 mV | 220 mV | 140 mV | 80 mV | 145 mV |
-| schmittbuf_1 | 85 mV | 210 mV | 135 mV | 85 mV | 135 mV |
+| inv_1 | 80 mV | 115 mV | 110 mV | 80 mV | 85 mV |
+| buf_1 | 80 mV | 115 mV | 110 mV | 80 mV | 85 mV |
+| nand2_1 | 105 mV | 135 mV | 155 mV | 105 mV | 105 mV |
+| nor2_1 | 115 mV | 120 mV | 150 mV | 115 mV | 120 mV |
+| schmittinv_1 | 90 mV | 125 mV | 100 mV | 90 mV | 90 mV |
+| schmittbuf_1 | 85 mV | 125 mV | 115 mV | 85 mV | 90 mV |
 
-The limit is 250 mV at every corner. The extracted cells agree with their schematics within 5 mV. Note that with gmin lowered from 1e-15 to 1e-16 S the ss_025C_0v40 figures read 10 to 15 mV lower, so these err high. The fast corner is also the library's cold subthreshold test, because its models run at -40 C.
+The limit is 250 mV at every corner. The extracted cells agree with their schematics within 5 mV (schmittinv_1 at ff_n40C_1v95) and exactly everywhere else. With gmin lowered from 1e-15 to 1e-16 S no 0.4 V figure moves by a 5 mV step. The fast corner is also the library's cold subthreshold test, because its models run at -40 C.
 
-The supply is taken down a staircase in one transient, 50 mV a level to 0.5 V and 5 mV below, and each level is read once it has settled. On the commit that brought the staircase in, it gave every figure of a `dc` sweep from the top in 5 mV steps at all five corners.
+The supply is taken down a staircase in one transient, 50 mV a level to 0.5 V and 5 mV below, and each level is read once it has settled. A chain that fails even at the corner's supply gets no figure, so its row fails. The test suite compares the staircase with a reference that solves every level afresh, at ss_025C_0v40 and ss_100C_1v60, on every landing.
 
 ## Schmitt triggers
 
@@ -44,25 +44,27 @@ Static hysteresis as a share of the corner's supply, from quasi-static ramps of 
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_0v40 | ss_025C_0v40 |
 |---|---|---|---|---|---|
-| schmittinv_1 | 30.96% | 29.74% | 32.15% | 21.71% | 20.76% |
-| schmittbuf_1 | 30.94% | 29.75% | 32.15% | 21.67% | 20.85% |
+| schmittinv_1 | 37.53% | 35.41% | 39.04% | 25.91% | 25.75% |
+| schmittbuf_1 | 37.53% | 35.41% | 39.04% | 25.91% | 25.74% |
 
-The limit is 15%. The extracted hysteresis is within 0.4% of the schematic's at every corner. At ss_025C_0v40 it reads about 1.1 points higher with gmin lowered to 1e-16 S, so that figure errs low.
+The limit is 15%. The extracted hysteresis is within 0.3% of the schematic's at every corner, and it moves by less than 1% of VDD when gmin is lowered to 1e-16 S.
 
 ## Local mismatch
 
-The specification samples the kit's local mismatch 30 times, with fixed seeds, at tt_025C_0v40, and every sample must hold. Today's cells were sized before these rows existed, and three rows miss. They stand in `signoff/pending` until the cells are sized for mismatch.
+The specification samples the kit's local mismatch 30 times, with fixed seeds, at tt_025C_0v40, and every sample must hold. Every cell holds in all 30.
 
 | Row | Limit | Samples outside | Worst | Median | Best |
 |---|---|---|---|---|---|
-| inv_1 lowest supply | 250 mV | 0 | 210 mV | 135 mV | 80 mV |
-| buf_1 lowest supply | 250 mV | 0 | 215 mV | 145 mV | 95 mV |
-| nand2_1 lowest supply | 250 mV | 0 | 210 mV | 150 mV | 110 mV |
-| nor2_1 lowest supply | 250 mV | 0 | 230 mV | 172.5 mV | 140 mV |
-| schmittinv_1 lowest supply | 250 mV | 2 | 265 mV | 135 mV | 100 mV |
-| schmittbuf_1 lowest supply | 250 mV | 0 | 230 mV | 147.5 mV | 110 mV |
-| schmittinv_1 hysteresis | 15% | 8 | 9.60% | 18.43% | 27.15% |
-| schmittbuf_1 hysteresis | 15% | 4 | 7.60% | 21.64% | 28.64% |
+| inv_1 lowest supply | 250 mV | 0 | 135 mV | 105 mV | 70 mV |
+| buf_1 lowest supply | 250 mV | 0 | 170 mV | 110 mV | 90 mV |
+| nand2_1 lowest supply | 250 mV | 0 | 155 mV | 130 mV | 105 mV |
+| nor2_1 lowest supply | 250 mV | 0 | 180 mV | 145 mV | 100 mV |
+| schmittinv_1 lowest supply | 250 mV | 0 | 165 mV | 122.5 mV | 100 mV |
+| schmittbuf_1 lowest supply | 250 mV | 0 | 155 mV | 120 mV | 85 mV |
+| schmittinv_1 hysteresis | 15% | 0 | 20.37% | 26.48% | 30.13% |
+| schmittbuf_1 hysteresis | 15% | 0 | 21.30% | 24.52% | 30.31% |
+
+The first sample is simulated again by a deck of the test suite's own, with the kit's mismatch section and the same seed, and must give the bench's inv_1 figure exactly.
 
 ## Against the kit's cells
 
@@ -70,28 +72,28 @@ Each cell and the kit's high-density cell of the same function, both extracted, 
 
 | Cell | Corner | Delay | Energy | Lowest supply |
 |---|---|---|---|---|
-| inv_1 | tt_025C_1v80 | +12.5% | -34.1% | -50 mV |
-| inv_1 | ss_100C_1v60 | +20.3% | -34.4% | +60 mV |
-| inv_1 | ff_n40C_1v95 | 0.0% | -33.6% | -80 mV |
-| inv_1 | tt_025C_0v40 | -31.0% | -33.5% | -50 mV |
-| inv_1 | ss_025C_0v40 | +26.1% | -32.6% | -40 mV |
-| buf_1 | tt_025C_1v80 | +2.4% | -28.6% | -25 mV |
-| buf_1 | ss_100C_1v60 | +9.0% | -28.8% | +55 mV |
-| buf_1 | ff_n40C_1v95 | -5.8% | -28.4% | -45 mV |
-| buf_1 | tt_025C_0v40 | -22.4% | -27.1% | -25 mV |
-| buf_1 | ss_025C_0v40 | +37.9% | -25.8% | -5 mV |
-| nand2_1 | tt_025C_1v80 | +12.3% | -34.2% | -45 mV |
-| nand2_1 | ss_100C_1v60 | +20.1% | -34.6% | +55 mV |
-| nand2_1 | ff_n40C_1v95 | +0.8% | -33.8% | -75 mV |
-| nand2_1 | tt_025C_0v40 | -21.1% | -33.6% | -45 mV |
-| nand2_1 | ss_025C_0v40 | +64.6% | -32.8% | -30 mV |
-| nor2_1 | tt_025C_1v80 | +16.3% | -34.1% | -65 mV |
-| nor2_1 | ss_100C_1v60 | +21.7% | -34.4% | +55 mV |
-| nor2_1 | ff_n40C_1v95 | +5.0% | -33.6% | -80 mV |
-| nor2_1 | tt_025C_0v40 | -45.8% | -32.8% | -65 mV |
-| nor2_1 | ss_025C_0v40 | +4.6% | -32.4% | -65 mV |
+| inv_1 | tt_025C_1v80 | +102.2% | -17.9% | -55 mV |
+| inv_1 | ss_100C_1v60 | +96.5% | -17.8% | -30 mV |
+| inv_1 | ff_n40C_1v95 | +105.9% | -17.7% | -100 mV |
+| inv_1 | tt_025C_0v40 | -58.1% | -12.0% | -55 mV |
+| inv_1 | ss_025C_0v40 | -90.2% | -20.5% | -85 mV |
+| buf_1 | tt_025C_1v80 | +81.8% | -13.0% | -30 mV |
+| buf_1 | ss_100C_1v60 | +73.4% | -12.9% | -35 mV |
+| buf_1 | ff_n40C_1v95 | +91.1% | -13.2% | -65 mV |
+| buf_1 | tt_025C_0v40 | -60.6% | +4.7% | -30 mV |
+| buf_1 | ss_025C_0v40 | -91.5% | -14.8% | -50 mV |
+| nand2_1 | tt_025C_1v80 | +110.6% | -18.4% | -30 mV |
+| nand2_1 | ss_100C_1v60 | +106.0% | -18.4% | -15 mV |
+| nand2_1 | ff_n40C_1v95 | +108.9% | -18.4% | -55 mV |
+| nand2_1 | tt_025C_0v40 | -54.0% | -14.4% | -30 mV |
+| nand2_1 | ss_025C_0v40 | -88.2% | -22.1% | -65 mV |
+| nor2_1 | tt_025C_1v80 | +134.2% | -20.0% | -65 mV |
+| nor2_1 | ss_100C_1v60 | +111.7% | -19.6% | -50 mV |
+| nor2_1 | ff_n40C_1v95 | +142.9% | -20.0% | -100 mV |
+| nor2_1 | tt_025C_0v40 | -73.3% | -7.3% | -65 mV |
+| nor2_1 | ss_025C_0v40 | -93.8% | -18.5% | -90 mV |
 
-Our cells take 26 to 35% less energy everywhere, and work at 25 to 65 mV lower supplies at 25 C and 45 to 80 mV lower at ff_n40C_1v95. They are 2 to 22% slower above threshold at tt and ss, within 6% at ff_n40C_1v95, and faster at tt_025C_0v40. The wider input pins of this release cost about 2% of delay and 1.5 points of energy against the previous pins. At ss_100C_1v60 the kit's larger devices hold their levels 55 to 60 mV lower, and at ss_025C_0v40 our inv_1, buf_1 and nand2_1 are slower.
+Every cell now works at a lower supply than the kit's at every corner, by 15 to 100 mV, and the closest is nand2_1 at ss_100C_1v60 (135 against 150 mV). Below threshold our cells are 2.2 to 16 times faster than the kit's. Above threshold they are 1.7 to 2.4 times slower, because every device is 0.25 um long and the pull-ups are 0.42 um wide, where the kit's are 0.15 um long and wider. They take 7 to 22% less energy, except buf_1 at tt_025C_0v40, which takes 4.7% more. Before the cells were redrawn (commit a09b315) they were within 22% of the kit's delay above threshold, but needed 55 to 60 mV more than the kit's cells at ss_100C_1v60.
 
 ## Routing
 
