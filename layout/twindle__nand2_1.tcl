@@ -22,17 +22,16 @@ foreach index {0 2} {
 }
 
 # Y runs low over the stack to the middle column, then up to the pfets'
-# drain. Its rise starts left of the drain contact to cross the met2 column
-# at 0.69 um.
+# drain. Its rise crosses the met2 column at 0.69 um and keeps li.3 from A
+# up to the drain contact, which sits 30 nm further right than the nfets'
+# pitch would put it.
 lassign [dict get [lindex $columns_n 2] li] - - nx2 ny2
-lassign [dict get [lindex $columns_p 1] li] - - px2 py2
+lassign [dict get [lindex $columns_p 1] li] - - - py2
 twindle::wire [list box [list 0.6 [expr {$ny2 - 0.17}] $nx2 $ny2]]
-set output [dict get [twindle::wire [list box [list 0.6 [expr {$ny2 - 0.17}] $px2 $py2]]] box]
+set output [dict get [twindle::wire [list box [list 0.6 [expr {$ny2 - 0.17}] 0.77 $py2]]] box]
 
-# Each input covers its gate contact and an mcon on a met2 column, on the
-# tracks at 0.85 and 1.19 um. A keeps li.3 from Y's drain contact, which the
-# longer pfet gate moves right, so it reaches the column at 1.61 um and not
-# the one at 1.15 um. B takes the column at 0.23 um.
-twindle::pin {name A layer li1 box {1.075 0.765 1.695 1.275} direction input}
+# Each input covers its gate contact and an mcon on a met2 column (1.15 and
+# 0.23 um), on the tracks at 0.85 and 1.19 um
+twindle::pin {name A layer li1 box {1.065 0.765 1.255 1.275} direction input}
 twindle::pin {name B layer li1 box {0.145 0.765 0.345 1.275} direction input}
 twindle::pin [dict create name Y layer li1 box $output direction output]

@@ -18,10 +18,10 @@ module twindle__nand2_1 (
 );
     assign Y = ~(A & B);
 
-    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.233 ns) and index_2 entry 4 (0.005 pF)
+    // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.23 ns) and index_2 entry 4 (0.005 pF)
     specify
-        (A => Y) = (0.281, 0.149);
-        (B => Y) = (0.311, 0.139);
+        (A => Y) = (0.278, 0.148);
+        (B => Y) = (0.309, 0.138);
     endspecify
 endmodule
 `endcelldefine
