@@ -201,12 +201,12 @@ These came from runs on the landed cells rather than from the plan: a combinatio
      - Under 30 mismatch samples at 0.4 V the Schmitt inverter fell below 15% hysteresis in 8 samples at tt and 9 at ss, the lowest at 7.4%, and one nor2_1 sample needed 255 mV.
      - high
      - The specification now holds mismatch rows with 30 fixed samples at tt_025C_0v40, every sample must hold, and the cells are to be sized for them.
-     - the locked ``*_mismatch`` rows. Those that today's cells miss stand in ``signoff/pending`` with their sample counts until the sizing work.
+     - the locked ``*_mismatch`` rows, which every cell holds in all 30 samples since the cells were redrawn (sign-off run on f1e103b, see Redrawn cells), and ``tests/mismatch_test.tcl``, whose own deck simulates the first sample again and must give the bench's inv_1 figure exactly
    * - 16
      - At ss_100C_1v60 our cells need 205 to 225 mV where the kit's need 145 to 170 mV. Drain junction leakage, which grows about 2000 times from 25 C to 100 C, accounts for about 75 mV of the inverter's figure, and pfet_01v8_hvt gains more current with temperature than nfet_01v8.
      - medium
      - Sizing for the worst corner, with the pull-up device chosen by simulation at every corner.
-     - the kit-comparison rows ``*_supply_vs_kit`` at every corner, and the sizing work
+     - the kit-comparison rows ``*_supply_vs_kit`` at every corner. Since the redraw every cell works 15 to 100 mV below the kit's, nand2_1 at ss_100C_1v60 being the closest (sign-off run on f1e103b).
    * - 17
      - OpenSTA warns ``library twindle already exists`` when a second corner is read, so a multi-corner analysis cannot tell the libraries apart. The OpenROAD flow scripts give wire RC per micron in pF and read it in the units of the first Liberty file, so with fF every wire was estimated a thousand times too light.
      - medium
@@ -680,6 +680,155 @@ The library takes pfet_01v8 pull-ups, and L = 0.25 um on every device. inv_1, na
 
 No candidate with the hvt pull-up reaches the kit at ss_100C_1v60. The best inv_1 needs 180 mV there (two n fingers), and the best nand2_1 and nor2_1 need 195 and 220 mV (pfet 0.42 um wide). A longer hvt pfet loses at 25 C, where it needs 285 mV with L = 0.25 um on both devices. A pfet_01v8 at L = 0.15 um leaks so much that the cells need 275 to 330 mV at tt_025C_0v40. A pfet at L = 0.35 um brings nand2_1 to 130 mV at ss_100C_1v60, but every cell then needs 160 mV or more at tt_025C_0v40 and 225 mV or more at ff_n40C_1v95.
 
-schmittinv_1 takes the same devices with N3 and P3 in two fingers each (``schmittinv_cf``), in 7 sites. All 30 samples hold at least 17.11% hysteresis, and its lowest supply is at most 125 mV at every corner and 165 mV under mismatch. The 6-site cell with L = 0.25 um alone (``schmittinv_c``) also holds in every sample, but by only 0.58 points (15.58%), so we take the larger feedback pair for margin. Longer N1 and N3 with the pfet_01v8 pull-up lower the median hysteresis, and one sample then falls below 15%. With the hvt pull-up, N1 and N3 at L = 0.5 um hold 16.17% but keep 210 mV at ss_100C_1v60. schmittbuf_1 has the same input stage, so it takes the same sizing with inv_1's devices at its output. It was not simulated in this study. Once the row cells use pfet_01v8, the hvtp band goes away from every one of them as they are redrawn.
+schmittinv_1 takes the same devices with N3 and P3 in two fingers each (``schmittinv_cf``), in 7 sites. All 30 samples hold at least 17.11% hysteresis, and its lowest supply is at most 125 mV at every corner and 165 mV under mismatch. The 6-site cell with L = 0.25 um alone (``schmittinv_c``) also holds in every sample, but by only 0.58 points (15.58%), so we take the larger feedback pair for margin. Longer N1 and N3 with the pfet_01v8 pull-up lower the median hysteresis, and one sample then falls below 15%. With the hvt pull-up, N1 and N3 at L = 0.5 um hold 16.17% but keep 210 mV at ss_100C_1v60. schmittbuf_1 has the same input stage, so it takes the same sizing with inv_1's devices at its output. It was not simulated in this study, and its figures come from the benches on the drawn cell below.
 
-``tests/sizing_test.tcl`` holds the study's readers and rules (the ngspice figures and level tables, the lowest-supply rule around the 10% line, the spread, the site rule against today's cells) and runs in the test suite. ``tests/sizing_study_test.tcl`` simulates today's inv_1 at ss_100C_1v60 against min_supply's 205 mV, also in the test suite.
+nand2_1 was the one cell that stayed behind the kit, so we tried its pfets a little longer than the nfets, 0.42 um wide. The rows below come from ``tclsh benches/study/sizing.tcl -only 'nand2_p*'`` on f1e103b, with the inverter ``inv_c4`` as driver and load. A longer pfet trades the typical corners against the hot one, and L = 0.28 um is the shortest that leaves every corner at least 15 mV below the kit's cell, so nand2_1 takes it (``nand2_p28``) in the same 4 sites.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 5 14 12 9 9 9
+
+   * - Candidate
+     - Sites
+     - Lowest supply (mV)
+     - Under mismatch (mV)
+     - Standby (fA, pA)
+     - Delay (ns, us)
+     - Energy (fJ)
+   * - ``nand2_p27``, pfet L 0.27
+     - 4
+     - 95, 145, 140, 95, 100
+     - 85 / 120 / 180
+     - 79.5 / 5.08
+     - 0.170 / 6.26
+     - 24.4 / 0.97
+   * - ``nand2_p28``, pfet L 0.28
+     - 4
+     - 105, 135, 155, 105, 105
+     - 95 / 132.5 / 195
+     - 79.5 / 4.74
+     - 0.173 / 6.54
+     - 24.4 / 0.93
+   * - ``nand2_p29``, pfet L 0.29
+     - 4
+     - 115, 130, 165, 115, 115
+     - 105 / 145 / 205
+     - 79.5 / 4.43
+     - 0.176 / 6.86
+     - 24.4 / 0.91
+   * - ``nand2_p30``, pfet L 0.30
+     - 4
+     - 120, 120, 175, 120, 120
+     - 110 / 155 / 215
+     - 79.5 / 4.14
+     - 0.179 / 7.28
+     - 24.4 / 0.92
+
+``tests/sizing_test.tcl`` holds the study's readers and rules (the ngspice figures and level tables, the lowest-supply rule around the 10% line, the spread, the site rule against the drawn cells) and checks that each drawn cell's schematic has exactly the devices and junctions of its chosen candidate. ``tests/sizing_study_test.tcl`` simulates ``inv_c4`` at ss_100C_1v60 against the drawn inv_1's 115 mV from min_supply. Both run in the test suite.
+
+Redrawn cells
+-------------
+
+Every row cell now uses nfet_01v8 and pfet_01v8 only, and the row carries no hvtp. ``twindle::row_cell`` lost its hvtp band and ``twindle::mos`` refuses a pfet_01v8_hvt with ``row 1``, because hvtp.4 would keep a neighbour's pfet_01v8 gate 0.36 um from any hvtp at the cell edge. inv_1, buf_1 and nor2_1 are ``inv_c4`` and ``nor2_c4``, nand2_1 is ``nand2_p28``, schmittinv_1 is ``schmittinv_cf``, and schmittbuf_1 is that stage with an inverter of inv_1's devices. The ties keep their 0.42/0.15 um devices with a pfet_01v8, because at L = 0.25 um their two gate nets need 0.71 um across the contact band and three sites leave 0.58 um. Their output stays within 10% of the rail down to 20 mV at every corner, as before. Every schematic now gives its junctions from the row's diffusion columns, inv_1, buf_1 and the ties included.
+
+The figures below compare the sign-off run on a09b315 (the last datasheet before the redraw, with the Liberty files of ba7ebe4) with the run on f1e103b. Lowest supplies are in mV at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v40 and ss_025C_0v40. Mismatch gives the median and worst of the 30 samples at tt_025C_0v40, for the hysteresis in % of VDD. Delay and energy are the kit_compare figures against the kit's cell at tt_025C_1v80 and tt_025C_0v40, and standby is the Liberty file's largest leakage at tt_025C_0v40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 22 18 20 20 10
+
+   * - Cell
+     - Sites
+     - Lowest supply (mV)
+     - Under mismatch, median / worst
+     - Delay against the kit (1.8 V, 0.4 V)
+     - Energy against the kit (1.8 V, 0.4 V)
+     - Standby at 0.4 V
+   * - inv_1 before
+     - 3
+     - 85, 205, 130, 85, 130
+     - 135 / 210 mV
+     - +12.5%, -31.0%
+     - -34.1%, -33.5%
+     - 6.0 fA
+   * - inv_1 after
+     - 3
+     - 80, 115, 110, 80, 85
+     - 105 / 135 mV
+     - +102.2%, -58.1%
+     - -17.9%, -12.0%
+     - 79 fA
+   * - buf_1 before
+     - 4
+     - 85, 205, 130, 85, 130
+     - 145 / 215 mV
+     - +2.4%, -22.4%
+     - -28.6%, -27.1%
+     - 8.6 fA
+   * - buf_1 after
+     - 4
+     - 80, 115, 110, 80, 85
+     - 110 / 170 mV
+     - +81.8%, -60.6%
+     - -13.0%, +4.7%
+     - 122 fA
+   * - nand2_1 before
+     - 3
+     - 90, 205, 135, 90, 140
+     - 150 / 210 mV
+     - +12.3%, -21.1%
+     - -34.2%, -33.6%
+     - 6.0 fA
+   * - nand2_1 after
+     - 4
+     - 105, 135, 155, 105, 105
+     - 130 / 155 mV
+     - +108.4%, -54.6%
+     - -18.8%, -14.8%
+     - 79 fA
+   * - nor2_1 before
+     - 3
+     - 115, 225, 170, 115, 145
+     - 172.5 / 230 mV
+     - +16.3%, -45.8%
+     - -34.1%, -32.8%
+     - 11 fA
+   * - nor2_1 after
+     - 4
+     - 115, 120, 150, 115, 120
+     - 145 / 180 mV
+     - +134.2%, -73.3%
+     - -20.0%, -7.3%
+     - 158 fA
+   * - schmittinv_1 before
+     - 6
+     - 80, 220, 140, 80, 145
+     - 135 / 265 mV, 18.43 / 9.60%
+     -
+     -
+     - 11 fA
+   * - schmittinv_1 after
+     - 7
+     - 90, 125, 100, 90, 90
+     - 122.5 / 165 mV, 26.48 / 20.37%
+     -
+     -
+     - 211 fA
+   * - schmittbuf_1 before
+     - 8
+     - 85, 210, 135, 85, 135
+     - 147.5 / 230 mV, 21.64 / 7.60%
+     -
+     -
+     - 17 fA
+   * - schmittbuf_1 after
+     - 10
+     - 85, 125, 115, 85, 90
+     - 120 / 155 mV, 24.52 / 21.30%
+     -
+     -
+     - 291 fA
+
+Every mismatch row now holds in all 30 samples, where schmittinv_1 missed in 8 (hysteresis) and 2 (supply) and schmittbuf_1 in 4. Every cell works at a lower supply than the kit's at every corner, where the earlier cells needed 55 to 60 mV more at ss_100C_1v60. The hysteresis rose from about 30% to 35 to 39% above threshold and from 21% to 26% at 0.4 V. The costs are area (nand2_1 and nor2_1 grew to the kit's 4 sites, schmittinv_1 by one site and schmittbuf_1 by two), standby current (13 to 20 times at 0.4 V) and speed above threshold, where our cells are now 1.7 to 2.4 times slower than the kit's instead of within 22%. Below threshold they are 2.2 to 16 times faster than the kit's.
+
+The Schmitt stage first left its output without a router access point. The block failed with DRT-0073 on schmittinv_1's Y, because the metal1 link of nx passed within met1.2 of every mcon landing on Y. The link was narrowed, and the block has routed since. nand2_1's first draw with the 0.28 um pfets moved A to the met2 column at 1.61 um to keep li.3 from Y, and ``make benchmark`` then took 7 router iterations, 87 violations after the first and 175 s. With A back on the column at 1.15 um and Y's rise moved left, it takes 4, 70 and 32 s.

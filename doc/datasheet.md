@@ -2,7 +2,7 @@
 
 Twindle's cells sit on a six-track row 2.04 um high with 0.46 um sites (`twindle_6t`), 25% lower than the kit's high-density row. Every cell is drawn by the `twindle` Magic package from nfet_01v8 and pfet_01v8 devices at L = 0.25 um (the pull-ups of nand2_1 at 0.28 um), and no row cell carries hvtp. The devices were chosen so that every cell works at a lower supply than the kit's cell of the same function at every locked corner, and holds its levels and its hysteresis in each of the specification's 30 mismatch samples. The sizing study in `doc/design_review.rst` gives the candidates and the reasons.
 
-The figures below come from `signoff run signoff/twindle.toml` (inside `make test`) on commit 39007ff, read from the spec table it leaves in `build/signoff/twindle/spec/values.csv`, and from the committed Liberty files of that commit. Every figure is taken on the extracted netlist.
+The figures below come from `signoff run signoff/twindle.toml` (inside `make test`) on commit f1e103b, read from the spec table it leaves in `build/signoff/twindle/spec/values.csv`, and from the committed Liberty files of that commit. Every figure is taken on the extracted netlist.
 
 ## Cells
 
@@ -82,33 +82,33 @@ Each cell and the kit's high-density cell of the same function, both extracted, 
 | buf_1 | ff_n40C_1v95 | +91.1% | -13.2% | -65 mV |
 | buf_1 | tt_025C_0v40 | -60.6% | +4.7% | -30 mV |
 | buf_1 | ss_025C_0v40 | -91.5% | -14.8% | -50 mV |
-| nand2_1 | tt_025C_1v80 | +110.6% | -18.4% | -30 mV |
-| nand2_1 | ss_100C_1v60 | +106.0% | -18.4% | -15 mV |
-| nand2_1 | ff_n40C_1v95 | +108.9% | -18.4% | -55 mV |
-| nand2_1 | tt_025C_0v40 | -54.0% | -14.4% | -30 mV |
-| nand2_1 | ss_025C_0v40 | -88.2% | -22.1% | -65 mV |
+| nand2_1 | tt_025C_1v80 | +108.4% | -18.8% | -30 mV |
+| nand2_1 | ss_100C_1v60 | +103.6% | -18.8% | -15 mV |
+| nand2_1 | ff_n40C_1v95 | +107.0% | -18.7% | -55 mV |
+| nand2_1 | tt_025C_0v40 | -54.6% | -14.8% | -30 mV |
+| nand2_1 | ss_025C_0v40 | -88.3% | -22.5% | -65 mV |
 | nor2_1 | tt_025C_1v80 | +134.2% | -20.0% | -65 mV |
 | nor2_1 | ss_100C_1v60 | +111.7% | -19.6% | -50 mV |
 | nor2_1 | ff_n40C_1v95 | +142.9% | -20.0% | -100 mV |
 | nor2_1 | tt_025C_0v40 | -73.3% | -7.3% | -65 mV |
 | nor2_1 | ss_025C_0v40 | -93.8% | -18.5% | -90 mV |
 
-Every cell now works at a lower supply than the kit's at every corner, by 15 to 100 mV, and the closest is nand2_1 at ss_100C_1v60 (135 against 150 mV). Below threshold our cells are 2.2 to 16 times faster than the kit's. Above threshold they are 1.7 to 2.4 times slower, because every device is 0.25 um long and the pull-ups are 0.42 um wide, where the kit's are 0.15 um long and wider. They take 7 to 22% less energy, except buf_1 at tt_025C_0v40, which takes 4.7% more. Before the cells were redrawn (commit a09b315) they were within 22% of the kit's delay above threshold, but needed 55 to 60 mV more than the kit's cells at ss_100C_1v60.
+Every cell now works at a lower supply than the kit's at every corner, by 15 to 100 mV, and the closest is nand2_1 at ss_100C_1v60 (135 against 150 mV). Below threshold our cells are 2.2 to 16 times faster than the kit's. Above threshold they are 1.7 to 2.4 times slower, because every device is 0.25 um long and the pull-ups are 0.42 um wide, where the kit's are 0.15 um long and wider. They take 7 to 23% less energy, except buf_1 at tt_025C_0v40, which takes 4.7% more. Before the cells were redrawn (commit a09b315) they were within 22% of the kit's delay above threshold, but needed 55 to 60 mV more than the kit's cells at ss_100C_1v60.
 
 ## Routing
 
-`make benchmark` places and routes the block's netlist at 70% utilization on our row and again on the kit's high-density cells, with the same tracks, taps, power grid and router settings on one thread. The first column is from commit b1dbebe, with the earlier input pins (the gate contact's li1, 0.17 x 0.33 um, which holds an mcon on one met1 track). The second is from commit a09b315, where every input holds an mcon on two met1 tracks and every pin crosses a met2 column.
+`make benchmark` places and routes the block's netlist at 70% utilization on our row and again on the kit's high-density cells, with the same tracks, taps, power grid and router settings on one thread. The first column is from commit b1dbebe, with the earlier input pins (the gate contact's li1, 0.17 x 0.33 um, which holds an mcon on one met1 track). The second is from commit a09b315, where every input holds an mcon on two met1 tracks and every pin crosses a met2 column. The third is from commit f1e103b, with the cells redrawn to the sizing study's devices, and the kit's column is from the same run.
 
-| Figure | Twindle, earlier pins | Twindle, this release | Kit (sky130_fd_sc_hd) |
-|---|---|---|---|
-| Effective utilization | 0.706 | 0.706 | 0.719 |
-| Detailed router iterations | 11 | 4 | 4 |
-| Violations after the first iteration | 196 | 63 | 6 |
-| Violations left | 0 | 0 | 0 |
-| Valid access points | 147 | 166 | 162 |
-| Route time (s) | 353.1 | 36.2 | 16.0 |
+| Figure | Twindle, earlier pins | Twindle, wider pins | Twindle, this release | Kit (sky130_fd_sc_hd) |
+|---|---|---|---|---|
+| Effective utilization | 0.706 | 0.706 | 0.745 | 0.719 |
+| Detailed router iterations | 11 | 4 | 4 | 4 |
+| Violations after the first iteration | 196 | 63 | 70 | 6 |
+| Violations left | 0 | 0 | 0 | 0 |
+| Valid access points | 147 | 166 | 139 | 162 |
+| Route time (s) | 353.1 | 36.2 | 32.3 | 10.7 |
 
-The router now finishes in as many iterations as on the kit's cells and in a tenth of the earlier time. It still starts from ten times the kit's violations after its first iteration, more than the factor of two we aim for, and that figure stays in `signoff/pending`. Route times come from runs side by side on a shared machine and carry some noise.
+The router finishes in as many iterations as on the kit's cells. It still starts from about ten times the kit's violations after its first iteration, more than the factor of two we aim for, and that figure stays in `signoff/pending`. The wider nand2_1, nor2_1 and Schmitt cells raise the effective utilization of the same netlist from 0.706 to 0.745. Route times come from runs on a shared machine and carry some noise (the kit's own took 16.0 s in the a09b315 run).
 
 ## Timing
 
@@ -116,8 +116,25 @@ The Liberty files `lib/twindle__CORNER.lib` are named after their corners and us
 
 | Corner | Input slew | Rise delay | Fall delay |
 |---|---|---|---|
-| tt_025C_1v80 | 105 ps | 136 ps | 73 ps |
-| ss_100C_1v60 | 169 ps | 214 ps | 131 ps |
-| ff_n40C_1v95 | 74 ps | 95 ps | 46 ps |
-| tt_025C_0v40 | 12.1 us | 16.2 us | 12.2 us |
-| ss_025C_0v40 | 189 us | 262 us | 190 us |
+| tt_025C_1v80 | 150 ps | 222 ps | 93 ps |
+| ss_100C_1v60 | 221 ps | 301 ps | 154 ps |
+| ff_n40C_1v95 | 114 ps | 182 ps | 62 ps |
+| tt_025C_0v40 | 2.54 us | 4.69 us | 2.23 us |
+| ss_025C_0v40 | 6.52 us | 10.4 us | 6.10 us |
+
+Against the Liberty files of commit ba7ebe4, the last before the redraw, the inverter is 1.6 times slower to rise at tt_025C_1v80 (136 ps then) and 3.5 times faster at tt_025C_0v40 (16.2 us then). Note that the slew index follows the cell's own speed at each corner, so the two points are not at the same input slew.
+
+## Standby current
+
+The largest leakage over the input states in each corner's Liberty file, as a current from VPWR and VPB together.
+
+| Cell | tt_025C_0v40 | tt_025C_1v80 |
+|---|---|---|
+| inv_1 | 79 fA | 2.9 pA |
+| buf_1 | 122 fA | 3.2 pA |
+| nand2_1 | 79 fA | 4.7 pA |
+| nor2_1 | 158 fA | 2.9 pA |
+| schmittinv_1 | 211 fA | 2.9 pA |
+| schmittbuf_1 | 291 fA | 5.9 pA |
+
+The pfet_01v8 pull-ups leak 13 to 20 times as much as the earlier pfet_01v8_hvt ones at 0.4 V (6 to 17 fA in the Liberty files of commit ba7ebe4, the last before the redraw), and 1.7 to 2.2 times as much at 1.8 V. That is the price of the lower working supply at ss_100C_1v60.
