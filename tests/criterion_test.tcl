@@ -15,10 +15,6 @@ set work [file join build criteria]
 set cases [file join tests cases]
 file mkdir $work
 
-proc failure {script} {
-    list [catch {uplevel 1 $script} message] $message
-}
-
 # Corner and options
 
 proc corner_of {name} {

@@ -7,6 +7,11 @@ proc is_number {text} {
     regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text
 }
 
+# Exit status and message of a script, for cases that must fail
+proc failure {script} {
+    list [catch {uplevel 1 $script} message] $message
+}
+
 proc read_text {path} {
     if {[catch {open $path r} channel]} {
         error "cannot read $path"

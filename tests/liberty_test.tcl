@@ -22,10 +22,6 @@ foreach corner $corners {
 set sta_command sta
 set sta_seconds 120
 
-proc failure {script} {
-    list [catch {uplevel 1 $script} message] $message
-}
-
 # Library group name
 proc library_name {path} {
     set text [regsub -all {/\*.*?\*/} [read_text $path] " "]

@@ -16,10 +16,6 @@ set work [file join build mismatch]
 set cases [file join tests cases]
 file mkdir $work
 
-proc failure {script} {
-    list [catch {uplevel 1 $script} message] $message
-}
-
 # Readers
 
 # The seed and the mismatch switch of a deck that signoff wrote. Every

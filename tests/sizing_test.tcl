@@ -12,10 +12,6 @@ cd $root
 set cases [file join tests cases]
 sizing::study
 
-proc failure {script} {
-    list [catch {uplevel 1 $script} message] $message
-}
-
 # Rows of supply, low_1, low_2, high_1 and high_2, whose levels are 1 0 0 1
 set levels {1 0 0 1}
 proc level_row {supply low} {
