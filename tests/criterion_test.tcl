@@ -61,18 +61,6 @@ proc netlists {} {
     return [set ::netlists $paths]
 }
 
-# One subcircuit without its comments
-proc subcircuit {path cell} {
-    set lines {}
-    set inside 0
-    foreach line [split [read_text $path] \n] {
-        if {[regexp "^\\.subckt $cell\\s" $line]} {set inside 1}
-        if {$inside && ![regexp {^\s*(\*|$)} $line]} {lappend lines [string trim $line]}
-        if {$inside && [regexp {^\.ends} $line]} {return $lines}
-    }
-    error "$path has no whole subcircuit $cell"
-}
-
 # Bench runs
 
 # Copies of benches/ and tcl/, patched or clean, each with its deck and a

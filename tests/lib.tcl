@@ -21,6 +21,18 @@ proc read_text {path} {
     return $text
 }
 
+# One subcircuit of a netlist, comments left out
+proc subcircuit {path name} {
+    set lines {}
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        if {[regexp "^\\.subckt $name\\s" $line]} {set inside 1}
+        if {$inside && ![regexp {^\s*(\*|$)} $line]} {lappend lines [string trim $line]}
+        if {$inside && [regexp {^\.ends} $line]} {return $lines}
+    }
+    error "$path has no whole subcircuit $name"
+}
+
 # Width and height of the one macro in a LEF file
 proc lef_size {path} {
     set text [read_text $path]

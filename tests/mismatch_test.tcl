@@ -35,18 +35,6 @@ proc sample_setup {path} {
     return [dict create seed $seed mismatch [lindex $switches 0]]
 }
 
-# One subcircuit of a netlist, comments left out
-proc subcircuit {path name} {
-    set lines {}
-    set inside 0
-    foreach line [split [read_text $path] \n] {
-        if {[regexp "^\\.subckt $name\\s" $line]} {set inside 1}
-        if {$inside && ![regexp {^\s*(\*|$)} $line]} {lappend lines [string trim $line]}
-        if {$inside && [regexp {^\.ends} $line]} {return $lines}
-    }
-    error "$path has no whole subcircuit $name"
-}
-
 # Instance lines of a deck outside its subcircuits, in order
 proc top_instances {path} {
     set lines {}
