@@ -9,7 +9,7 @@ namespace eval characterise {
     variable loads [dict create 1 $drive_1_loads]
 
     # Characteriser kinds
-    variable kinds {logic logic schmitt logic tie tie tap physical fill physical}
+    variable kinds {logic logic schmitt logic flop flop tie tie tap physical fill physical}
 
     # Kit supply types
     variable supplies {
@@ -33,13 +33,28 @@ proc characterise::cell {name} {
     }
     set row [dict create kind [dict get $kinds $kind] ports [cell_table::ports $name] \
         inputs [cell_table::inputs $name] outputs [cell_table::outputs $name]]
-    if {[dict get $row kind] eq "logic"} {
+    if {[dict get $row kind] in {logic flop}} {
         if {![regexp {_(\d+)$} $name -> drive] || ![dict exists $loads $drive]} {
             error "characterise: $name has no load set for its drive strength"
         }
         dict set row loads [dict get $loads $drive]
     }
+    if {[dict get $row kind] eq "flop"} {
+        set row [dict merge $row [flop_pins $name [dict get $row inputs] [dict get $row outputs]]]
+    }
     return $row
+}
+
+# A flip-flop takes D on the rising edge of CLK and shows it on one output
+# whose function is the stored state IQ.
+proc characterise::flop_pins {name inputs outputs} {
+    if {"CLK" ni $inputs || [llength $inputs] != 2} {
+        error "characterise: $name is a flip-flop, which needs CLK and one data input (it has $inputs)"
+    }
+    if {[dict size $outputs] != 1 || [lindex $outputs 1] ne "IQ"} {
+        error "characterise: $name is a flip-flop, which needs one output of function IQ (it has $outputs)"
+    }
+    return [dict create clock CLK data [lsearch -inline -not -exact $inputs CLK] output [lindex $outputs 0]]
 }
 
 proc characterise::cell_kind {name} {
@@ -97,6 +112,7 @@ proc characterise::when_text {state} {
 # Timing arcs and their senses
 proc characterise::arcs {name} {
     set row [cell $name]
+    if {[dict get $row kind] eq "flop"} {return {}}
     return [arcs_of [dict get $row inputs] [dict get $row outputs]]
 }
 

@@ -29,20 +29,25 @@ proc characterise::plan {cell corner ports loads netlist models} {
     variable supplies
     set row [cell $cell]
     set power [split_ports $cell $ports]
-    if {[cell_kind $cell] eq "logic" && [llength $loads] < 2} {
+    if {[cell_kind $cell] in {logic flop} && [llength $loads] < 2} {
         error "characterise: $cell needs loads in the cell table"
     }
     set facts {}
     dict for {port supply} $supplies {
         if {$port in $power} {dict set facts $port $supply}
     }
-    return [dict create cell $cell corner $corner ports $ports \
+    set plan [dict create cell $cell corner $corner ports $ports \
         inputs [dict get $row inputs] outputs [dict get $row outputs] \
         supplies $facts arcs [arcs $cell] loads $loads netlist $netlist models $models]
+    if {[cell_kind $cell] eq "flop"} {
+        set plan [dict merge $plan [dict filter $row key kind clock data output]]
+    }
+    return $plan
 }
 
 proc characterise::deck_text {plan stage} {
     variable options
+    if {[is_flop $plan]} {return [flop_deck_text $plan $stage]}
     set corner [dict get $plan corner]
     set vdd [dict get $corner vdd]
     set cell [dict get $plan cell]

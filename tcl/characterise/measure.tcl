@@ -6,13 +6,20 @@ namespace eval characterise {}
 # before it are done, so a log cut short is refused. A measure that failed, is
 # missing, appears twice or is no number is an error, and never read as zero.
 proc characterise::read_measures {path names marker} {
+    return [measures_in [log_lines $path] $names $marker $path]
+}
+
+proc characterise::log_lines {path} {
     if {[catch {open $path r} channel]} {
         error "characterise: cannot read $path"
     }
     set text [read $channel]
     close $channel
+    return [split $text \n]
+}
 
-    set lines [split $text \n]
+# The same, from lines read once, which a flop's bisection reads round by round
+proc characterise::measures_in {lines names marker path} {
     set end [lsearch -exact [lmap line $lines {string trim $line}] $marker]
     if {$end < 0} {
         error "characterise: $path is cut short: no line $marker"

@@ -48,6 +48,7 @@ proc characterise::slowest_side {sides edge} {
 }
 
 proc characterise::job_results {plan path} {
+    if {[is_flop $plan]} {return [flop_results $plan $path]}
     set vdd [dict get $plan corner vdd]
     set pre [prerun_from_log $plan $path]
     set transients [sweep_transients $plan $pre]

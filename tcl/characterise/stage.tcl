@@ -1,12 +1,16 @@
-# Usage: tclsh stage.tcl prerun|sweep, from the running deck
+# Usage: tclsh stage.tcl STEP ?ROUND?, from the running deck
 
 set here [file dirname [file normalize [info script]]]
-foreach part {cells grid measure} {
+foreach part {cells grid measure deck flop} {
     source [file join $here $part.tcl]
 }
 
-proc characterise::stage_main {step} {
+proc characterise::stage_main {step {round 0}} {
     source plan.tcl
+    if {[is_flop $plan]} {
+        flop_stage $plan $step $round
+        return
+    }
     switch -- $step {
         prerun {
             set values [read_measures run.log [dc_names $plan] dc_end]
@@ -29,7 +33,7 @@ proc characterise::stage_main {step} {
     }
 }
 
-if {[catch {characterise::stage_main [lindex $argv 0]} message]} {
+if {[catch {characterise::stage_main {*}$argv} message]} {
     puts "Error: $message"
     exit 1
 }

@@ -1,0 +1,833 @@
+# Flip-flop trials and figures
+
+namespace eval characterise {
+    # A setup, hold or pulse width holds when Q reaches its new value no later
+    # than this share past the settled clock-to-Q delay, and stays there.
+    variable pushout 0.1
+    # Bisection stops once its bracket is within this share of the value or of
+    # the settled delay, whichever is larger. Hold crosses zero inside the slew
+    # grid, where a share of the value alone would never stop it.
+    variable floor_share 0.01
+    # Entries of the slew index for setup and hold (clock and D alike), and
+    # for the pulse widths
+    variable constraint_entries {0 3 6}
+    variable pulse_entry 3
+    variable rounds 24
+    # The scout's window, in multiples of C V / I from the operating points
+    variable scout_span 50
+    # Edges that only lead up to a measured one are this many settle times
+    # apart (the pre-run's delay plus slew at the load)
+    variable lead_share 4
+    # Each leakage state is held this many settle times before it is read
+    variable leakage_hold 20
+}
+
+proc characterise::is_flop {plan} {
+    return [expr {[dict exists $plan kind] && [dict get $plan kind] eq "flop"}]
+}
+
+# Deck of a flip-flop
+proc characterise::flop_deck_text {plan stage} {
+    variable options
+    variable rounds
+    set corner [dict get $plan corner]
+    set vdd [dict get $corner vdd]
+    set cell [dict get $plan cell]
+    set output [node [dict get $plan output]]
+
+    set lines [list "* $cell at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C"]
+    lappend lines ".lib \"[dict get $plan models]\" [dict get $corner process]"
+    lappend lines ".include \"[dict get $plan netlist]\""
+    lappend lines ".option $options" ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=$vdd load=1e-15 gforce=0"
+    lappend lines "xdut [join [lmap port [dict get $plan ports] {node $port}]] $cell"
+
+    set saved {}
+    dict for {port facts} [dict get $plan supplies] {
+        lappend lines "v[node $port] [node $port] 0 [expr {[dict get $facts level] ? {{vdd}} : 0}]"
+        lappend saved i(v[node $port])
+    }
+    # Input waveforms are set for each run with alter
+    foreach pin [dict get $plan inputs] {
+        set name [node $pin]
+        lappend lines "v$name $name 0 pwl(0 0 1 0)"
+        lappend saved v($name) i(v$name)
+    }
+    lappend lines "cload_$output $output 0 {load}"
+    lappend lines "bforce_$output $output 0 i={gforce}*(v($output)-{vdd/2})"
+    lappend saved v($output)
+    lappend lines ".save [join $saved]"
+
+    lappend lines .control {*}[flop_dc_commands $plan] "echo dc_end"
+    foreach step {scout prerun sweep} {
+        lappend lines "shell tclsh $stage $step" "source $step.cmd"
+    }
+    for {set round 0} {$round < $rounds} {incr round} {
+        lappend lines "shell tclsh $stage bisect $round" "source bisect_$round.cmd"
+    }
+    lappend lines "echo characterise_end" quit .endc .end
+    return [join $lines \n]\n
+}
+
+# Operating points for the drive current
+proc characterise::flop_dc_states {plan} {
+    set states {}
+    foreach clock {0 1} {
+        foreach data {0 1} {
+            lappend states [dict create [dict get $plan clock] $clock [dict get $plan data] $data]
+        }
+    }
+    return $states
+}
+
+proc characterise::flop_dc_commands {plan} {
+    set vdd [dict get $plan corner vdd]
+    set power [node [supply_port $plan primary_power]]
+    set ground [node [supply_port $plan primary_ground]]
+    set lines {}
+    set index 0
+    foreach state [flop_dc_states $plan] {
+        lappend lines "alterparam gforce=1" reset
+        dict for {pin level} $state {
+            set volts [expr {$level * $vdd}]
+            lappend lines "alter @v[node $pin]\[pwl\] = \[ 0 $volts 1 $volts \]"
+        }
+        lappend lines op "let m_dc_${index}_up = -i(v$power)" "print m_dc_${index}_up"
+        lappend lines "let m_dc_${index}_down = i(v$ground)" "print m_dc_${index}_down"
+        incr index
+    }
+    lappend lines "alterparam gforce=0"
+    return $lines
+}
+
+proc characterise::flop_dc_names {plan} {
+    set names {}
+    for {set index 0} {$index < [llength [flop_dc_states $plan]]} {incr index} {
+        lappend names m_dc_${index}_up m_dc_${index}_down
+    }
+    return $names
+}
+
+# With Q held at half the supply, one latch of the flop still holds its value,
+# and the operating point may leave it anywhere. The largest supply current is
+# then no more than the output's drive, so the window it gives is long enough.
+proc characterise::flop_drive {plan values} {
+    set amperes [tcl::mathfunc::max {*}[dict values $values]]
+    if {$amperes <= 0} {
+        error "characterise: the operating points give no current into Q, so the flop does not drive it"
+    }
+    return $amperes
+}
+
+# Input waveform points, from the start level and each edge's 50% time and
+# ramp. Edges turn the pin over in turn. Ramps that overlap add, clipped to
+# the rails, so a pulse shorter than its ramps is a runt.
+proc characterise::pwl_points {vdd level edges} {
+    set shapes {}
+    set times {0}
+    set sign [expr {$level ? -1 : 1}]
+    foreach edge [lsort -real -index 0 $edges] {
+        lassign $edge time ramp
+        set from [expr {$time - $ramp / 2.0}]
+        set to [expr {$time + $ramp / 2.0}]
+        if {$from < 0} {error "characterise: an input edge at $time s starts before the run"}
+        lappend shapes [list $from $to $sign]
+        lappend times $from $to
+        set sign [expr {-$sign}]
+    }
+    set points {}
+    set last {}
+    foreach time [lsort -real -unique $times] {
+        set share $level
+        foreach shape $shapes {
+            lassign $shape from to sign
+            if {$time >= $to} {
+                set part 1.0
+            } elseif {$time <= $from} {
+                set part 0.0
+            } else {
+                set part [expr {($time - $from) / ($to - $from)}]
+            }
+            set share [expr {$share + $sign * $part}]
+        }
+        set text [format %.12g $time]
+        if {$text eq $last} continue
+        set last $text
+        lappend points $text [format %.9g [expr {min(1.0, max(0.0, $share)) * $vdd}]]
+    }
+    return $points
+}
+
+# Commands that set up and run one transient
+proc characterise::flop_run_commands {plan trial} {
+    set vdd [dict get $plan corner vdd]
+    set lines [list [format "alterparam load=%.10g" [dict get $trial load]] reset \
+        [format "set abstol=%.3g" [dict get $trial abstol]]]
+    foreach pin [dict get $plan inputs] {
+        set points [pwl_points $vdd [dict get $trial starts $pin] [dict get $trial edges $pin]]
+        lappend lines "alter @v[node $pin]\[pwl\] = \[ [join $points] \]"
+    }
+    set tmax [dict get $trial tmax]
+    lappend lines [format "tran %.3g %.12g 0 %.3g" [expr {$tmax / 10}] [dict get $trial tstop] $tmax]
+    return $lines
+}
+
+# Clock-to-Q run: Q is set low, then rises at the second rising clock edge
+# (t2) and falls at the third (t3). D moves halfway through each low phase.
+# The edges before t2 and t3 are a lead apart, and each measured edge has a
+# settle time before the next.
+proc characterise::clock_trial {plan tag load ramp data_ramp lead settle tmax abstol} {
+    set clock [dict get $plan clock]
+    set data [dict get $plan data]
+    set start $ramp
+    set fall [expr {$start + $lead}]
+    set data_rise [expr {$fall + $lead / 2}]
+    set t2 [expr {$fall + $lead}]
+    set fall2 [expr {$t2 + $settle}]
+    set data_fall [expr {$fall2 + $lead / 2}]
+    set t3 [expr {$fall2 + $lead}]
+    set end [expr {$t3 + $settle}]
+    set edges [dict create \
+        $clock [list [list $start $ramp] [list $fall $ramp] [list $t2 $ramp] [list $fall2 $ramp] [list $t3 $ramp]] \
+        $data [list [list $data_rise $data_ramp] [list $data_fall $data_ramp]]]
+    set half [expr {$ramp / 2}]
+    set data_half [expr {$data_ramp / 2}]
+    set windows [dict create \
+        rise [list [expr {$t2 - $half}] [expr {$fall2 - $half}]] \
+        fall [list [expr {$t3 - $half}] $end] \
+        clock_rise [list [expr {$t2 - $half}] [expr {$fall2 - $half}]] \
+        clock_fall [list [expr {$fall2 - $half}] [expr {$data_fall - $data_half}]] \
+        data_rise [list [expr {$data_rise - $data_half}] [expr {$t2 - $half}]] \
+        data_fall [list [expr {$data_fall - $data_half}] [expr {$t3 - $half}]]]
+    return [dict create tag $tag load $load ramp $ramp data_ramp $data_ramp settle $settle \
+        tmax $tmax abstol $abstol starts [dict create $clock 0 $data 0] edges $edges \
+        t2 $t2 t3 $t3 windows $windows tstop [expr {$end + 0.05 * $settle}] charge 0 input 0]
+}
+
+proc characterise::clock_trial_names {plan trial} {
+    set tag [dict get $trial tag]
+    set names [list ${tag}_d1 ${tag}_t1 ${tag}_d2 ${tag}_t2]
+    if {[dict get $trial charge]} {
+        foreach port [raised_supplies $plan] {
+            foreach edge {rise fall} {
+                lappend names ${tag}_q${edge}_[node $port] ${tag}_e${edge}_[node $port]
+            }
+        }
+    }
+    if {[dict get $trial input]} {
+        foreach pin [dict get $plan inputs] {
+            foreach edge {rise fall} {
+                lappend names ${tag}_q${edge}_[node $pin] ${tag}_e${edge}_[node $pin]
+            }
+        }
+    }
+    return $names
+}
+
+proc characterise::clock_trial_commands {plan trial} {
+    set vdd [dict get $plan corner vdd]
+    set tag [dict get $trial tag]
+    set out [node [dict get $plan output]]
+    set half [format %.6g [expr {$vdd / 2}]]
+    set low [format %.6g [expr {0.2 * $vdd}]]
+    set high [format %.6g [expr {0.8 * $vdd}]]
+    set lines [flop_run_commands $plan $trial]
+
+    # Delay and slew measures
+    foreach edge {rise fall} number {1 2} at [list [dict get $trial t2] [dict get $trial t3]] {
+        set from [format %.12g [expr {$at - [dict get $trial ramp] / 2}]]
+        set at [format %.12g $at]
+        lappend lines "meas tran ${tag}_d$number trig at=$at targ v($out) val=$half $edge=1 td=$from"
+        if {$edge eq "rise"} {
+            lappend lines "meas tran ${tag}_t$number trig v($out) val=$low rise=1 td=$from targ v($out) val=$high rise=1 td=$from"
+        } else {
+            lappend lines "meas tran ${tag}_t$number trig v($out) val=$high fall=1 td=$from targ v($out) val=$low fall=1 td=$from"
+        }
+    }
+
+    # Charge measures
+    set sources {}
+    if {[dict get $trial charge]} {
+        foreach port [raised_supplies $plan] {
+            foreach edge {rise fall} {lappend sources $port $edge $edge}
+        }
+    }
+    if {[dict get $trial input]} {
+        foreach pin [dict get $plan inputs] {
+            set key [expr {$pin eq [dict get $plan clock] ? "clock" : "data"}]
+            foreach edge {rise fall} {lappend sources $pin $edge ${key}_$edge}
+        }
+    }
+    foreach {port edge window} $sources {
+        lassign [dict get $trial windows $window] from to
+        set name [node $port]
+        lappend lines [format "meas tran %s_q%s_%s integ i(v%s) from=%.12g to=%.12g" $tag $edge $name $name $from $to]
+        lappend lines [format "meas tran %s_e%s_%s find i(v%s) at=%.12g" $tag $edge $name $name $to]
+    }
+    return $lines
+}
+
+proc characterise::clock_trial_figures {trial values} {
+    set tag [dict get $trial tag]
+    set figures {}
+    foreach edge {rise fall} number {1 2} {
+        dict set figures $edge [dict create delay [dict get $values ${tag}_d$number] slew [dict get $values ${tag}_t$number]]
+    }
+    return $figures
+}
+
+# Charge into a source over a window, less its standing current at the end
+proc characterise::window_charge {trial values port edge window} {
+    set tag [dict get $trial tag]
+    lassign [dict get $trial windows $window] from to
+    set charge [dict get $values ${tag}_q${edge}_[node $port]]
+    set standing [dict get $values ${tag}_e${edge}_[node $port]]
+    return [expr {-($charge - $standing * ($to - $from))}]
+}
+
+# Scout and pre-run
+proc characterise::quick_ramp {plan amperes} {
+    variable own_guess
+    set light [expr {[lindex [dict get $plan loads] 0] * 1e-15}]
+    return [round3 [expr {($light + $own_guess) * [dict get $plan corner vdd] / $amperes / 10}]]
+}
+
+proc characterise::scout_trial {plan amperes} {
+    variable own_guess
+    variable scout_span
+    set heavy [expr {[lindex [dict get $plan loads] end] * 1e-15}]
+    set guess [expr {($heavy + $own_guess) * [dict get $plan corner vdd] / $amperes}]
+    set ramp [quick_ramp $plan $amperes]
+    set span [round3 [expr {$scout_span * $guess}]]
+    return [clock_trial $plan m_scout $heavy $ramp $ramp $span $span \
+        [round3 [expr {$guess / 20}]] [round3 [expr {$amperes / 1e6}]]]
+}
+
+# The drive of each Q edge, as the heavy load's charge over the scout's slew
+proc characterise::flop_currents {plan scout} {
+    variable own_guess
+    set heavy [expr {[lindex [dict get $plan loads] end] * 1e-15}]
+    set currents {}
+    foreach edge {rise fall} {
+        set slew [dict get $scout $edge slew]
+        if {$slew <= 0} {error "characterise: the scout gives Q a $edge slew of $slew s"}
+        dict set currents 0 0 $edge [expr {($heavy + $own_guess) * 0.6 * [dict get $plan corner vdd] / $slew}]
+    }
+    return $currents
+}
+
+proc characterise::flop_prerun_trials {plan scout currents} {
+    variable own_guess
+    set loads [dict get $plan loads]
+    set heavy [expr {[lindex $loads end] * 1e-15}]
+    set abstol [current_tolerance $currents]
+    set amperes [tcl::mathfunc::min {*}[dict values [dict get $currents 0 0]]]
+    set ramp [quick_ramp $plan $amperes]
+    set longest 0
+    set quickest {}
+    foreach edge {rise fall} {
+        set longest [expr {max($longest, [dict get $scout $edge delay] + [dict get $scout $edge slew])}]
+        lappend quickest [dict get $scout $edge slew]
+    }
+    # The light load's own figures are not known yet, so its window is the
+    # heavy one's and its step is cut by the ratio of the loads.
+    set trials {}
+    foreach weight {light heavy} load_fF [list [lindex $loads 0] [lindex $loads end]] {
+        set load [expr {$load_fF * 1e-15}]
+        set scale [expr {($load + $own_guess) / ($heavy + $own_guess)}]
+        set slew [expr {[tcl::mathfunc::min {*}$quickest] * max($scale, 0.1)}]
+        set window [round3 [expr {4 * $longest}]]
+        lappend trials [clock_trial $plan m_pre_$weight $load $ramp $ramp $window $window \
+            [round3 [expr {$slew / 20}]] $abstol]
+    }
+    return $trials
+}
+
+proc characterise::flop_prerun_from_log {plan lines} {
+    set amperes [flop_drive $plan [measures_in $lines [flop_dc_names $plan] dc_end run.log]]
+    set scout [scout_trial $plan $amperes]
+    set figures [clock_trial_figures $scout [measures_in $lines [clock_trial_names $plan $scout] scout_end run.log]]
+    set currents [flop_currents $plan $figures]
+    set trials [flop_prerun_trials $plan $figures $currents]
+    set names {}
+    foreach trial $trials {lappend names {*}[clock_trial_names $plan $trial]}
+    set values [measures_in $lines $names prerun_end run.log]
+    set results {}
+    foreach trial $trials weight {light heavy} {
+        dict set results 0 0 $weight [clock_trial_figures $trial $values]
+    }
+    return [dict create currents $currents results $results]
+}
+
+# Clock-to-Q sweep over clock slew and load
+proc characterise::flop_sweep_trials {plan pre} {
+    variable lead_share
+    set results [dict get $pre results]
+    set abstol [current_tolerance [dict get $pre currents]]
+    set slews [slew_index $results]
+    set data_ramp [expr {[lindex $slews 0] / 0.6}]
+    set trials {}
+    set i 0
+    foreach slew $slews {
+        set ramp [expr {$slew / 0.6}]
+        set j 0
+        foreach load_fF [dict get $plan loads] {
+            set load [expr {$load_fF * 1e-15}]
+            set pace [pace $plan $results 0 0 $load]
+            set trial [clock_trial $plan m_c_i${i}_j$j $load $ramp $data_ramp \
+                [expr {$ramp + $lead_share * [dict get $pace settle]}] [expr {$ramp + 8 * [dict get $pace settle]}] \
+                [expr {[dict get $pace slew] / 20}] $abstol]
+            dict set trial charge 1
+            dict set trial input [expr {$i == 0 && $j == 0}]
+            dict set trial i $i
+            dict set trial j $j
+            lappend trials $trial
+            incr j
+        }
+        incr i
+    }
+    return $trials
+}
+
+# Leakage walk: one run that visits every state of CLK, D and Q, each held
+# until the supply currents settle and read at its end.
+proc characterise::leakage_walk {plan pre} {
+    variable leakage_hold
+    set clock [dict get $plan clock]
+    set data [dict get $plan data]
+    set results [dict get $pre results]
+    set load [expr {[lindex [dict get $plan loads] 0] * 1e-15}]
+    set ramp [expr {[lindex [slew_index $results] 0] / 0.6}]
+    set hold [expr {$ramp + $leakage_hold * [settle_time $plan $results 0 0 $load]}]
+    set output [dict get $plan output]
+    set moves [list $clock $data $data $clock $data $clock $data $data $clock $data]
+    set levels [dict create $clock 0 $data 0]
+    set edges [dict create $clock {} $data {}]
+    set states {}
+    set time $ramp
+    foreach pin $moves {
+        dict lappend edges $pin [list $time $ramp]
+        if {$pin eq $clock && ![dict get $levels $clock]} {dict set levels $output [dict get $levels $data]}
+        dict set levels $pin [expr {![dict get $levels $pin]}]
+        set time [expr {$time + $hold}]
+        if {[dict exists $levels $output]} {
+            lappend states [dict create at [expr {$time - $ramp}] levels $levels]
+        }
+    }
+    set abstol [current_tolerance [dict get $pre currents]]
+    return [dict create tag m_leak load $load starts [dict create $clock 0 $data 0] edges $edges \
+        tmax [expr {$hold / 100}] abstol $abstol tstop [expr {$time + 0.05 * $hold}] states $states]
+}
+
+# Each state once, in the walk's order
+proc characterise::leakage_states {walk} {
+    set seen {}
+    set states {}
+    foreach state [dict get $walk states] {
+        set key [dict get $state levels]
+        if {$key in $seen} continue
+        lappend seen $key
+        lappend states $state
+    }
+    return $states
+}
+
+proc characterise::leakage_sources {plan levels} {
+    set sources [raised_supplies $plan]
+    foreach pin [dict get $plan inputs] {
+        if {[dict get $levels $pin]} {lappend sources $pin}
+    }
+    return $sources
+}
+
+proc characterise::leakage_walk_names {plan walk} {
+    set names {}
+    set index 0
+    foreach state [leakage_states $walk] {
+        foreach port [leakage_sources $plan [dict get $state levels]] {
+            lappend names m_leak_${index}_[node $port]
+        }
+        incr index
+    }
+    return $names
+}
+
+proc characterise::leakage_walk_commands {plan walk} {
+    set lines [flop_run_commands $plan $walk]
+    set index 0
+    foreach state [leakage_states $walk] {
+        foreach port [leakage_sources $plan [dict get $state levels]] {
+            set name [node $port]
+            lappend lines [format "meas tran m_leak_%d_%s find i(v%s) at=%.12g" $index $name $name [dict get $state at]]
+        }
+        incr index
+    }
+    return $lines
+}
+
+proc characterise::leakage_walk_figures {plan walk values} {
+    set vdd [dict get $plan corner vdd]
+    set leakage {}
+    set index 0
+    foreach state [leakage_states $walk] {
+        set watts 0.0
+        foreach port [leakage_sources $plan [dict get $state levels]] {
+            set watts [expr {$watts - $vdd * [dict get $values m_leak_${index}_[node $port]]}]
+        }
+        dict set leakage [when_text [dict get $state levels]] [expr {max(0.0, $watts)}]
+        incr index
+    }
+    return $leakage
+}
+
+# Bisections: setup and hold for each D edge over clock and D slews, and the
+# high and low pulse widths of CLK at the middle slew. Each holds at a gap
+# at or above its value and fails below it.
+proc characterise::bisections {plan pre} {
+    variable constraint_entries
+    variable pulse_entry
+    variable lead_share
+    set results [dict get $pre results]
+    set slews [slew_index $results]
+    set load [expr {[lindex [dict get $plan loads] 0] * 1e-15}]
+    set pace [pace $plan $results 0 0 $load]
+    set quick [expr {[lindex $slews 0] / 0.6}]
+    set settle [expr {$quick + $lead_share * [dict get $pace settle]}]
+    set common [dict create load $load quick $quick settle $settle \
+        tmax [expr {[dict get $pace slew] / 20}] abstol [current_tolerance [dict get $pre currents]]]
+    set found {}
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            foreach i $constraint_entries {
+                foreach j $constraint_entries {
+                    set clock_ramp [expr {[lindex $slews $i] / 0.6}]
+                    set data_ramp [expr {[lindex $slews $j] / 0.6}]
+                    set reach [expr {($clock_ramp + $data_ramp) / 2 + 3 * [dict get $pace settle]}]
+                    lappend found [dict merge $common [dict create tag m_${kind}_${edge}_i${i}_j$j \
+                        kind $kind edge $edge i $i j $j clock_ramp $clock_ramp data_ramp $data_ramp \
+                        low [expr {-$reach}] high $reach]]
+                }
+            }
+        }
+    }
+    set ramp [expr {[lindex $slews $pulse_entry] / 0.6}]
+    foreach edge {rise fall} {
+        lappend found [dict merge $common [dict create tag m_pulse_$edge kind pulse edge $edge \
+            i $pulse_entry clock_ramp $ramp data_ramp $quick low 0.0 \
+            high [expr {$ramp + $lead_share * [dict get $pace settle]}]]]
+    }
+    return $found
+}
+
+# One bisection run at a gap. Setup runs take D's edge before the clock's by
+# the gap, hold runs after it, and pulse runs give CLK a high (rise) or low
+# (fall) pulse of that width, all between 50% points. Q is first set to the
+# opposite of the value that the measured rising edge at t2 must bring.
+proc characterise::bisection_trial {plan bisection gap tag} {
+    set clock [dict get $plan clock]
+    set data [dict get $plan data]
+    foreach key {quick settle clock_ramp data_ramp low high} {
+        set $key [dict get $bisection $key]
+    }
+    set reach [expr {$high - $low}]
+    set first $quick
+    set fall [expr {$first + $settle}]
+    set clock_edges [list [list $first $quick] [list $fall $quick]]
+    set edge [dict get $bisection edge]
+    switch -- [dict get $bisection kind] {
+        setup {
+            set level [expr {$edge eq "rise"}]
+            set start [expr {!$level}]
+            set t2 [expr {$fall + $quick / 2 + $data_ramp / 2 + $settle / 2 + $high}]
+            set data_edges [list [list [expr {$t2 - $gap}] $data_ramp]]
+            lappend clock_edges [list $t2 $clock_ramp]
+            set end [expr {$t2 + $high + $data_ramp / 2 + $clock_ramp / 2 + $settle}]
+        }
+        hold {
+            set level [expr {$edge ne "rise"}]
+            set start [expr {!$level}]
+            set settled [expr {$fall + $quick / 2 + $data_ramp / 2 + $settle / 2}]
+            set t2 [expr {$settled + $data_ramp + $settle / 2 - $low}]
+            set data_edges [list [list $settled $data_ramp] [list [expr {$t2 + $gap}] $data_ramp]]
+            lappend clock_edges [list $t2 $clock_ramp]
+            set end [expr {$t2 + $high + $data_ramp / 2 + $clock_ramp / 2 + $settle}]
+        }
+        pulse {
+            set level 1
+            set start 0
+            if {$edge eq "rise"} {
+                set moved [expr {$fall + $quick + $settle / 2}]
+                set t2 [expr {$moved + $quick / 2 + $settle / 2 + $clock_ramp / 2}]
+                lappend clock_edges [list $t2 $clock_ramp] [list [expr {$t2 + $gap}] $clock_ramp]
+                set end [expr {$t2 + $high + $clock_ramp / 2 + $settle}]
+            } else {
+                set moved [expr {$first + $quick / 2 + $settle / 2}]
+                set clock_edges [list [list $first $quick]]
+                set t2 [expr {$moved + $quick / 2 + $settle / 2 + $high + $clock_ramp}]
+                lappend clock_edges [list [expr {$t2 - $gap}] $clock_ramp] [list $t2 $clock_ramp]
+                set end [expr {$t2 + $clock_ramp / 2 + $settle}]
+            }
+            set data_edges [list [list $moved $quick]]
+        }
+    }
+    return [dict create tag $tag load [dict get $bisection load] tmax [dict get $bisection tmax] \
+        abstol [dict get $bisection abstol] starts [dict create $clock 0 $data $start] \
+        edges [dict create $clock $clock_edges $data $data_edges] t2 $t2 end $end level $level \
+        tstop [expr {$end + 0.02 * $settle}] from [expr {$t2 - $clock_ramp / 2}]]
+}
+
+# The first run of a bisection, at its holding end, gives the settled delay
+# (_w). Every other run is judged by Q at the deadline (_v), its extreme from
+# there to the end (_x) and its level at the end (_e).
+proc characterise::bisection_names {tag settled} {
+    return [expr {$settled ? [list ${tag}_w ${tag}_e] : [list ${tag}_v ${tag}_x ${tag}_e]}]
+}
+
+proc characterise::bisection_commands {plan trial settled {delay 0}} {
+    variable pushout
+    set vdd [dict get $plan corner vdd]
+    set out [node [dict get $plan output]]
+    set tag [dict get $trial tag]
+    set edge [expr {[dict get $trial level] ? "rise" : "fall"}]
+    set lines [flop_run_commands $plan $trial]
+    set end [format %.12g [dict get $trial end]]
+    if {$settled} {
+        lappend lines [format "meas tran %s_w trig at=%.12g targ v(%s) val=%.6g %s=LAST td=%.12g" \
+            $tag [dict get $trial t2] $out [expr {$vdd / 2}] $edge [dict get $trial from]]
+    } else {
+        set deadline [format %.12g [expr {[dict get $trial t2] + (1 + $pushout) * $delay}]]
+        set extreme [expr {[dict get $trial level] ? "min" : "max"}]
+        lappend lines "meas tran ${tag}_v find v($out) at=$deadline"
+        lappend lines "meas tran ${tag}_x $extreme v($out) from=$deadline to=$end"
+    }
+    lappend lines "meas tran ${tag}_e find v($out) at=$end"
+    return $lines
+}
+
+# Whether Q reached and kept its new value by the deadline
+proc characterise::bisection_holds {vdd level values tag} {
+    set half [expr {$vdd / 2}]
+    set at [dict get $values ${tag}_v]
+    set extreme [dict get $values ${tag}_x]
+    set end [dict get $values ${tag}_e]
+    if {$level} {
+        return [expr {$at > $half && $extreme > $half && $end >= 0.9 * $vdd}]
+    }
+    return [expr {$at < $half && $extreme < $half && $end <= 0.1 * $vdd}]
+}
+
+proc characterise::bisection_floor {value delay} {
+    variable floor_share
+    return [expr {$floor_share * max(abs($value), $delay)}]
+}
+
+# Next gap of a bisection, or nothing once it is done
+proc characterise::bisection_gap {state} {
+    if {[dict get $state done]} {return {}}
+    switch -- [dict get $state round] {
+        0 {return [dict get $state high]}
+        1 {return [dict get $state low]}
+    }
+    return [expr {([dict get $state low] + [dict get $state high]) / 2.0}]
+}
+
+proc characterise::bisection_start {bisection} {
+    return [dict create round 0 done 0 delay {} low [dict get $bisection low] \
+        high [dict get $bisection high] gaps {}]
+}
+
+# One round's outcome: the settled delay, or whether the run held
+proc characterise::bisection_step {state outcome} {
+    set gap [bisection_gap $state]
+    dict lappend state gaps $gap
+    switch -- [dict get $state round] {
+        0 {
+            if {$outcome <= 0} {error "settled clock-to-Q delay of $outcome s"}
+            dict set state delay $outcome
+        }
+        1 {
+            if {$outcome} {error "the cell still holds at the bracket's end, [format %.4g $gap] s"}
+        }
+        default {
+            dict set state [expr {$outcome ? "high" : "low"}] $gap
+        }
+    }
+    dict incr state round
+    if {[dict get $state round] >= 2} {
+        set width [expr {[dict get $state high] - [dict get $state low]}]
+        if {$width <= [bisection_floor [dict get $state high] [dict get $state delay]]} {
+            dict set state done 1
+        }
+    }
+    return $state
+}
+
+# Bisection states after the given number of rounds, from the log's lines
+proc characterise::bisection_replay {plan bisections lines count} {
+    set vdd [dict get $plan corner vdd]
+    set states [lmap bisection $bisections {bisection_start $bisection}]
+    for {set round 0} {$round < $count} {incr round} {
+        set runs {}
+        set names {}
+        foreach bisection $bisections state $states {
+            if {[dict get $state done]} continue
+            set tag [dict get $bisection tag]_r$round
+            lappend names {*}[bisection_names $tag [expr {$round == 0}]]
+        }
+        if {[llength $names] == 0} break
+        set values [measures_in $lines $names bisect_${round}_end run.log]
+        set next {}
+        foreach bisection $bisections state $states {
+            if {![dict get $state done]} {
+                set tag [dict get $bisection tag]_r$round
+                if {$round == 0} {
+                    set trial [bisection_trial $plan $bisection [bisection_gap $state] $tag]
+                    set level [dict get $trial level]
+                    set end [dict get $values ${tag}_e]
+                    if {$level ? $end < 0.9 * $vdd : $end > 0.1 * $vdd} {
+                        error "characterise: [dict get $bisection tag] ends its settled run at $end V"
+                    }
+                    set outcome [dict get $values ${tag}_w]
+                } else {
+                    set trial [bisection_trial $plan $bisection [bisection_gap $state] $tag]
+                    set outcome [bisection_holds $vdd [dict get $trial level] $values $tag]
+                }
+                if {[catch {bisection_step $state $outcome} state]} {
+                    error "characterise: [dict get $bisection tag]: $state"
+                }
+            }
+            lappend next $state
+        }
+        set states $next
+    }
+    return $states
+}
+
+proc characterise::bisection_round_commands {plan bisections states round} {
+    set lines {}
+    foreach bisection $bisections state $states {
+        set gap [bisection_gap $state]
+        if {$gap eq ""} continue
+        set trial [bisection_trial $plan $bisection $gap [dict get $bisection tag]_r$round]
+        lappend lines {*}[bisection_commands $plan $trial [expr {$round == 0}] [dict get $state delay]]
+    }
+    return $lines
+}
+
+# Constraint figures once every bisection is done
+proc characterise::constraint_figures {bisections states} {
+    variable rounds
+    set figures {}
+    foreach bisection $bisections state $states {
+        if {![dict get $state done]} {
+            error "characterise: [dict get $bisection tag] is not done after $rounds rounds"
+        }
+        set key [list [dict get $bisection kind] [dict get $bisection edge]]
+        if {[dict get $bisection kind] ne "pulse"} {
+            lappend key [dict get $bisection i] [dict get $bisection j]
+        }
+        dict set figures {*}$key [dict create value [dict get $state high] low [dict get $state low] \
+            delay [dict get $state delay] rounds [dict get $state round]]
+    }
+    return $figures
+}
+
+# Stages run from the deck
+proc characterise::flop_stage {plan step round} {
+    set lines [log_lines run.log]
+    switch -- $step {
+        scout {
+            set amperes [flop_drive $plan [measures_in $lines [flop_dc_names $plan] dc_end run.log]]
+            set trial [scout_trial $plan $amperes]
+            write_script scout.cmd [concat [clock_trial_commands $plan $trial] {"echo scout_end"}]
+        }
+        prerun {
+            set amperes [flop_drive $plan [measures_in $lines [flop_dc_names $plan] dc_end run.log]]
+            set scout [scout_trial $plan $amperes]
+            set figures [clock_trial_figures $scout [measures_in $lines [clock_trial_names $plan $scout] scout_end run.log]]
+            set commands {}
+            foreach trial [flop_prerun_trials $plan $figures [flop_currents $plan $figures]] {
+                lappend commands {*}[clock_trial_commands $plan $trial]
+            }
+            write_script prerun.cmd [concat $commands {"echo prerun_end"}]
+        }
+        sweep {
+            set pre [flop_prerun_from_log $plan $lines]
+            set commands {}
+            foreach trial [flop_sweep_trials $plan $pre] {
+                lappend commands {*}[clock_trial_commands $plan $trial]
+            }
+            lappend commands {*}[leakage_walk_commands $plan [leakage_walk $plan $pre]]
+            write_script sweep.cmd [concat $commands {"echo sweep_end"}]
+        }
+        bisect {
+            set pre [flop_prerun_from_log $plan $lines]
+            set bisections [bisections $plan $pre]
+            set states [bisection_replay $plan $bisections $lines $round]
+            set commands [bisection_round_commands $plan $bisections $states $round]
+            write_script bisect_$round.cmd [concat $commands [list "echo bisect_${round}_end"]]
+        }
+        default {error "characterise: unknown stage $step"}
+    }
+}
+
+# Flip-flop figures from the log
+proc characterise::flop_results {plan path} {
+    variable rounds
+    set lines [log_lines $path]
+    set pre [flop_prerun_from_log $plan $lines]
+    set trials [flop_sweep_trials $plan $pre]
+    set walk [leakage_walk $plan $pre]
+    set names [leakage_walk_names $plan $walk]
+    foreach trial $trials {lappend names {*}[clock_trial_names $plan $trial]}
+    set values [measures_in $lines $names sweep_end $path]
+    measures_in $lines {} characterise_end $path
+
+    set vdd [dict get $plan corner vdd]
+    set slews [slew_index [dict get $pre results]]
+    set seen {}
+    set capacitance {}
+    foreach trial $trials {
+        set figures [clock_trial_figures $trial $values]
+        foreach edge {rise fall} {
+            set energy 0.0
+            foreach port [raised_supplies $plan] {
+                set energy [expr {$energy + $vdd * [window_charge $trial $values $port $edge $edge]}]
+            }
+            if {$edge eq "rise"} {
+                set energy [expr {$energy - [dict get $trial load] * $vdd * $vdd}]
+            }
+            dict set figures $edge energy $energy
+        }
+        dict set seen [dict get $trial i] [dict get $trial j] $figures
+        if {[dict get $trial input]} {
+            foreach pin [dict get $plan inputs] {
+                set key [expr {$pin eq [dict get $plan clock] ? "clock" : "data"}]
+                dict set capacitance $pin {0 0} [dict create \
+                    rise [expr {[window_charge $trial $values $pin rise ${key}_rise] / $vdd}] \
+                    fall [expr {-[window_charge $trial $values $pin fall ${key}_fall] / $vdd}]]
+            }
+        }
+    }
+    set tables {}
+    foreach edge {rise fall} {
+        foreach kind {delay slew energy} {
+            set table {}
+            for {set i 0} {$i < [llength $slews]} {incr i} {
+                set row {}
+                for {set j 0} {$j < [llength [dict get $plan loads]]} {incr j} {
+                    lappend row [dict get $seen $i $j $edge $kind]
+                }
+                lappend table $row
+            }
+            dict set tables $edge $kind $table
+        }
+    }
+    set arc [dict create output [dict get $plan output] related [dict get $plan clock] \
+        sense non_unate type rising_edge tables $tables]
+
+    set bisections [bisections $plan $pre]
+    set states [bisection_replay $plan $bisections $lines $rounds]
+    return [dict create leakage [leakage_walk_figures $plan $walk $values] arcs [list $arc] \
+        capacitance $capacitance slews $slews constraints [constraint_figures $bisections $states]]
+}
