@@ -13,13 +13,17 @@ namespace eval characterise {
     variable constraint_entries {0 3 6}
     variable pulse_entry 3
     variable rounds 24
-    # The scout's window, in multiples of C V / I from the operating points
-    variable scout_span 50
+    # The pre-run's window, in multiples of C V / I from the operating points
+    variable prerun_span 50
     # Edges that only lead up to a measured one are this many settle times
-    # apart (the pre-run's delay plus slew at the load)
-    variable lead_share 4
-    # Each leakage state is held this many settle times before it is read
-    variable leakage_hold 20
+    # apart (the pre-run's delay plus slew at the load), and a measured edge's
+    # window for energy is this many long.
+    variable lead_share 2
+    variable window_share 5
+    # Each leakage state is held this many settle times before it is read.
+    # The floating nodes of the clocked stacks take about 1e5 settle times to
+    # reach their leakage balance at tt_025C_1v80, and far more when cold.
+    variable leakage_hold 1e8
 }
 
 proc characterise::is_flop {plan} {
@@ -38,7 +42,7 @@ proc characterise::flop_deck_text {plan stage} {
     set lines [list "* $cell at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C"]
     lappend lines ".lib \"[dict get $plan models]\" [dict get $corner process]"
     lappend lines ".include \"[dict get $plan netlist]\""
-    lappend lines ".option $options" ".temp [dict get $corner temp]"
+    lappend lines ".option $options trtol=1" ".temp [dict get $corner temp]"
     lappend lines ".param vdd=$vdd load=1e-15 gforce=0"
     lappend lines "xdut [join [lmap port [dict get $plan ports] {node $port}]] $cell"
 
@@ -59,7 +63,7 @@ proc characterise::flop_deck_text {plan stage} {
     lappend lines ".save [join $saved]"
 
     lappend lines .control {*}[flop_dc_commands $plan] "echo dc_end"
-    foreach step {scout prerun sweep} {
+    foreach step {prerun sweep} {
         lappend lines "shell tclsh $stage $step" "source $step.cmd"
     }
     for {set round 0} {$round < $rounds} {incr round} {
@@ -173,30 +177,31 @@ proc characterise::flop_run_commands {plan trial} {
 }
 
 # Clock-to-Q run: Q is set low, then rises at the second rising clock edge
-# (t2) and falls at the third (t3). D moves halfway through each low phase.
-# The edges before t2 and t3 are a lead apart, and each measured edge has a
-# settle time before the next.
+# (t2) and falls at the third (t3). D moves a quarter of the lead after each
+# falling clock edge is over. The edges before t2 and t3 are a lead apart,
+# and each measured edge has a settle time before the next. Only the measured
+# edges take the clock ramp, and the others that of D.
 proc characterise::clock_trial {plan tag load ramp data_ramp lead settle tmax abstol} {
     set clock [dict get $plan clock]
     set data [dict get $plan data]
     set start $ramp
     set fall [expr {$start + $lead}]
-    set data_rise [expr {$fall + $lead / 2}]
+    set data_rise [expr {$fall + $data_ramp + $lead / 4}]
     set t2 [expr {$fall + $lead}]
     set fall2 [expr {$t2 + $settle}]
-    set data_fall [expr {$fall2 + $lead / 2}]
+    set data_fall [expr {$fall2 + $data_ramp + $lead / 4}]
     set t3 [expr {$fall2 + $lead}]
     set end [expr {$t3 + $settle}]
     set edges [dict create \
-        $clock [list [list $start $ramp] [list $fall $ramp] [list $t2 $ramp] [list $fall2 $ramp] [list $t3 $ramp]] \
+        $clock [list [list $start $data_ramp] [list $fall $data_ramp] [list $t2 $ramp] [list $fall2 $data_ramp] [list $t3 $ramp]] \
         $data [list [list $data_rise $data_ramp] [list $data_fall $data_ramp]]]
     set half [expr {$ramp / 2}]
     set data_half [expr {$data_ramp / 2}]
     set windows [dict create \
-        rise [list [expr {$t2 - $half}] [expr {$fall2 - $half}]] \
+        rise [list [expr {$t2 - $half}] [expr {$fall2 - $data_half}]] \
         fall [list [expr {$t3 - $half}] $end] \
-        clock_rise [list [expr {$t2 - $half}] [expr {$fall2 - $half}]] \
-        clock_fall [list [expr {$fall2 - $half}] [expr {$data_fall - $data_half}]] \
+        clock_rise [list [expr {$t2 - $half}] [expr {$fall2 - $data_half}]] \
+        clock_fall [list [expr {$fall2 - $data_half}] [expr {$data_fall - $data_half}]] \
         data_rise [list [expr {$data_rise - $data_half}] [expr {$t2 - $half}]] \
         data_fall [list [expr {$data_fall - $data_half}] [expr {$t3 - $half}]]]
     return [dict create tag $tag load $load ramp $ramp data_ramp $data_ramp settle $settle \
@@ -285,70 +290,46 @@ proc characterise::window_charge {trial values port edge window} {
     return [expr {-($charge - $standing * ($to - $from))}]
 }
 
-# Scout and pre-run
+# Pre-run at the lightest and heaviest load, with a sharp clock, in windows
+# of many times C V / I from the operating points' current
 proc characterise::quick_ramp {plan amperes} {
     variable own_guess
     set light [expr {[lindex [dict get $plan loads] 0] * 1e-15}]
     return [round3 [expr {($light + $own_guess) * [dict get $plan corner vdd] / $amperes / 10}]]
 }
 
-proc characterise::scout_trial {plan amperes} {
+proc characterise::flop_prerun_trials {plan amperes} {
     variable own_guess
-    variable scout_span
-    set heavy [expr {[lindex [dict get $plan loads] end] * 1e-15}]
-    set guess [expr {($heavy + $own_guess) * [dict get $plan corner vdd] / $amperes}]
+    variable prerun_span
+    set loads [dict get $plan loads]
     set ramp [quick_ramp $plan $amperes]
-    set span [round3 [expr {$scout_span * $guess}]]
-    return [clock_trial $plan m_scout $heavy $ramp $ramp $span $span \
-        [round3 [expr {$guess / 20}]] [round3 [expr {$amperes / 1e6}]]]
+    set trials {}
+    foreach weight {light heavy} load_fF [list [lindex $loads 0] [lindex $loads end]] {
+        set load [expr {$load_fF * 1e-15}]
+        set guess [expr {($load + $own_guess) * [dict get $plan corner vdd] / $amperes}]
+        set span [round3 [expr {$prerun_span * $guess}]]
+        lappend trials [clock_trial $plan m_pre_$weight $load $ramp $ramp $span $span \
+            [round3 [expr {$guess / 20}]] [round3 [expr {$amperes / 1e6}]]]
+    }
+    return $trials
 }
 
-# The drive of each Q edge, as the heavy load's charge over the scout's slew
-proc characterise::flop_currents {plan scout} {
+# The drive of each Q edge, as the heavy load's charge over its slew
+proc characterise::flop_currents {plan results} {
     variable own_guess
     set heavy [expr {[lindex [dict get $plan loads] end] * 1e-15}]
     set currents {}
     foreach edge {rise fall} {
-        set slew [dict get $scout $edge slew]
-        if {$slew <= 0} {error "characterise: the scout gives Q a $edge slew of $slew s"}
+        set slew [dict get $results 0 0 heavy $edge slew]
+        if {$slew <= 0} {error "characterise: the pre-run gives Q a $edge slew of $slew s"}
         dict set currents 0 0 $edge [expr {($heavy + $own_guess) * 0.6 * [dict get $plan corner vdd] / $slew}]
     }
     return $currents
 }
 
-proc characterise::flop_prerun_trials {plan scout currents} {
-    variable own_guess
-    set loads [dict get $plan loads]
-    set heavy [expr {[lindex $loads end] * 1e-15}]
-    set abstol [current_tolerance $currents]
-    set amperes [tcl::mathfunc::min {*}[dict values [dict get $currents 0 0]]]
-    set ramp [quick_ramp $plan $amperes]
-    set longest 0
-    set quickest {}
-    foreach edge {rise fall} {
-        set longest [expr {max($longest, [dict get $scout $edge delay] + [dict get $scout $edge slew])}]
-        lappend quickest [dict get $scout $edge slew]
-    }
-    # The light load's own figures are not known yet, so its window is the
-    # heavy one's and its step is cut by the ratio of the loads.
-    set trials {}
-    foreach weight {light heavy} load_fF [list [lindex $loads 0] [lindex $loads end]] {
-        set load [expr {$load_fF * 1e-15}]
-        set scale [expr {($load + $own_guess) / ($heavy + $own_guess)}]
-        set slew [expr {[tcl::mathfunc::min {*}$quickest] * max($scale, 0.1)}]
-        set window [round3 [expr {4 * $longest}]]
-        lappend trials [clock_trial $plan m_pre_$weight $load $ramp $ramp $window $window \
-            [round3 [expr {$slew / 20}]] $abstol]
-    }
-    return $trials
-}
-
 proc characterise::flop_prerun_from_log {plan lines} {
     set amperes [flop_drive $plan [measures_in $lines [flop_dc_names $plan] dc_end run.log]]
-    set scout [scout_trial $plan $amperes]
-    set figures [clock_trial_figures $scout [measures_in $lines [clock_trial_names $plan $scout] scout_end run.log]]
-    set currents [flop_currents $plan $figures]
-    set trials [flop_prerun_trials $plan $figures $currents]
+    set trials [flop_prerun_trials $plan $amperes]
     set names {}
     foreach trial $trials {lappend names {*}[clock_trial_names $plan $trial]}
     set values [measures_in $lines $names prerun_end run.log]
@@ -356,12 +337,13 @@ proc characterise::flop_prerun_from_log {plan lines} {
     foreach trial $trials weight {light heavy} {
         dict set results 0 0 $weight [clock_trial_figures $trial $values]
     }
-    return [dict create currents $currents results $results]
+    return [dict create currents [flop_currents $plan $results] results $results]
 }
 
 # Clock-to-Q sweep over clock slew and load
 proc characterise::flop_sweep_trials {plan pre} {
     variable lead_share
+    variable window_share
     set results [dict get $pre results]
     set abstol [current_tolerance [dict get $pre currents]]
     set slews [slew_index $results]
@@ -375,7 +357,7 @@ proc characterise::flop_sweep_trials {plan pre} {
             set load [expr {$load_fF * 1e-15}]
             set pace [pace $plan $results 0 0 $load]
             set trial [clock_trial $plan m_c_i${i}_j$j $load $ramp $data_ramp \
-                [expr {$ramp + $lead_share * [dict get $pace settle]}] [expr {$ramp + 8 * [dict get $pace settle]}] \
+                [expr {$ramp + $lead_share * [dict get $pace settle]}] [expr {$ramp + $window_share * [dict get $pace settle]}] \
                 [expr {[dict get $pace slew] / 20}] $abstol]
             dict set trial charge 1
             dict set trial input [expr {$i == 0 && $j == 0}]
@@ -390,8 +372,11 @@ proc characterise::flop_sweep_trials {plan pre} {
 }
 
 # Leakage walk: one run that visits every state of CLK, D and Q, each held
-# until the supply currents settle and read at its end.
+# until the supply currents settle, read halfway and at its end. The time
+# step is left to the truncation error, and the current tolerance is the
+# operating points'.
 proc characterise::leakage_walk {plan pre} {
+    variable dc_abstol
     variable leakage_hold
     set clock [dict get $plan clock]
     set data [dict get $plan data]
@@ -411,12 +396,11 @@ proc characterise::leakage_walk {plan pre} {
         dict set levels $pin [expr {![dict get $levels $pin]}]
         set time [expr {$time + $hold}]
         if {[dict exists $levels $output]} {
-            lappend states [dict create at [expr {$time - $ramp}] levels $levels]
+            lappend states [dict create at [expr {$time - $ramp}] half [expr {$time - $hold / 2}] levels $levels]
         }
     }
-    set abstol [current_tolerance [dict get $pre currents]]
     return [dict create tag m_leak load $load starts [dict create $clock 0 $data 0] edges $edges \
-        tmax [expr {$hold / 100}] abstol $abstol tstop [expr {$time + 0.05 * $hold}] states $states]
+        tmax [expr {$hold / 20}] abstol $dc_abstol tstop [expr {$time + 0.05 * $hold}] states $states]
 }
 
 # Each state once, in the walk's order
@@ -445,7 +429,7 @@ proc characterise::leakage_walk_names {plan walk} {
     set index 0
     foreach state [leakage_states $walk] {
         foreach port [leakage_sources $plan [dict get $state levels]] {
-            lappend names m_leak_${index}_[node $port]
+            lappend names m_leak_${index}_[node $port] m_leak_${index}_[node $port]_half
         }
         incr index
     }
@@ -459,6 +443,7 @@ proc characterise::leakage_walk_commands {plan walk} {
         foreach port [leakage_sources $plan [dict get $state levels]] {
             set name [node $port]
             lappend lines [format "meas tran m_leak_%d_%s find i(v%s) at=%.12g" $index $name $name [dict get $state at]]
+            lappend lines [format "meas tran m_leak_%d_%s_half find i(v%s) at=%.12g" $index $name $name [dict get $state half]]
         }
         incr index
     }
@@ -472,7 +457,13 @@ proc characterise::leakage_walk_figures {plan walk values} {
     foreach state [leakage_states $walk] {
         set watts 0.0
         foreach port [leakage_sources $plan [dict get $state levels]] {
-            set watts [expr {$watts - $vdd * [dict get $values m_leak_${index}_[node $port]]}]
+            set amperes [dict get $values m_leak_${index}_[node $port]]
+            set half [dict get $values m_leak_${index}_[node $port]_half]
+            if {abs($amperes - $half) > 0.01 * abs($amperes) + 1e-18} {
+                error "characterise: the current of $port in state [when_text [dict get $state levels]]\
+                    moves from $half to $amperes A over the second half of its hold"
+            }
+            set watts [expr {$watts - $vdd * $amperes}]
         }
         dict set leakage [when_text [dict get $state levels]] [expr {max(0.0, $watts)}]
         incr index
@@ -482,19 +473,19 @@ proc characterise::leakage_walk_figures {plan walk values} {
 
 # Bisections: setup and hold for each D edge over clock and D slews, and the
 # high and low pulse widths of CLK at the middle slew. Each holds at a gap
-# at or above its value and fails below it.
+# at or above its value and fails below it. The bracket's ends leave three
+# settle times at the light load between D and the clock's ramp.
 proc characterise::bisections {plan pre} {
     variable constraint_entries
     variable pulse_entry
-    variable lead_share
     set results [dict get $pre results]
     set slews [slew_index $results]
     set load [expr {[lindex [dict get $plan loads] 0] * 1e-15}]
     set pace [pace $plan $results 0 0 $load]
+    set settle [dict get $pace settle]
     set quick [expr {[lindex $slews 0] / 0.6}]
-    set settle [expr {$quick + $lead_share * [dict get $pace settle]}]
     set common [dict create load $load quick $quick settle $settle \
-        tmax [expr {[dict get $pace slew] / 20}] abstol [current_tolerance [dict get $pre currents]]]
+        tmax [expr {$settle / 10}] abstol [current_tolerance [dict get $pre currents]]]
     set found {}
     foreach kind {setup hold} {
         foreach edge {rise fall} {
@@ -502,7 +493,7 @@ proc characterise::bisections {plan pre} {
                 foreach j $constraint_entries {
                     set clock_ramp [expr {[lindex $slews $i] / 0.6}]
                     set data_ramp [expr {[lindex $slews $j] / 0.6}]
-                    set reach [expr {($clock_ramp + $data_ramp) / 2 + 3 * [dict get $pace settle]}]
+                    set reach [expr {($clock_ramp + $data_ramp) / 2 + 3 * $settle}]
                     lappend found [dict merge $common [dict create tag m_${kind}_${edge}_i${i}_j$j \
                         kind $kind edge $edge i $i j $j clock_ramp $clock_ramp data_ramp $data_ramp \
                         low [expr {-$reach}] high $reach]]
@@ -513,8 +504,7 @@ proc characterise::bisections {plan pre} {
     set ramp [expr {[lindex $slews $pulse_entry] / 0.6}]
     foreach edge {rise fall} {
         lappend found [dict merge $common [dict create tag m_pulse_$edge kind pulse edge $edge \
-            i $pulse_entry clock_ramp $ramp data_ramp $quick low 0.0 \
-            high [expr {$ramp + $lead_share * [dict get $pace settle]}]]]
+            i $pulse_entry clock_ramp $ramp data_ramp $quick low 0.0 high [expr {$ramp + 4 * $settle}]]]
     }
     return $found
 }
@@ -522,50 +512,52 @@ proc characterise::bisections {plan pre} {
 # One bisection run at a gap. Setup runs take D's edge before the clock's by
 # the gap, hold runs after it, and pulse runs give CLK a high (rise) or low
 # (fall) pulse of that width, all between 50% points. Q is first set to the
-# opposite of the value that the measured rising edge at t2 must bring.
+# opposite of the value that the measured rising edge at t2 must bring. Each
+# step waits one settle time (the pre-run's delay plus slew at the light load)
+# and the run ends three after the last clock edge.
 proc characterise::bisection_trial {plan bisection gap tag} {
     set clock [dict get $plan clock]
     set data [dict get $plan data]
-    foreach key {quick settle clock_ramp data_ramp low high} {
+    foreach key {quick settle clock_ramp data_ramp high} {
         set $key [dict get $bisection $key]
     }
-    set reach [expr {$high - $low}]
     set first $quick
-    set fall [expr {$first + $settle}]
+    set fall [expr {$first + $quick + 2 * $settle}]
     set clock_edges [list [list $first $quick] [list $fall $quick]]
     set edge [dict get $bisection edge]
+    set tail [expr {$clock_ramp / 2 + 3 * $settle}]
     switch -- [dict get $bisection kind] {
         setup {
             set level [expr {$edge eq "rise"}]
             set start [expr {!$level}]
-            set t2 [expr {$fall + $quick / 2 + $data_ramp / 2 + $settle / 2 + $high}]
+            set t2 [expr {$fall + $quick / 2 + $data_ramp / 2 + $settle + $high}]
             set data_edges [list [list [expr {$t2 - $gap}] $data_ramp]]
             lappend clock_edges [list $t2 $clock_ramp]
-            set end [expr {$t2 + $high + $data_ramp / 2 + $clock_ramp / 2 + $settle}]
+            set end [expr {$t2 + $tail}]
         }
         hold {
             set level [expr {$edge ne "rise"}]
             set start [expr {!$level}]
-            set settled [expr {$fall + $quick / 2 + $data_ramp / 2 + $settle / 2}]
-            set t2 [expr {$settled + $data_ramp + $settle / 2 - $low}]
-            set data_edges [list [list $settled $data_ramp] [list [expr {$t2 + $gap}] $data_ramp]]
+            set moved [expr {$fall + $quick / 2 + $data_ramp / 2 + $settle}]
+            set t2 [expr {$moved + $data_ramp + $settle + $high}]
+            set data_edges [list [list $moved $data_ramp] [list [expr {$t2 + $gap}] $data_ramp]]
             lappend clock_edges [list $t2 $clock_ramp]
-            set end [expr {$t2 + $high + $data_ramp / 2 + $clock_ramp / 2 + $settle}]
+            set end [expr {$t2 + $tail}]
         }
         pulse {
             set level 1
             set start 0
             if {$edge eq "rise"} {
-                set moved [expr {$fall + $quick + $settle / 2}]
-                set t2 [expr {$moved + $quick / 2 + $settle / 2 + $clock_ramp / 2}]
+                set moved [expr {$fall + $quick + $settle}]
+                set t2 [expr {$moved + $quick / 2 + $settle + $clock_ramp / 2}]
                 lappend clock_edges [list $t2 $clock_ramp] [list [expr {$t2 + $gap}] $clock_ramp]
-                set end [expr {$t2 + $high + $clock_ramp / 2 + $settle}]
+                set end [expr {$t2 + $high + $tail}]
             } else {
-                set moved [expr {$first + $quick / 2 + $settle / 2}]
+                set moved [expr {$first + $quick / 2 + $settle}]
                 set clock_edges [list [list $first $quick]]
-                set t2 [expr {$moved + $quick / 2 + $settle / 2 + $high + $clock_ramp}]
+                set t2 [expr {$moved + $quick / 2 + $settle + $high + $clock_ramp}]
                 lappend clock_edges [list [expr {$t2 - $gap}] $clock_ramp] [list $t2 $clock_ramp]
-                set end [expr {$t2 + $clock_ramp / 2 + $settle}]
+                set end [expr {$t2 + $tail}]
             }
             set data_edges [list [list $moved $quick]]
         }
@@ -573,7 +565,7 @@ proc characterise::bisection_trial {plan bisection gap tag} {
     return [dict create tag $tag load [dict get $bisection load] tmax [dict get $bisection tmax] \
         abstol [dict get $bisection abstol] starts [dict create $clock 0 $data $start] \
         edges [dict create $clock $clock_edges $data $data_edges] t2 $t2 end $end level $level \
-        tstop [expr {$end + 0.02 * $settle}] from [expr {$t2 - $clock_ramp / 2}]]
+        tstop [expr {$end + 0.05 * $settle}] from [expr {$t2 - $clock_ramp / 2}]]
 }
 
 # The first run of a bisection, at its holding end, gives the settled delay
@@ -736,17 +728,10 @@ proc characterise::constraint_figures {bisections states} {
 proc characterise::flop_stage {plan step round} {
     set lines [log_lines run.log]
     switch -- $step {
-        scout {
-            set amperes [flop_drive $plan [measures_in $lines [flop_dc_names $plan] dc_end run.log]]
-            set trial [scout_trial $plan $amperes]
-            write_script scout.cmd [concat [clock_trial_commands $plan $trial] {"echo scout_end"}]
-        }
         prerun {
             set amperes [flop_drive $plan [measures_in $lines [flop_dc_names $plan] dc_end run.log]]
-            set scout [scout_trial $plan $amperes]
-            set figures [clock_trial_figures $scout [measures_in $lines [clock_trial_names $plan $scout] scout_end run.log]]
             set commands {}
-            foreach trial [flop_prerun_trials $plan $figures [flop_currents $plan $figures]] {
+            foreach trial [flop_prerun_trials $plan $amperes] {
                 lappend commands {*}[clock_trial_commands $plan $trial]
             }
             write_script prerun.cmd [concat $commands {"echo prerun_end"}]

@@ -15,11 +15,13 @@ proc characterise::quoted_list {values scale} {
     return "\"[join [lmap value $values {number [expr {$value * $scale}]}] {, }]\""
 }
 
-proc characterise::table_lines {indent kind template slews loads rows scale} {
+proc characterise::table_lines {indent kind template slews loads rows scale {load_scale 1e12}} {
     set pad [string repeat " " $indent]
     set lines [list "$pad$kind ($template) \{"]
     lappend lines "$pad    index_1 ([quoted_list $slews 1e9]);"
-    lappend lines "$pad    index_2 ([quoted_list $loads 1e12]);"
+    if {[llength $loads] > 0} {
+        lappend lines "$pad    index_2 ([quoted_list $loads $load_scale]);"
+    }
     set rendered [lmap row $rows {quoted_list $row $scale}]
     lappend lines "$pad    values ([join $rendered ", \\\n$pad            "]);"
     lappend lines "$pad\}"
@@ -55,12 +57,17 @@ proc characterise::cell_lines {name entry} {
         set results [dict get $entry results]
         set leakage [dict get $results leakage]
         lappend lines "        cell_leakage_power : [number [expr {[largest_leakage $leakage] * 1e9}]];"
-        if {$kind eq "logic"} {
+        if {$kind in {logic flop}} {
             dict for {when watts} $leakage {
                 lappend lines "        leakage_power () \{" "            when : \"$when\";" \
                     "            value : [number [expr {$watts * 1e9}]];" "        \}"
             }
         }
+    }
+    if {$kind eq "flop"} {
+        set plan [dict get $entry plan]
+        lappend lines "        ff (IQ, IQN) \{" "            clocked_on : \"[dict get $plan clock]\";" \
+            "            next_state : \"[dict get $plan data]\";" "        \}"
     }
     lappend lines {*}[pg_pin_lines [dict get $entry supplies]]
     if {$kind eq "physical"} {
@@ -73,7 +80,7 @@ proc characterise::cell_lines {name entry} {
     set ground [supply_port $plan primary_ground]
     set related [list "related_power_pin : $power;" "related_ground_pin : $ground;"]
     set slews {}
-    if {$kind eq "logic"} {set slews [dict get $results slews]}
+    if {$kind in {logic flop}} {set slews [dict get $results slews]}
     set loads [lmap load [dict get $plan loads] {expr {$load * 1e-15}}]
 
     # Input pins
@@ -82,11 +89,17 @@ proc characterise::cell_lines {name entry} {
         set rise [dict get $capacitance rise]
         set fall [dict get $capacitance fall]
         lappend lines "        pin ($pin) \{" "            direction : input;"
+        if {$kind eq "flop" && $pin eq [dict get $plan clock]} {
+            lappend lines "            clock : true;"
+        }
         lappend lines "            capacitance : [number [expr {($rise + $fall) / 2 * 1e12}]];"
         lappend lines "            rise_capacitance : [number [expr {$rise * 1e12}]];"
         lappend lines "            fall_capacitance : [number [expr {$fall * 1e12}]];"
         lappend lines "            max_transition : [number [expr {[lindex $slews end] * 1e9}]];"
         foreach line $related {lappend lines "            $line"}
+        if {$kind eq "flop"} {
+            lappend lines {*}[constraint_lines $plan $results $pin]
+        }
         lappend lines "        \}"
     }
 
@@ -94,15 +107,16 @@ proc characterise::cell_lines {name entry} {
     foreach {pin function} [dict get $plan outputs] {
         lappend lines "        pin ($pin) \{" "            direction : output;" "            function : \"$function\";"
         foreach line $related {lappend lines "            $line"}
-        if {$kind eq "logic"} {
+        if {$kind in {logic flop}} {
             lappend lines "            max_capacitance : [number [expr {[lindex $loads end] * 1e12}]];"
             lappend lines "            max_transition : [number [expr {[lindex $slews end] * 1e9}]];"
         }
         foreach arc [dict get $results arcs] {
             if {[dict get $arc output] ne $pin} continue
             set tables [dict get $arc tables]
+            set type [expr {[dict exists $arc type] ? [dict get $arc type] : "combinational"}]
             lappend lines "            timing () \{" "                related_pin : \"[dict get $arc related]\";"
-            lappend lines "                timing_sense : [dict get $arc sense];" "                timing_type : combinational;"
+            lappend lines "                timing_sense : [dict get $arc sense];" "                timing_type : $type;"
             foreach edge {rise fall} {
                 lappend lines {*}[table_lines 16 cell_$edge delay_7x7 $slews $loads [dict get $tables $edge delay] 1e9]
                 lappend lines {*}[table_lines 16 ${edge}_transition delay_7x7 $slews $loads [dict get $tables $edge slew] 1e9]
@@ -118,6 +132,46 @@ proc characterise::cell_lines {name entry} {
     }
     lappend lines "    \}"
     return $lines
+}
+
+# Setup and hold of the data pin, least pulse widths of the clock
+proc characterise::constraint_lines {plan results pin} {
+    variable constraint_entries
+    set constraints [dict get $results constraints]
+    set slews [dict get $results slews]
+    set clock [dict get $plan clock]
+    set lines {}
+    if {$pin eq $clock} {
+        variable pulse_entry
+        lappend lines "            timing () \{" "                related_pin : \"$clock\";" \
+            "                timing_type : min_pulse_width;"
+        foreach edge {rise fall} {
+            lappend lines {*}[table_lines 16 ${edge}_constraint pulse_1 [list [lindex $slews $pulse_entry]] {} \
+                [list [list [dict get $constraints pulse $edge value]]] 1e9]
+        }
+        lappend lines "            \}"
+        return $lines
+    }
+    set index [lmap entry $constraint_entries {lindex $slews $entry}]
+    set template [constraint_template]
+    foreach kind {setup hold} {
+        lappend lines "            timing () \{" "                related_pin : \"$clock\";" \
+            "                timing_type : ${kind}_rising;"
+        foreach edge {rise fall} {
+            set rows [lmap i $constraint_entries {
+                lmap j $constraint_entries {dict get $constraints $kind $edge $i $j value}
+            }]
+            lappend lines {*}[table_lines 16 ${edge}_constraint $template $index $index $rows 1e9 1e9]
+        }
+        lappend lines "            \}"
+    }
+    return $lines
+}
+
+proc characterise::constraint_template {} {
+    variable constraint_entries
+    set count [llength $constraint_entries]
+    return constraint_${count}x$count
 }
 
 # Library name of a corner
@@ -155,6 +209,21 @@ proc characterise::liberty_text {corner entries} {
     lappend lines "    power_lut_template (energy_7x7) \{" "        variable_1 : input_transition_time;" \
         "        variable_2 : total_output_net_capacitance;" \
         "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");" "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");" "    \}"
+    set flops [lmap {cell entry} $entries {
+        if {[dict get $entry kind] ne "flop"} continue
+        set cell
+    }]
+    if {[llength $flops] > 0} {
+        variable constraint_entries
+        set numbers {}
+        for {set at 1} {$at <= [llength $constraint_entries]} {incr at} {lappend numbers $at}
+        set numbers [join $numbers {, }]
+        lappend lines "    lu_table_template ([constraint_template]) \{" "        variable_1 : related_pin_transition;" \
+            "        variable_2 : constrained_pin_transition;" \
+            "        index_1 (\"$numbers\");" "        index_2 (\"$numbers\");" "    \}"
+        lappend lines "    lu_table_template (pulse_1) \{" "        variable_1 : related_pin_transition;" \
+            "        index_1 (\"1\");" "    \}"
+    }
     foreach {cell entry} $entries {
         lappend lines {*}[cell_lines $cell $entry]
     }

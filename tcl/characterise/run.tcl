@@ -1,7 +1,7 @@
 # Library Liberty and Verilog
 
 set here [file dirname [file normalize [info script]]]
-foreach part {cells config grid measure deck results liberty verilog pool} {
+foreach part {cells config grid measure deck flop results liberty verilog pool} {
     source [file join $here $part.tcl]
 }
 
@@ -98,9 +98,11 @@ proc characterise::main {arguments} {
     # behind to be compared.
     file mkdir $out
     file delete -force [file join $out lib] [file join $out verilog]
+    # A flop's jobs take several times a logic cell's, so they start first.
     set folders {}
     set plans {}
-    foreach cell $simulated {
+    set flops [lmap cell $simulated {expr {[cell_kind $cell] eq "flop" ? $cell : [continue]}}]
+    foreach cell [concat $flops [lmap cell $simulated {expr {$cell in $flops ? [continue] : $cell}}]] {
         set netlist build/extracted/$cell.spice
         set ports [netlist_ports $netlist $cell]
         set row [cell $cell]
@@ -182,6 +184,9 @@ proc characterise::main {arguments} {
                     $name $cell [dict get $arc related] [dict get $arc output] [lindex [dict get $results slews] 3] \
                     [lindex $loads 3] [lindex [dict get $tables rise delay] 3 3] [lindex [dict get $tables fall delay] 3 3]]
             }
+            if {[dict exists $results constraints]} {
+                puts [constraint_summary $name $cell [dict get $results slews] [dict get $results constraints]]
+            }
         }
     }
 
@@ -194,6 +199,22 @@ proc characterise::main {arguments} {
     }
     puts [format "characterised %d cells at %d corners in %.1f s" [llength $cells] [llength $corners] \
         [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+# Setup, hold and pulse widths of a flop at the middle of its grid
+proc characterise::constraint_summary {corner cell slews constraints} {
+    variable constraint_entries
+    set entry [lindex $constraint_entries [expr {[llength $constraint_entries] / 2}]]
+    set parts {}
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            lappend parts [format "%s %s %.4g s" $kind $edge [dict get $constraints $kind $edge $entry $entry value]]
+        }
+    }
+    foreach edge {rise fall} level {high low} {
+        lappend parts [format "pulse %s %.4g s" $level [dict get $constraints pulse $edge value]]
+    }
+    return [format "%s %s at clock and data slew %.3g s: %s" $corner $cell [lindex $slews $entry] [join $parts {, }]]
 }
 
 proc characterise::write_text {path text} {
