@@ -11,7 +11,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 # Cell lists from cells.tcl
 CELLS      := $(shell tclsh tcl/cells.tcl names)
 CELLS_READ := $(.SHELLSTATUS)
-BENCHED    := $(shell tclsh tcl/cells.tcl names logic schmitt tie)
+BENCHED    := $(shell tclsh tcl/cells.tcl names logic schmitt tie flop)
 ifneq ($(CELLS_READ) $(.SHELLSTATUS),0 0)
 $(error tclsh tcl/cells.tcl names failed, so make has no cell list)
 endif
@@ -19,7 +19,7 @@ ifeq ($(strip $(CELLS)),)
 $(error tclsh tcl/cells.tcl names printed no cell)
 endif
 ifeq ($(strip $(BENCHED)),)
-$(error tclsh tcl/cells.tcl names logic schmitt tie printed no cell)
+$(error tclsh tcl/cells.tcl names logic schmitt tie flop printed no cell)
 endif
 
 PRIMITIVES := twindle_pr__nfet_ref twindle_pr__nfet_4f twindle_pr__pfet_4f twindle_pr__pfethvt_4f

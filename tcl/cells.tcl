@@ -14,9 +14,10 @@ namespace eval cell_table {
         twindle__tielo_1       tie      {LO VGND VNB VPB VPWR}      {LO "0"}       sky130_fd_sc_hd__conb_1
         twindle__tap_1         tap      {VGND VPWR}                 {}             sky130_fd_sc_hd__tapvpwrvgnd_1
         twindle__fill_1        fill     {VGND VNB VPB VPWR}         {}             sky130_fd_sc_hd__fill_1
+        twindle__dff_1         flop     {CLK D VGND VNB VPB VPWR Q} {Q "IQ"}       sky130_fd_sc_hd__dfxtp_1
     }
 
-    variable kinds {logic schmitt tie tap fill}
+    variable kinds {logic schmitt tie tap fill flop}
     variable supplies {VPWR VGND VPB VNB}
     variable prefix twindle__
 }

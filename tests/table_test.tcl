@@ -57,17 +57,21 @@ test names-benched {the cells that the benches simulate} -body {
     cell_table::names logic schmitt tie
 } -result {twindle__inv_1 twindle__buf_1 twindle__nand2_1 twindle__nor2_1 twindle__schmittinv_1 twindle__schmittbuf_1 twindle__tiehi_1 twindle__tielo_1}
 
+test names-flop {the flip-flop is the table's one sequential cell} -body {
+    cell_table::names flop
+} -result {twindle__dff_1}
+
 test names-unknown-kind {a kind that the table lacks} -body {
-    refusal {cell_table::names logic flop}
-} -match glob -result {1 {*no kind 'flop'*}}
+    refusal {cell_table::names logic latch}
+} -match glob -result {1 {*no kind 'latch'*}}
 
 test names-command {tclsh tcl/cells.tcl names prints one name a line} -body {
     expr {[split [exec [info nameofexecutable] [file join $root tcl cells.tcl] names] \n] eq [cell_table::names]}
 } -result 1
 
 test names-command-unknown-kind {the command fails on a kind that the table lacks} -body {
-    list [catch {exec [info nameofexecutable] [file join $root tcl cells.tcl] names flop} message] \
-        [string match {*no kind 'flop'*} $message]
+    list [catch {exec [info nameofexecutable] [file join $root tcl cells.tcl] names latch} message] \
+        [string match {*no kind 'latch'*} $message]
 } -result {1 1}
 
 test row-unknown-cell {a cell that the table lacks} -body {
@@ -115,6 +119,10 @@ test sensitize-unknown-input {a row whose function names C, which is no input} -
 } -cleanup {
     set cell_table::rows $saved
 } -match glob -result {1 {*names C, which has no level}}
+
+test sensitize-flop {the flip-flop's state IQ has no level, so no bench can chain it as logic} -body {
+    refusal {cell_table::sensitize twindle__dff_1 D}
+} -match glob -result {1 {*names IQ, which has no level}}
 
 test evaluate-garbled {a function with a character that is no operator} -body {
     refusal {cell_table::evaluate "A % B" {A 1 B 0}}

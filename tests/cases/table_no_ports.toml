@@ -1,5 +1,5 @@
 [library]
-cells = ["twindle__inv_1", "twindle__buf_1", "twindle__nand2_1", "twindle__nor2_1", "twindle__schmittinv_1", "twindle__schmittbuf_1", "twindle__tiehi_1", "twindle__tielo_1", "twindle__tap_1", "twindle__fill_1"]
+cells = ["twindle__inv_1", "twindle__buf_1", "twindle__nand2_1", "twindle__nor2_1", "twindle__schmittinv_1", "twindle__schmittbuf_1", "twindle__tiehi_1", "twindle__tielo_1", "twindle__tap_1", "twindle__fill_1", "twindle__dff_1"]
 
 [[cell]]
 name = "twindle__inv_1"
@@ -39,3 +39,7 @@ ports = "VGND VPWR"
 
 [[cell]]
 name = "twindle__fill_1"
+
+[[cell]]
+name = "twindle__dff_1"
+ports = "CLK D VGND VNB VPB VPWR Q"
