@@ -322,6 +322,24 @@ test column-narrow {an inner column 5 nm narrower than its contact and licon.11}
     refused {twindle::mos {nf 2 columns {c {width 0.275} c}}} {*column 1 width = 0.275 um is below licon.11 on both sides of licon.1 (0.28 um)*}
 } -result refused
 
+test column-contact-at {a wide column's contact placed 0.055 um from its left gate} -body {
+    fresh
+    set columns [dict get [twindle::mos {nf 2 columns {c {width 0.65 at 0.055} c}}] columns]
+    dict get [lindex $columns 1] contact
+} -result {0.47 0.06 0.64 0.36}
+
+test column-contact-at-gate {a contact offset 5 nm short of licon.11} -body {
+    refused {twindle::mos {nf 2 columns {c {width 0.65 at 0.05} c}}} {*column 1 contact offset = 0.05 um is below licon.11 (0.055 um)*}
+} -result refused
+
+test column-contact-at-right {a contact placed 5 nm too far right in its column} -body {
+    refused {twindle::mos {nf 2 columns {c {width 0.65 at 0.43} c}}} {*column 1 width right of its contact = 0.05 um is below licon.11 (0.055 um)*}
+} -result refused
+
+test column-contact-at-edge {an end column takes no contact offset} -body {
+    refused {twindle::mos {nf 2 columns {{at 0.055} c c}}} {*column 0 takes at only as an inner column*}
+} -result refused
+
 # Pin access
 test input-two-tracks {an input that holds an mcon on the tracks at 0.85 and 1.19 um} -body {
     accepted {twindle::pin {name A layer li1 box {0.095 0.765 0.435 1.275}}}

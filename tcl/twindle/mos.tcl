@@ -18,9 +18,10 @@ proc twindle::mos_defaults {} {
 # dictionary. Its keys are li (v or h, the direction in which li1 overlaps the
 # contact), bottom and top (the contact's inset from the diffusion edges in
 # um), width (of an inner column, wider than the rules need, with the contact
-# centred) and contact (0 for a wide column with no contact).
+# centred unless at gives its left edge from the column's) and contact (0 for
+# a wide column with no contact).
 proc twindle::mos_column {procname index entry} {
-    set column [dict create contact 1 li v bottom [rule_nm licon.5c] top [rule_nm licon.5c] width {}]
+    set column [dict create contact 1 li v bottom [rule_nm licon.5c] top [rule_nm licon.5c] width {} at {}]
     if {$entry eq "-"} {
         dict set column contact 0
         return $column
@@ -39,11 +40,11 @@ proc twindle::mos_column {procname index entry} {
                 one_of $procname "column $index li" $value {v h}
                 dict set column li $value
             }
-            bottom - top - width {
+            bottom - top - width - at {
                 dict set column $key [nm $value "$procname column $index $key"]
             }
             default {
-                error "twindle: $procname column $index has no key '$key' (known: contact, li, bottom, top, width)"
+                error "twindle: $procname column $index has no key '$key' (known: contact, li, bottom, top, width, at)"
             }
         }
     }
@@ -82,7 +83,11 @@ proc twindle::mos {{given {}}} {
     set columns {}
     set index 0
     foreach entry $entries {
-        lappend columns [mos_column $procname $index $entry]
+        set column [mos_column $procname $index $entry]
+        if {[dict get $column at] ne "" && ($index == 0 || $index == $nf || ![dict get $column contact])} {
+            error "twindle: $procname column $index takes at only as an inner column with a contact"
+        }
+        lappend columns $column
         incr index
     }
 
@@ -175,6 +180,11 @@ proc twindle::mos {{given {}}} {
             set kx1 [expr {$cx1 + [rule_nm licon.5a]}]
         } elseif {$i == $nf} {
             set kx1 [expr {$cx2 - [rule_nm licon.5a] - $cont}]
+        } elseif {[dict get $column at] ne ""} {
+            set at [dict get $column at]
+            at_least $procname "column $i contact offset" $at licon.11
+            at_least $procname "column $i width right of its contact" [expr {$cx2 - $cx1 - $at - $cont}] licon.11
+            set kx1 [expr {$cx1 + $at}]
         } else {
             set kx1 [expr {$cx1 + ($cx2 - $cx1 - $cont) / 2}]
             set kx1 [expr {$kx1 - $kx1 % 5}]
