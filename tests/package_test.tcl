@@ -213,6 +213,20 @@ test via-met1-area {a single mcon grows its metal1 to met1.6} -body {
     expr {($x2 - $x1) * ($y2 - $y1) >= 0.083 - 1e-9}
 } -result 1
 
+test via-on-wire {an mcon that lands on a wire takes only its enclosures, met1.5 along x} -body {
+    fresh
+    dict get [twindle::via_stack {box {0 0 0.17 0.17} area 0}] metal1
+} -result {-0.06 -0.03 0.23 0.2}
+
+test via-along-y {a square mcon with its met1.5 enclosure along y} -body {
+    fresh
+    dict get [twindle::via_stack {box {0 0 0.17 0.17} area 0 along y}] metal1
+} -result {-0.03 -0.06 0.2 0.23}
+
+test via-along-garbled {an enclosure direction that is neither x nor y} -body {
+    refused {twindle::via_stack {box {0 0 0.17 0.17} along z}} {*along = 'z' is not one of*}
+} -result refused
+
 test via-met2-area {a single via1 grows its metal2 to met2.6} -body {
     fresh
     lassign [dict get [twindle::via_stack {top metal2 box {0 0 0.26 0.26}}] metal2] x1 y1 x2 y2

@@ -1,13 +1,14 @@
 # Via stacks
 
 proc twindle::via_stack_defaults {} {
-    return {bottom li1 top metal1 box <required> kit sky130A}
+    return {bottom li1 top metal1 box <required> along {} area 1 kit sky130A}
 }
 
 # Every layer of the stack covers the box, li1 exactly. metal1 takes met1.4
-# on every side and met1.5 along the longer side, which also serves via1.
-# metal2 takes the rest of met2.5 along the longer side. Both metals grow
-# along that side until they meet their area rules.
+# on every side and met1.5 along the longer side (or along x or y as given),
+# which also serves via1. metal2 takes the rest of met2.5 along the same side.
+# Both metals grow along that side until they meet their area rules, unless
+# area is 0 for a via that lands on a wire long enough for them.
 proc twindle::via_stack {{given {}}} {
     set procname twindle::via_stack
     set p [params $procname [via_stack_defaults] $given]
@@ -24,6 +25,10 @@ proc twindle::via_stack {{given {}}} {
     at_least $procname width $w mcon.1
     at_least $procname height $h mcon.1
     set horizontal [expr {$w >= $h}]
+    one_of $procname along [dict get $p along] {{} x y}
+    if {[dict get $p along] ne ""} {set horizontal [expr {[dict get $p along] eq "x"}]}
+    one_of $procname area [dict get $p area] {0 1}
+    set area_rule [expr {[dict get $p area] ? "met1.6" : ""}]
 
     # Magic draws via1 as the cut with its met1 and met2 enclosure.
     set via_min [expr {[rule_nm via.1a] + 2 * [rule_nm via.4a]}]
@@ -32,7 +37,7 @@ proc twindle::via_stack {{given {}}} {
         at_least $procname height $h "via.1a with via.4a on both sides" $via_min
     }
 
-    set metal1 [grow_to_area $x1 $y1 $x2 $y2 [rule_nm met1.4] [rule_nm met1.5] $horizontal met1.6]
+    set metal1 [grow_to_area $x1 $y1 $x2 $y2 [rule_nm met1.4] [rule_nm met1.5] $horizontal $area_rule]
     set shapes [list [concat metal1 $metal1]]
     set result [dict create metal1 [to_um $metal1]]
     if {$bottom eq "li1"} {
@@ -43,7 +48,7 @@ proc twindle::via_stack {{given {}}} {
 
     if {$top eq "metal2"} {
         set over [expr {[rule_nm met2.5] - [rule_nm met2.4]}]
-        set metal2 [grow_to_area $x1 $y1 $x2 $y2 0 $over $horizontal met2.6]
+        set metal2 [grow_to_area $x1 $y1 $x2 $y2 0 $over $horizontal [expr {[dict get $p area] ? "met2.6" : ""}]]
         lappend shapes [concat metal2 $metal2] [list via1 $x1 $y1 $x2 $y2]
         dict set result via1 [to_um [list $x1 $y1 $x2 $y2]]
         dict set result metal2 [to_um $metal2]
@@ -55,7 +60,7 @@ proc twindle::via_stack {{given {}}} {
 
 # Metal grown to area rule
 proc twindle::grow_to_area {x1 y1 x2 y2 side end horizontal area_rule} {
-    set least [expr {round($twindle::rule($area_rule) * 1e6)}]
+    set least [expr {$area_rule eq "" ? 0 : round($twindle::rule($area_rule) * 1e6)}]
     if {$horizontal} {
         set across [expr {$y2 - $y1 + 2 * $side}]
         while {($x2 - $x1 + 2 * $end) * $across < $least} {incr end 5}
