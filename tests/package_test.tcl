@@ -213,6 +213,20 @@ test via-met1-area {a single mcon grows its metal1 to met1.6} -body {
     expr {($x2 - $x1) * ($y2 - $y1) >= 0.083 - 1e-9}
 } -result 1
 
+test via-on-wire {an mcon that lands on a wire takes only its enclosures, met1.5 along x} -body {
+    fresh
+    dict get [twindle::via_stack {box {0 0 0.17 0.17} area 0}] metal1
+} -result {-0.06 -0.03 0.23 0.2}
+
+test via-along-y {a square mcon with its met1.5 enclosure along y} -body {
+    fresh
+    dict get [twindle::via_stack {box {0 0 0.17 0.17} area 0 along y}] metal1
+} -result {-0.03 -0.06 0.2 0.23}
+
+test via-along-garbled {an enclosure direction that is neither x nor y} -body {
+    refused {twindle::via_stack {box {0 0 0.17 0.17} along z}} {*along = 'z' is not one of*}
+} -result refused
+
 test via-met2-area {a single via1 grows its metal2 to met2.6} -body {
     fresh
     lassign [dict get [twindle::via_stack {top metal2 box {0 0 0.26 0.26}}] metal2] x1 y1 x2 y2
@@ -320,6 +334,24 @@ test groups-unmapped {more groups than gate_x maps} -body {
 
 test column-narrow {an inner column 5 nm narrower than its contact and licon.11} -body {
     refused {twindle::mos {nf 2 columns {c {width 0.275} c}}} {*column 1 width = 0.275 um is below licon.11 on both sides of licon.1 (0.28 um)*}
+} -result refused
+
+test column-contact-at {a wide column's contact placed 0.055 um from its left gate} -body {
+    fresh
+    set columns [dict get [twindle::mos {nf 2 columns {c {width 0.65 at 0.055} c}}] columns]
+    dict get [lindex $columns 1] contact
+} -result {0.47 0.06 0.64 0.36}
+
+test column-contact-at-gate {a contact offset 5 nm short of licon.11} -body {
+    refused {twindle::mos {nf 2 columns {c {width 0.65 at 0.05} c}}} {*column 1 contact offset = 0.05 um is below licon.11 (0.055 um)*}
+} -result refused
+
+test column-contact-at-right {a contact placed 5 nm too far right in its column} -body {
+    refused {twindle::mos {nf 2 columns {c {width 0.65 at 0.43} c}}} {*column 1 width right of its contact = 0.05 um is below licon.11 (0.055 um)*}
+} -result refused
+
+test column-contact-at-edge {an end column takes no contact offset} -body {
+    refused {twindle::mos {nf 2 columns {{at 0.055} c c}}} {*column 0 takes at only as an inner column*}
 } -result refused
 
 # Pin access
