@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 configure -verbose {pass body error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {cells config grid measure deck results liberty verilog} {
+foreach part {cells config grid measure deck flop results liberty verilog} {
     source [file join $root tcl characterise $part.tcl]
 }
 set cases [file join $root tests cases]
@@ -160,6 +160,21 @@ test logic-needs-loads {a logic cell whose row has no loads} -body {
     failure {characterise::plan twindle__inv_1 $corner {A VGND VNB VPB VPWR Y} {} netlist.spice models.lib}
 } -match glob -result {1 {*needs loads*}}
 
+test flop-from-table {a flop's clock, data and output come from its row} -body {
+    set row [characterise::cell twindle__dff_1]
+    list [dict get $row kind] [dict get $row clock] [dict get $row data] [dict get $row output] \
+        [dict get $row loads] [characterise::arcs twindle__dff_1]
+} -result [list flop CLK D Q $characterise::drive_1_loads {}]
+
+test flop-no-clock {a flop whose inputs have no CLK} -setup {
+    set saved $cell_table::rows
+    lappend cell_table::rows twindle__latch_1 flop {D G VGND VNB VPB VPWR Q} {Q "IQ"} -
+} -body {
+    failure {characterise::cell twindle__latch_1}
+} -cleanup {
+    set cell_table::rows $saved
+} -match glob -result {1 {*needs CLK and one data input*}}
+
 # Configuration
 
 test corners-limits {the corners come from the locked limits file, in its order} -body {
@@ -182,6 +197,98 @@ test deck-options {every run has gmin 1e-15 and the corner's process section} -b
     set text [characterise::deck_text $plan stage.tcl]
     list [regexp -line {^\.option .*\mgmin=1e-15\M} $text] [regexp -line {^\.lib "models.lib" ss$} $text]
 } -result {1 1}
+
+test deck-flop {a flop's deck has the sign-off gmin, every bisection round and the end marker} -body {
+    set corner [dict create name made_up process tt vdd 1.8 temp 25]
+    set plan [characterise::plan twindle__dff_1 $corner {CLK D VGND VNB VPB VPWR Q} \
+        $characterise::drive_1_loads netlist.spice models.lib]
+    set text [characterise::deck_text $plan stage.tcl]
+    list [regexp -line {^\.option .*\mgmin=1e-15\M} $text] \
+        [llength [regexp -all -inline -line {^source bisect_\d+\.cmd$} $text]] \
+        [regexp -line {^echo characterise_end$} $text]
+} -result [list 1 $characterise::rounds 1]
+
+# Flip-flop waveforms and bisection
+
+test pwl-pulse {a pulse as wide as its ramps reaches the rail, one half as wide reaches half of it} -body {
+    lmap width {1e-9 5e-10 0} {
+        set points [characterise::pwl_points 1.8 0 [list {2e-9 1e-9} [list [expr {2e-9 + $width}] 1e-9]]]
+        tcl::mathfunc::max {*}[lmap {time volts} $points {set volts}]
+    }
+} -result {1.8 0.9 0}
+
+# A bisection stops where its bracket is within 1% of the value or of the
+# settled delay, whichever is larger.
+proc bisect_to {threshold delay low high} {
+    set state [characterise::bisection_start [dict create low $low high $high]]
+    set state [characterise::bisection_step $state $delay]
+    while {![dict get $state done]} {
+        set gap [characterise::bisection_gap $state]
+        set state [characterise::bisection_step $state [expr {$gap >= $threshold}]]
+    }
+    return $state
+}
+
+test bisection-floor-near-zero {a hold near zero stops at 1% of the delay, not of the value} -body {
+    set state [bisect_to -2e-13 3e-10 -1e-9 1e-9]
+    set width [expr {[dict get $state high] - [dict get $state low]}]
+    list [expr {[dict get $state high] >= -2e-13}] [expr {$width <= 3e-12}] [expr {$width > 1.5e-12}] \
+        [dict get $state round]
+} -result {1 1 1 12}
+
+test bisection-floor-of-value {a setup far above the delay stops at 1% of the value} -body {
+    set state [bisect_to 8e-10 3e-10 -2e-9 2e-9]
+    set width [expr {[dict get $state high] - [dict get $state low]}]
+    list [expr {[dict get $state high] >= 8e-10}] [expr {$width <= 0.01 * [dict get $state high]}] \
+        [expr {$width > 3e-12}]
+} -result {1 1 1}
+
+test bisection-held-at-both-ends {a bracket whose failing end holds} -body {
+    set state [characterise::bisection_start {low -1e-9 high 1e-9}]
+    set state [characterise::bisection_step $state 3e-10]
+    failure {characterise::bisection_step $state 1}
+} -match glob -result {1 {*still holds at the bracket's end*}}
+
+# Made-up hold bisection of tests/cases
+proc made_up_bisection {} {
+    set corner [dict create name made_up process tt vdd 1.8 temp 25]
+    set plan [characterise::plan twindle__dff_1 $corner {CLK D VGND VNB VPB VPWR Q} \
+        $characterise::drive_1_loads netlist.spice models.lib]
+    set bisection [dict create tag m_hold_rise_i0_j0 kind hold edge rise i 0 j 0 load 5e-16 \
+        quick 1e-10 settle 4e-10 clock_ramp 1e-10 data_ramp 1e-10 low -1.3e-9 high 1.3e-9 tmax 4e-11 abstol 3e-11]
+    return [list $plan [list $bisection]]
+}
+
+test bisect-log {three rounds of a hold bisection read from a log} -body {
+    lassign [made_up_bisection] plan bisections
+    set lines [characterise::log_lines [file join $cases char_bisect.txt]]
+    set state [lindex [characterise::bisection_replay $plan $bisections $lines 3] 0]
+    list [dict get $state delay] [dict get $state round] [dict get $state low] [dict get $state high]
+} -result {3.611388e-10 3 -1.3e-9 0.0}
+
+test bisect-untriggered {a settled run whose Q never crosses fails} -body {
+    lassign [made_up_bisection] plan bisections
+    set lines [characterise::log_lines [file join $cases char_bisect_untriggered.txt]]
+    failure {characterise::bisection_replay $plan $bisections $lines 3}
+} -match glob -result {1 {*m_hold_rise_i0_j0_r0_w did not trigger*}}
+
+test bisect-garbled {a level at the deadline that is no number} -body {
+    lassign [made_up_bisection] plan bisections
+    set lines [characterise::log_lines [file join $cases char_bisect_garbled.txt]]
+    failure {characterise::bisection_replay $plan $bisections $lines 3}
+} -match glob -result {1 {*m_hold_rise_i0_j0_r1_v*no number*}}
+
+test bisect-missing {a run that the log never names} -body {
+    lassign [made_up_bisection] plan bisections
+    set lines [characterise::log_lines [file join $cases char_bisect_missing.txt]]
+    failure {characterise::bisection_replay $plan $bisections $lines 3}
+} -match glob -result {1 {*has no measure m_hold_rise_i0_j0_r2_v*}}
+
+test bisect-cut-short {a log that ends before a round's marker} -body {
+    lassign [made_up_bisection] plan bisections
+    set lines [characterise::log_lines [file join $cases char_bisect.txt]]
+    failure {characterise::bisection_replay $plan $bisections $lines 4}
+} -match glob -result {1 {*cut short: no line bisect_3_end*}}
 
 # Grids from the pre-run
 
@@ -260,6 +367,30 @@ foreach corner [characterise::corners [file join $root signoff twindle.limits.to
     } -result 1
 }
 
+# At tt_025C_1v80 the hold of D falling against a clock at the middle slew
+# and a sharp D came out at +3 ps, and its bisection ended within 1% of the
+# settled delay (4.6 ps there), where 1% of the value would have needed
+# rounds down to 0.03 ps.
+test hold-floor-tt_025C_1v80 "the hold nearest zero at tt_025C_1v80 stops at the delay's floor" -body {
+    set folder [file join $root build characterise twindle__dff_1 tt_025C_1v80]
+    source [file join $folder plan.tcl]
+    set results [characterise::job_results $plan [file join $folder run.log]]
+    set nearest {}
+    dict for {edge rows} [dict get $results constraints hold] {
+        dict for {i row} $rows {
+            dict for {j figures} $row {
+                if {$nearest eq "" || abs([dict get $figures value]) < abs([dict get $nearest value])} {
+                    set nearest $figures
+                }
+            }
+        }
+    }
+    set width [expr {[dict get $nearest value] - [dict get $nearest low]}]
+    set floor [expr {0.01 * [dict get $nearest delay]}]
+    list [expr {abs([dict get $nearest value]) < [dict get $nearest delay]}] \
+        [expr {$width <= $floor}] [expr {$width > $floor / 2}]
+} -result {1 1 1}
+
 # Liberty and Verilog
 
 test verilog-specify {the specify delays are entry 4, 4 of each arc's tables} -body {
@@ -328,6 +459,97 @@ foreach corner [characterise::corners [file join $root signoff twindle.limits.to
             [expr {[characterise::liberty_attribute $cell cell_leakage_power] < 1}]
     } -result {0.05 0.05 1 1 1}
 }
+
+test verilog-flop {a flop's model takes D on the rising clock, with its clock-to-Q delays} -body {
+    set library [characterise::read_liberty [file join $cases char_dff.lib]]
+    set text [characterise::verilog_text [lindex [characterise::liberty_groups $library cell] 0] made_up]
+    list [regexp -all -inline -line {^\s*(?:reg|always|assign) .*$} $text] \
+        [regexp -inline -line {^\s*\(posedge CLK => .*$} $text]
+} -result {{{    reg IQ;} {    always @(posedge CLK) IQ <= D;} {    assign Q = IQ;}} {{        (posedge CLK => (Q +: D)) = (0.322, 0.522);}}}
+
+test verilog-worst-edge {setup and hold are the larger of the two D edges, whichever edge that is} -body {
+    set library [characterise::read_liberty [file join $cases char_dff.lib]]
+    set text [characterise::verilog_text [lindex [characterise::liberty_groups $library cell] 0] made_up]
+    regexp -inline -line {^\s*\$setuphold.*$} $text
+} -result {{        $setuphold(posedge CLK, D, 0.2000, 0.0300);}}
+
+# Made-up flop figures: every constraint differs, and one hold is negative
+proc made_up_flop_entry {} {
+    set corner [dict create name made_up process tt vdd 1.8 temp 25]
+    set plan [characterise::plan twindle__dff_1 $corner {CLK D VGND VNB VPB VPWR Q} \
+        $characterise::drive_1_loads netlist.spice models.lib]
+    set slews {1e-11 2e-11 4e-11 8e-11 1.6e-10 3.2e-10 6.4e-10}
+    set row [lrepeat 7 3e-10]
+    set tables {}
+    foreach edge {rise fall} {
+        foreach kind {delay slew energy} {dict set tables $edge $kind [lrepeat 7 $row]}
+    }
+    set constraints {}
+    set value 1e-11
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            foreach i $characterise::constraint_entries {
+                foreach j $characterise::constraint_entries {
+                    dict set constraints $kind $edge $i $j value $value
+                    set value [expr {$value + 1e-12}]
+                }
+            }
+        }
+    }
+    dict set constraints hold fall 0 0 value -2.4e-11
+    dict set constraints pulse rise value 3.5e-10
+    dict set constraints pulse fall value 5.2e-10
+    set results [dict create leakage {CLK&D&Q 2e-11 !CLK&!D&!Q 3e-11} slews $slews constraints $constraints \
+        capacitance {CLK {{0 0} {rise 1.6e-15 fall 1.3e-15}} D {{0 0} {rise 1.6e-15 fall 1.5e-15}}} \
+        arcs [list [dict create output Q related CLK sense non_unate type rising_edge tables $tables]]]
+    return [dict create kind flop area 19.32 plan $plan results $results supplies [dict get $plan supplies]]
+}
+
+proc made_up_flop_cell {} {
+    set corner [dict create name made_up process tt vdd 1.8 temp 25]
+    set path [file join $::root build test characterise made_up_flop.lib]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [characterise::liberty_text $corner [list twindle__dff_1 [made_up_flop_entry]]]
+    close $channel
+    return [lindex [characterise::liberty_groups [characterise::read_liberty $path] cell] 0]
+}
+
+proc pin_group {cell name} {
+    foreach pin [characterise::liberty_groups $cell pin] {
+        if {[dict get $pin names] eq $name} {return $pin}
+    }
+    error "no pin $name"
+}
+
+test liberty-flop-storage {the ff group and the clock pin} -body {
+    set cell [made_up_flop_cell]
+    set storage [lindex [characterise::liberty_groups $cell ff] 0]
+    list [dict get $storage names] [characterise::liberty_attribute $storage clocked_on] \
+        [characterise::liberty_attribute $storage next_state] \
+        [characterise::liberty_attribute [pin_group $cell CLK] clock] \
+        [characterise::liberty_attribute [pin_group $cell Q] function]
+} -result {{IQ IQN} CLK D true IQ}
+
+test liberty-flop-timing {the timing types of each pin, against the clock} -body {
+    set cell [made_up_flop_cell]
+    lmap pin {CLK D Q} {
+        lmap timing [characterise::liberty_groups [pin_group $cell $pin] timing] {
+            list [characterise::liberty_attribute $timing related_pin] [characterise::liberty_attribute $timing timing_type] \
+                [lmap group [dict get $timing groups] {dict get $group kind}]
+        }
+    }
+} -result {{{CLK min_pulse_width {rise_constraint fall_constraint}}} {{CLK setup_rising {rise_constraint fall_constraint}} {CLK hold_rising {rise_constraint fall_constraint}}} {{CLK rising_edge {cell_rise rise_transition cell_fall fall_transition}}}}
+
+test liberty-flop-constraints {clock slew by data slew, in ns, with a negative hold as it is} -body {
+    set cell [made_up_flop_cell]
+    lassign [characterise::liberty_groups [pin_group $cell D] timing] setup hold
+    set table [lindex [characterise::liberty_groups $hold fall_constraint] 0]
+    set pulse [lindex [characterise::liberty_groups [lindex [characterise::liberty_groups [pin_group $cell CLK] timing] 0] fall_constraint] 0]
+    list [characterise::liberty_numbers $table index_1] [characterise::liberty_numbers $table index_2] \
+        [characterise::liberty_numbers $table values] [characterise::liberty_numbers $pulse index_1] \
+        [characterise::liberty_numbers $pulse values]
+} -result {{0.01 0.08 0.64} {0.01 0.08 0.64} {-0.024 0.038 0.039 0.04 0.041 0.042 0.043 0.044 0.045} 0.08 0.52}
 
 test verilog-function {the function in Verilog's operators} -body {
     list [characterise::verilog_expression "!(A&B)"] [characterise::verilog_expression "1"]

@@ -2,7 +2,7 @@
 * slave with clocked feedback, clock and its complement made inside, D and Q
 * through inverters, every device 0.42/0.25 um
 
-.subckt twindle__dff_1 CLK D Q VGND VNB VPB VPWR
+.subckt twindle__dff_1 CLK D VGND VNB VPB VPWR Q
 * clocks
 XN1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.42 L=0.25 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
 XP1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
