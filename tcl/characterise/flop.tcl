@@ -655,11 +655,10 @@ proc characterise::bisection_step {state outcome} {
 }
 
 # Bisection states after the given number of rounds, from the log's lines
-proc characterise::bisection_replay {plan bisections lines count} {
+proc characterise::bisection_replay {plan bisections lines count {path run.log}} {
     set vdd [dict get $plan corner vdd]
     set states [lmap bisection $bisections {bisection_start $bisection}]
     for {set round 0} {$round < $count} {incr round} {
-        set runs {}
         set names {}
         foreach bisection $bisections state $states {
             if {[dict get $state done]} continue
@@ -667,7 +666,7 @@ proc characterise::bisection_replay {plan bisections lines count} {
             lappend names {*}[bisection_names $tag [expr {$round == 0}]]
         }
         if {[llength $names] == 0} break
-        set values [measures_in $lines $names bisect_${round}_end run.log]
+        set values [measures_in $lines $names bisect_${round}_end $path]
         set next {}
         foreach bisection $bisections state $states {
             if {![dict get $state done]} {
@@ -812,7 +811,7 @@ proc characterise::flop_results {plan path} {
         sense non_unate type rising_edge tables $tables]
 
     set bisections [bisections $plan $pre]
-    set states [bisection_replay $plan $bisections $lines $rounds]
+    set states [bisection_replay $plan $bisections $lines $rounds $path]
     return [dict create leakage [leakage_walk_figures $plan $walk $values] arcs [list $arc] \
         capacitance $capacitance slews $slews constraints [constraint_figures $bisections $states]]
 }

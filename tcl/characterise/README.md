@@ -24,7 +24,7 @@ Each Liberty file names its library after the file (`library (twindle__tt_025C_1
 
 Internal energy follows from capacitance and voltage, so it is written in pJ. The units matter beyond our own files, because OpenSTA reads the wire RC of the OpenROAD flow scripts in the units of the first Liberty file it reads, and those values are given for pF.
 
-The Verilog models are written from the first typical corner. Each module lies between `` `celldefine `` and `` `endcelldefine ``, and its `specify` delays are the fourth entry of each arc's cell_rise and cell_fall tables in both indexes.
+The Verilog models are written from the first typical corner. Each module lies between `` `celldefine `` and `` `endcelldefine ``, and its `specify` delays are the fourth entry of each arc's cell_rise and cell_fall tables in both indexes. A flip-flop's model stores D in an `always` block on the clock edge of its `ff` group, gives the clock-to-Q delays as an edge-sensitive path, and checks D with one `$setuphold`. Its setup and hold are the middle entry of each constraint table, the larger of the two D edges, because a single check must hold for both. `$setuphold` is used rather than `$setup` and `$hold`, since only it allows the negative hold that the tables often give.
 
 ## How a cell is characterised
 
@@ -48,6 +48,43 @@ The slew index runs in equal ratios from the fastest output slew at the lightest
 
 Where side inputs allow more than one state, the slowest state's delay is kept with its slew and energy. A pin's capacitance is that of the state that loads it most, and `cell_leakage_power` is the largest state's. The tie cells have no leakage path in the models, and their supply currents come out as noise of either sign near 1e-17 A, so a negative leakage is written as 0.
 
+## How a flip-flop is characterised
+
+A flip-flop (kind `flop`) takes D on the rising edge of CLK, and its one output has the function `IQ` of the Liberty `ff (IQ, IQN)` group. Its job runs in the same single ngspice process, with its own steps:
+
+1. Four operating points, CLK and D at each level with Q held at half the supply, give a drive current. One latch still holds its value there, and the operating point may leave it anywhere, so we take the largest supply current. It is at most the output's real drive, and the window it gives is long enough.
+2. The pre-run simulates CLK to Q at the lightest and heaviest load with a sharp clock, in windows of 50 times C V / I. Its delays and slews give the slew index and the settle times as for a logic cell.
+3. The sweep runs CLK to Q over 7 clock slews by 7 loads. Each run sets Q low with a first clock edge, then clocks it high and low again. D moves while CLK is low, well before each measured edge, and only the two measured rising edges take the clock slew of the grid point.
+4. The same script holds every state of CLK, D and Q in turn and reads the supply currents for leakage.
+5. The constraints are found by bisection, round by round. Before each round ngspice starts `stage.tcl`, which reads the log so far, replays every bisection and writes the next round's runs.
+
+A constraint holds at a given gap when Q reaches its new value no later than 10% past its settled clock-to-Q delay at that grid point, and stays there to the end of the run. "Reaches" means Q has crossed half the supply at that deadline, and "stays" means it does not cross back and ends within 10% of its rail. The gaps are taken between 50% points:
+
+| Constraint | Gap | Grid |
+|---|---|---|
+| setup, D rising or falling | CLK's rising edge less D's edge | clock slew by D slew, entries 1, 4 and 7 of the slew index |
+| hold, D rising or falling | D's edge less CLK's rising edge | the same |
+| pulse width high | from CLK's rise to its fall | the middle slew (entry 4) |
+| pulse width low | from CLK's fall to its rise | the middle slew |
+
+Each bisection starts with a run at its holding end, far enough from the clock that D has settled, which gives the settled delay. The second run checks that the other end of the bracket fails. Every further run halves the bracket, and the bisection stops once the bracket is no wider than 1% of the value or 1% of the settled delay, whichever is larger. The delay's share matters because a hold table crosses zero inside a realistic slew grid, where 1% of the value alone would never stop. The written value is the holding end of the last bracket, and a negative hold is written as it is. A pulse narrower than its clock ramps is a runt that does not reach the rail, as it would be in a real clock. The deck allows 24 rounds, and a bisection that has not stopped by then fails the job.
+
+Each setup, hold or pulse run starts from the light load, sets Q to the opposite of the value that the measured edge must bring, and ends three settle times after its last clock edge. These runs take no time step of their own and use a truncation error tolerance (`trtol`) of 1 instead of 7. At tt_025C_1v80 that read Q at the deadline within 0.02 V of a run with the sweep's step of a twentieth of the output slew, in an eighth of the time points.
+
+A flip-flop's leakage is read at the end of each state of the walk, and again halfway through it, and the two must agree within 1%. The floating nodes between the clocked devices take about 100 us to reach their leakage balance at tt_025C_1v80, so each state is held 1e8 settle times with no time step of its own. Operating points would not do here, because one latch is left to chance at every input state.
+
+| Liberty entry of a flip-flop | Measured as |
+|---|---|
+| cell_rise, cell_fall of Q, `timing_type : rising_edge` | 50% of CLK to 50% of Q, over clock slew and load |
+| rise_transition, fall_transition of Q | 20% to 80% of the swing |
+| rise_power, fall_power of Q, related to CLK | energy from VPWR and VPB from the measured clock edge to the next one, less the standing current and, on a rising output, C V^2 |
+| rise_constraint, fall_constraint of `setup_rising` and `hold_rising` on D | the bisection above, for D rising and falling, index_1 the clock slew and index_2 the D slew |
+| rise_constraint, fall_constraint of `min_pulse_width` on CLK | the high and the low pulse, at the middle slew |
+| capacitance of CLK and D | charge into the pin over its edge at the first grid point, over the swing |
+| leakage_power | power from every source in each state of CLK, D and Q |
+
+At tt_025C_1v80 one corner of the stand-in flip-flop in `tests/cases/` takes about 3 minutes on one core, against a few seconds for a logic cell, so the pool starts the flip-flops' jobs first.
+
 ## Adding a cell
 
 A new cell needs its row in `tcl/cells.tcl`, and its drive strength needs a load set in this folder's `cells.tcl` (only drive 1 has one today). Ports that are neither inputs nor outputs must be supplies (VPWR, VGND, VPB, VNB). The table's kinds are treated as follows:
@@ -55,6 +92,7 @@ A new cell needs its row in `tcl/cells.tcl`, and its drive strength needs a load
 | Kind | Written to Liberty |
 |---|---|
 | logic, schmitt | function, arcs, pin capacitance, energy and leakage |
+| flop | `ff` group, clock-to-Q arcs, setup, hold and pulse widths, pin capacitance, energy and leakage |
 | tie | function and leakage, no arc |
 | tap, fill | area and supply pins |
 
@@ -62,4 +100,4 @@ A kind that is not listed here stops the characteriser.
 
 ## Tests
 
-`tests/characterise_test.tcl` covers the measure reader, every pick of a worst value in both orders, the grid against hand calculations and the generated views with their units. Its grid tests read the logs of the last run, so the characteriser must have run first. `tests/liberty_test.tcl` reads the committed files of every corner into one OpenSTA session, which must print no warning or error, and checks that each library is named after its file.
+`tests/characterise_test.tcl` covers the measure reader, every pick of a worst value in both orders, the grid against hand calculations and the generated views with their units. For the flip-flop it holds the bisection's stopping rule on made-up thresholds near zero and far from it, a bisection log with a run missing, garbled or never crossing, the Liberty groups and Verilog checks of a made-up flop, and the hold nearest zero of the last run at tt_025C_1v80. Its grid tests read the logs of the last run, so the characteriser must have run first. `tests/liberty_test.tcl` reads the committed files of every corner into one OpenSTA session, which must print no warning or error, and checks that each library is named after its file.
