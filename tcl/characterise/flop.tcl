@@ -177,7 +177,7 @@ proc characterise::flop_run_commands {plan trial} {
 }
 
 # Clock-to-Q run: Q is set low, then rises at the second rising clock edge
-# (t2) and falls at the third (t3). D moves a quarter of the lead after each
+# (t2) and falls at the third (t3). D moves half the lead after each
 # falling clock edge is over. The edges before t2 and t3 are a lead apart,
 # and each measured edge has a settle time before the next. Only the measured
 # edges take the clock ramp, and the others that of D.
@@ -186,10 +186,10 @@ proc characterise::clock_trial {plan tag load ramp data_ramp lead settle tmax ab
     set data [dict get $plan data]
     set start $ramp
     set fall [expr {$start + $lead}]
-    set data_rise [expr {$fall + $data_ramp + $lead / 4}]
+    set data_rise [expr {$fall + $data_ramp + $lead / 2}]
     set t2 [expr {$fall + $lead}]
     set fall2 [expr {$t2 + $settle}]
-    set data_fall [expr {$fall2 + $data_ramp + $lead / 4}]
+    set data_fall [expr {$fall2 + $data_ramp + $lead / 2}]
     set t3 [expr {$fall2 + $lead}]
     set end [expr {$t3 + $settle}]
     set edges [dict create \
