@@ -8,8 +8,8 @@ T {Junction areas follow the cell's diffusion columns: 0.265 um at an end, half 
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1
 ad=0.1113
 pd=1.37
-as=0.1113
-ps=1.37
+as=0.106
+ps=0.925
 W=0.42
 L=0.25
 nf=1
@@ -51,8 +51,8 @@ C {lab_pin.sym} 380 200 0 0 {name=l10 lab=D}
 C {lab_pin.sym} 420 230 0 0 {name=l11 lab=VGND}
 C {lab_pin.sym} 420 200 0 0 {name=l12 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M4
-ad=0.0588
-pd=0.7
+ad=0.06195
+pd=0.715
 as=0.0588
 ps=0.7
 W=0.42
@@ -66,10 +66,10 @@ C {lab_pin.sym} 580 200 0 0 {name=l14 lab=clk_n}
 C {lab_pin.sym} 620 230 0 0 {name=l15 lab=data_n}
 C {lab_pin.sym} 620 200 0 0 {name=l16 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M5
-ad=0.1869
-pd=1.31
-as=0.0588
-ps=0.7
+ad=0.1911
+pd=1.33
+as=0.06195
+ps=0.715
 W=0.42
 L=0.25
 nf=1
@@ -81,8 +81,8 @@ C {lab_pin.sym} 780 200 0 0 {name=l18 lab=clk_p}
 C {lab_pin.sym} 820 230 0 0 {name=l19 lab=master}
 C {lab_pin.sym} 820 200 0 0 {name=l20 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M6
-ad=0.1869
-pd=1.31
+ad=0.1911
+pd=1.33
 as=0.0903
 ps=0.85
 W=0.42
@@ -111,8 +111,8 @@ C {lab_pin.sym} 1180 200 0 0 {name=l26 lab=master}
 C {lab_pin.sym} 1220 230 0 0 {name=l27 lab=VGND}
 C {lab_pin.sym} 1220 200 0 0 {name=l28 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M8
-ad=0.0588
-pd=0.7
+ad=0.06195
+pd=0.715
 as=0.0588
 ps=0.7
 W=0.42
@@ -126,10 +126,10 @@ C {lab_pin.sym} 1380 200 0 0 {name=l30 lab=clk_p}
 C {lab_pin.sym} 1420 230 0 0 {name=l31 lab=master_n}
 C {lab_pin.sym} 1420 200 0 0 {name=l32 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M9
-ad=0.1869
-pd=1.31
-as=0.0588
-ps=0.7
+ad=0.1911
+pd=1.33
+as=0.06195
+ps=0.715
 W=0.42
 L=0.25
 nf=1
@@ -141,10 +141,10 @@ C {lab_pin.sym} 1580 200 0 0 {name=l34 lab=clk_n}
 C {lab_pin.sym} 1620 230 0 0 {name=l35 lab=slave}
 C {lab_pin.sym} 1620 200 0 0 {name=l36 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M10
-ad=0.1869
-pd=1.31
-as=0.0588
-ps=0.7
+ad=0.1911
+pd=1.33
+as=0.0903
+ps=0.85
 W=0.42
 L=0.25
 nf=1
@@ -158,8 +158,8 @@ C {lab_pin.sym} 1820 200 0 0 {name=l40 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M11
 ad=0.1113
 pd=1.37
-as=0.1113
-ps=1.37
+as=0.0903
+ps=0.85
 W=0.42
 L=0.25
 nf=1
@@ -173,8 +173,8 @@ C {lab_pin.sym} 2020 200 0 0 {name=l44 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=M12
 ad=0.1113
 pd=1.37
-as=0.0588
-ps=0.7
+as=0.106
+ps=0.925
 W=0.42
 L=0.25
 nf=1
@@ -188,8 +188,8 @@ C {lab_pin.sym} 2220 200 0 0 {name=l48 lab=VNB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M13
 ad=0.1113
 pd=1.37
-as=0.1113
-ps=1.37
+as=0.106
+ps=0.925
 W=0.42
 L=0.25
 nf=1
@@ -216,8 +216,8 @@ C {lab_pin.sym} 180 0 0 0 {name=l54 lab=clk_n}
 C {lab_pin.sym} 220 30 0 0 {name=l55 lab=clk_p}
 C {lab_pin.sym} 220 0 0 0 {name=l56 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M15
-ad=0.1701
-pd=1.23
+ad=0.1732
+pd=1.245
 as=0.0903
 ps=0.85
 W=0.42
@@ -231,10 +231,10 @@ C {lab_pin.sym} 380 0 0 0 {name=l58 lab=D}
 C {lab_pin.sym} 420 30 0 0 {name=l59 lab=data_n}
 C {lab_pin.sym} 420 0 0 0 {name=l60 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M16
-ad=0.0735
-pd=0.77
-as=0.1701
-ps=1.23
+ad=0.0903
+pd=0.85
+as=0.1732
+ps=1.245
 W=0.42
 L=0.25
 nf=1
@@ -246,10 +246,10 @@ C {lab_pin.sym} 580 0 0 0 {name=l62 lab=clk_p}
 C {lab_pin.sym} 620 30 0 0 {name=l63 lab=master}
 C {lab_pin.sym} 620 0 0 0 {name=l64 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M17
-ad=0.0441
-pd=0.63
-as=0.0735
-ps=0.77
+ad=0.0483
+pd=0.65
+as=0.0903
+ps=0.85
 W=0.42
 L=0.25
 nf=1
@@ -261,8 +261,8 @@ C {lab_pin.sym} 780 0 0 0 {name=l66 lab=clk_n}
 C {lab_pin.sym} 820 30 0 0 {name=l67 lab=master_high}
 C {lab_pin.sym} 820 0 0 0 {name=l68 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M18
-ad=0.0441
-pd=0.63
+ad=0.0483
+pd=0.65
 as=0.0903
 ps=0.85
 W=0.42
@@ -276,8 +276,8 @@ C {lab_pin.sym} 980 0 0 0 {name=l70 lab=master_n}
 C {lab_pin.sym} 1020 30 0 0 {name=l71 lab=master_high}
 C {lab_pin.sym} 1020 0 0 0 {name=l72 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M19
-ad=0.1701
-pd=1.23
+ad=0.1732
+pd=1.245
 as=0.0903
 ps=0.85
 W=0.42
@@ -291,10 +291,10 @@ C {lab_pin.sym} 1180 0 0 0 {name=l74 lab=master}
 C {lab_pin.sym} 1220 30 0 0 {name=l75 lab=master_n}
 C {lab_pin.sym} 1220 0 0 0 {name=l76 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=M20
-ad=0.0735
-pd=0.77
-as=0.1701
-ps=1.23
+ad=0.0903
+pd=0.85
+as=0.1732
+ps=1.245
 W=0.42
 L=0.25
 nf=1
@@ -306,10 +306,10 @@ C {lab_pin.sym} 1380 0 0 0 {name=l78 lab=clk_n}
 C {lab_pin.sym} 1420 30 0 0 {name=l79 lab=slave}
 C {lab_pin.sym} 1420 0 0 0 {name=l80 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M21
-ad=0.0441
-pd=0.63
-as=0.0735
-ps=0.77
+ad=0.0483
+pd=0.65
+as=0.0903
+ps=0.85
 W=0.42
 L=0.25
 nf=1
@@ -321,10 +321,10 @@ C {lab_pin.sym} 1580 0 0 0 {name=l82 lab=clk_p}
 C {lab_pin.sym} 1620 30 0 0 {name=l83 lab=slave_high}
 C {lab_pin.sym} 1620 0 0 0 {name=l84 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M22
-ad=0.0441
-pd=0.63
-as=0.0588
-ps=0.7
+ad=0.0483
+pd=0.65
+as=0.0903
+ps=0.85
 W=0.42
 L=0.25
 nf=1
@@ -338,8 +338,8 @@ C {lab_pin.sym} 1820 0 0 0 {name=l88 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M23
 ad=0.1113
 pd=1.37
-as=0.1113
-ps=1.37
+as=0.0903
+ps=0.85
 W=0.42
 L=0.25
 nf=1
@@ -353,8 +353,8 @@ C {lab_pin.sym} 2020 0 0 0 {name=l92 lab=VPB}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=M24
 ad=0.1113
 pd=1.37
-as=0.0588
-ps=0.7
+as=0.106
+ps=0.925
 W=0.42
 L=0.25
 nf=1
