@@ -8,12 +8,14 @@ if {$config eq ""} {set config [file join $root signoff twindle.toml]}
 if {$output eq ""} {set output [file join $root build block twindle_block.v]}
 
 set placed_by_flow {tap fill}
+set sequential {flop}
 
 # Each place takes the first of its cells that is configured. Polarity does
 # not matter in this block, so an inverter can stand in for a buffer.
 set places {
     input_even {twindle__schmittbuf_1 twindle__inv_1}
     input_odd  {twindle__schmittinv_1 twindle__inv_1}
+    clock      {twindle__schmittbuf_1 twindle__buf_1 twindle__inv_1}
     tree       {twindle__buf_1 twindle__inv_1}
     output     {twindle__buf_1 twindle__inv_1}
     inverter   {twindle__inv_1}
@@ -21,6 +23,7 @@ set places {
     nor        {twindle__nor2_1}
     high       {twindle__tiehi_1}
     low        {twindle__tielo_1}
+    register   {twindle__dff_1}
 }
 
 # Block shape
@@ -35,23 +38,32 @@ proc fail {message} {
 
 if {[catch {dict keys [cell_table::config_cells $config]} cells]} {fail $cells}
 
-# Logic ports of configured cells
+# Signal ports of configured cells. A flip-flop takes its clock first, as
+# the table lists CLK before D.
 set ports {}
 set logic_cells {}
+set register_cells {}
 foreach cell $cells {
     if {$cell ni [cell_table::names]} {
         fail "$cell is in $config but not in the cell table"
     }
-    if {[cell_table::kind $cell] in $placed_by_flow} continue
+    set kind [cell_table::kind $cell]
+    if {$kind in $placed_by_flow} continue
     set outputs [dict keys [cell_table::outputs $cell]]
     if {[llength $outputs] != 1} {fail "$cell has [llength $outputs] outputs, and the block takes one"}
-    dict set ports $cell [list inputs [cell_table::inputs $cell] output [lindex $outputs 0]]
-    lappend logic_cells $cell
+    set inputs [cell_table::inputs $cell]
+    if {$kind in $sequential} {
+        if {$inputs ne {CLK D}} {fail "$cell has inputs {$inputs}, and the block clocks a register on {CLK D}"}
+        lappend register_cells $cell
+    } else {
+        lappend logic_cells $cell
+    }
+    dict set ports $cell [list inputs $inputs output [lindex $outputs 0]]
 }
 if {[llength $logic_cells] == 0} {fail "$config lists no logic cell"}
 
 proc configured {cell} {
-    expr {$cell in $::logic_cells}
+    expr {$cell in $::logic_cells || $cell in $::register_cells}
 }
 
 proc choose {place} {
@@ -131,9 +143,17 @@ for {set index 0} {$index < $input_count} {incr index} {
     lappend leaves $level
 }
 
-# Parity and majority outputs
+# Parity and majority outputs. With a flip-flop configured, the parity
+# network's first XORs are registered on a clock from its own pin through a
+# clock buffer.
 set network [expr {[configured twindle__nand2_1] && [configured twindle__nor2_1]}]
+set registered [expr {$network && [configured twindle__dff_1]}]
+set registers 0
 set first_free 0
+if {$registered} {
+    lappend input_ports clk
+    set clock [gate clock_in clock [list clk]]
+}
 if {$network} {
     set terms [lmap tree $leaves {lindex $tree 0}]
     set round 0
@@ -143,6 +163,9 @@ if {$network} {
             lappend next [expr {$b eq "" ? $a : [xor xor_${round}_[llength $next] $a $b]}]
         }
         set terms $next
+        if {$round == 0 && $registered} {
+            set terms [lmap term $terms {gate register_[incr registers] register [list $clock $term]}]
+        }
         incr round
     }
     lappend output_ports parity
@@ -176,7 +199,7 @@ foreach {cell place port} {twindle__tiehi_1 high const_high twindle__tielo_1 low
 }
 
 # Unplaced cells
-foreach cell $logic_cells {
+foreach cell [concat $logic_cells $register_cells] {
     if {![info exists used($cell)]} {
         fail "$cell is in $config but the block has no place for it"
     }
@@ -197,5 +220,5 @@ close $channel
 file rename -force $output.part $output
 
 set summary {}
-foreach cell $logic_cells {lappend summary "$cell $used($cell)"}
+foreach cell [concat $logic_cells $register_cells] {lappend summary "$cell $used($cell)"}
 puts "netlist: [llength $instances] instances in [file tail $output] ([join $summary {, }])"

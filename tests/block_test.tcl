@@ -77,21 +77,24 @@ proc def_counts {path} {
 #   8 trees (7 XORs of 4 nand2_1) and 8 majorities of leaf 1 of trees i, i+1, i+2
 #   (3 nand2_1, 1 nor2_1 and 1 inv_1 each), whose 9 results leave through buf_1 or else inv_1
 # - a chain of 4 inv_1 from every other leaf (32, or 16 with the network) and from each tie cell
+# - only with the network and dff_1, the 4 results of the parity's first XORs
+#   registered in dff_1, clocked from a pin through schmittbuf_1, or else buf_1 or inv_1
 # - no taps or fill, which the flow places
 proc expected_counts {cells} {
-    foreach cell {buf_1 schmittinv_1 schmittbuf_1 nand2_1 nor2_1 tiehi_1 tielo_1} {
+    foreach cell {buf_1 schmittinv_1 schmittbuf_1 nand2_1 nor2_1 tiehi_1 tielo_1 dff_1} {
         set has($cell) [expr {"twindle__$cell" in $cells}]
     }
     set network [expr {$has(nand2_1) && $has(nor2_1)}]
+    set registered [expr {$network && $has(dff_1)}]
     set chains [expr {($network ? 16 : 32) + $has(tiehi_1) + $has(tielo_1)}]
-    set buffered [expr {48 + 9 * $network}]
+    set buffered [expr {48 + 9 * $network + $registered * !$has(schmittbuf_1)}]
     set counts [dict create twindle__inv_1 [expr {
         4 * !$has(schmittbuf_1) + 4 * !$has(schmittinv_1) + $buffered * !$has(buf_1)
         + 8 * $network + 4 * $chains}]]
     foreach {cell count} [list \
-            buf_1 $buffered schmittbuf_1 4 schmittinv_1 4 \
-            nand2_1 [expr {7 * 4 + 8 * 3}] nor2_1 8 tiehi_1 1 tielo_1 1] {
-        if {$has($cell) && ($network || $cell ni {nand2_1 nor2_1})} {
+            buf_1 $buffered schmittbuf_1 [expr {4 + $registered}] schmittinv_1 4 \
+            nand2_1 [expr {7 * 4 + 8 * 3}] nor2_1 8 tiehi_1 1 tielo_1 1 dff_1 4] {
+        if {$has($cell) && ($network || $cell ni {nand2_1 nor2_1 dff_1})} {
             dict set counts twindle__$cell $count
         }
     }
@@ -137,6 +140,21 @@ test generator-missing-config {a configuration that is not there} -body {
     lassign [generate [file join $root tests cases no_such.toml] $scratch/refused.v] status message
     list $status [string match *cannot\ read* $message] [file exists $scratch/refused.v]
 } -result {1 1 0}
+
+test generator-unplaced-register {dff_1 without the parity network has no place in the block} -body {
+    lassign [generate [file join $root tests cases block_register_alone.toml] $scratch/refused.v] status message
+    list $status [string match *twindle__dff_1* $message] [file exists $scratch/refused.v]
+} -result {1 1 0}
+
+test generator-register-clock {with no Schmitt buffer configured, buf_1 buffers the registers' clock} -body {
+    set config [file join $root tests cases block_register_buffer.toml]
+    lassign [generate $config $scratch/register_buffer.v] status message
+    if {$status != 0} {error $message}
+    set text [read_text $scratch/register_buffer.v]
+    list [regexp {twindle__buf_1 clock_in \(\.A\(clk\), \.X\(n_clock_in\)\);} $text] \
+        [regexp -all {twindle__dff_1 register_\d \(\.CLK\(n_clock_in\), \.D\(n_xor_0_\d_out\), \.Q\(n_register_\d\)\);} $text] \
+        [same_counts [netlist_counts $scratch/register_buffer.v] [expected_counts [config_cells $config]]]
+} -result {1 4 match}
 
 # Every planned cell configured
 test generator-every-cell {counts with every planned cell configured} -body {

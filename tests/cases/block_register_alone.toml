@@ -1,0 +1,2 @@
+[library]
+cells = ["twindle__inv_1", "twindle__dff_1", "twindle__tap_1", "twindle__fill_1"]
