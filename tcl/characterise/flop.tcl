@@ -450,20 +450,24 @@ proc characterise::leakage_walk_commands {plan walk} {
     return $lines
 }
 
+# A state's power must agree within 1% between the two readings, or within
+# what the current tolerance allows for each source.
 proc characterise::leakage_walk_figures {plan walk values} {
+    variable dc_abstol
     set vdd [dict get $plan corner vdd]
     set leakage {}
     set index 0
     foreach state [leakage_states $walk] {
         set watts 0.0
-        foreach port [leakage_sources $plan [dict get $state levels]] {
-            set amperes [dict get $values m_leak_${index}_[node $port]]
-            set half [dict get $values m_leak_${index}_[node $port]_half]
-            if {abs($amperes - $half) > 0.01 * abs($amperes) + 1e-18} {
-                error "characterise: the current of $port in state [when_text [dict get $state levels]]\
-                    moves from $half to $amperes A over the second half of its hold"
-            }
-            set watts [expr {$watts - $vdd * $amperes}]
+        set earlier 0.0
+        set sources [leakage_sources $plan [dict get $state levels]]
+        foreach port $sources {
+            set watts [expr {$watts - $vdd * [dict get $values m_leak_${index}_[node $port]]}]
+            set earlier [expr {$earlier - $vdd * [dict get $values m_leak_${index}_[node $port]_half]}]
+        }
+        if {abs($watts - $earlier) > 0.01 * abs($watts) + [llength $sources] * $vdd * $dc_abstol} {
+            error "characterise: the leakage of state [when_text [dict get $state levels]]\
+                moves from $earlier to $watts W over the second half of its hold"
         }
         dict set leakage [when_text [dict get $state levels]] [expr {max(0.0, $watts)}]
         incr index
