@@ -367,10 +367,10 @@ foreach corner [characterise::corners [file join $root signoff twindle.limits.to
     } -result 1
 }
 
-# At tt_025C_1v80 the hold of D falling against a clock at the middle slew
-# and a sharp D came out at +3 ps, and its bisection ended within 1% of the
-# settled delay (4.6 ps there), where 1% of the value would have needed
-# rounds down to 0.03 ps.
+# Several holds at tt_025C_1v80 lie within a few tens of picoseconds of zero,
+# where 1% of the value would ask for rounds down to a fraction of a
+# picosecond. The one nearest zero must have stopped at 1% of its settled
+# delay, and not before that bracket was reached.
 test hold-floor-tt_025C_1v80 "the hold nearest zero at tt_025C_1v80 stops at the delay's floor" -body {
     set folder [file join $root build characterise twindle__dff_1 tt_025C_1v80]
     source [file join $folder plan.tcl]

@@ -69,7 +69,7 @@ A constraint holds at a given gap when Q reaches its new value no later than 10%
 
 Each bisection starts with a run at its holding end, far enough from the clock that D has settled, which gives the settled delay. The second run checks that the other end of the bracket fails. Every further run halves the bracket, and the bisection stops once the bracket is no wider than 1% of the value or 1% of the settled delay, whichever is larger. The delay's share matters because a hold table crosses zero inside a realistic slew grid, where 1% of the value alone would never stop. The written value is the holding end of the last bracket, and a negative hold is written as it is. A pulse narrower than its clock ramps is a runt that does not reach the rail, as it would be in a real clock. The deck allows 24 rounds, and a bisection that has not stopped by then fails the job.
 
-Each setup, hold or pulse run starts from the light load, sets Q to the opposite of the value that the measured edge must bring, and ends three settle times after its last clock edge. These runs take no time step of their own and use a truncation error tolerance (`trtol`) of 1 instead of 7. At tt_025C_1v80 that read Q at the deadline within 0.02 V of a run with the sweep's step of a twentieth of the output slew, in an eighth of the time points.
+Each setup, hold or pulse run starts from the light load, sets Q to the opposite of the value that the measured edge must bring, and ends three settle times after its last clock edge. These runs take no time step of their own and use a truncation error tolerance (`trtol`) of 1 instead of 7. On the stand-in flip-flop of `tests/cases/` at tt_025C_1v80, that read Q at the deadline within 0.02 V of a run with the sweep's step of a twentieth of the output slew, in an eighth of the time points.
 
 A flip-flop's leakage is read at the end of each state of the walk, and again halfway through it, and the two must agree within 1%. The floating nodes between the clocked devices take about 100 us to reach their leakage balance at tt_025C_1v80, so each state is held 1e8 settle times with no time step of its own. Operating points would not do here, because one latch is left to chance at every input state.
 
@@ -83,7 +83,7 @@ A flip-flop's leakage is read at the end of each state of the walk, and again ha
 | capacitance of CLK and D | charge into the pin over its edge at the first grid point, over the swing |
 | leakage_power | power from every source in each state of CLK, D and Q |
 
-At tt_025C_1v80 one corner of the stand-in flip-flop in `tests/cases/` takes about 3 minutes on one core, against a few seconds for a logic cell, so the pool starts the flip-flops' jobs first.
+One corner of the extracted dff_1 takes 3.4 to 3.8 minutes on one core, about half of it in the sweep and half in 12 or 13 rounds of bisection, against a few seconds for a logic cell. The pool therefore starts the flip-flops' jobs first.
 
 ## Adding a cell
 
