@@ -71,7 +71,7 @@ Each bisection starts with a run at its holding end, far enough from the clock t
 
 Each setup, hold or pulse run starts from the light load, sets Q to the opposite of the value that the measured edge must bring, and ends three settle times after its last clock edge. These runs take no time step of their own and use a truncation error tolerance (`trtol`) of 1 instead of 7. On the stand-in flip-flop of `tests/cases/` at tt_025C_1v80, that read Q at the deadline within 0.02 V of a run with the sweep's step of a twentieth of the output slew, in an eighth of the time points.
 
-A flip-flop's leakage is read at the end of each state of the walk, and again halfway through it, and the two must agree within 1%. The floating nodes between the clocked devices take about 100 us to reach their leakage balance at tt_025C_1v80, so each state is held 1e8 settle times with no time step of its own. Operating points would not do here, because one latch is left to chance at every input state.
+A flip-flop's leakage is read at the end of each state of the walk, and again halfway through it. The state's power must agree between the two readings within 1%, or within the operating points' current tolerance for each source where the currents are a few femtoamperes. The floating nodes between the clocked devices of the stand-in took about 100 us to reach their leakage balance at tt_025C_1v80, so each state is held 1e8 settle times with no time step of its own. Operating points would not do here, because one latch is left to chance at every input state.
 
 | Liberty entry of a flip-flop | Measured as |
 |---|---|
