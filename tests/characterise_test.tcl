@@ -290,6 +290,25 @@ test bisect-cut-short {a log that ends before a round's marker} -body {
     failure {characterise::bisection_replay $plan $bisections $lines 4}
 } -match glob -result {1 {*cut short: no line bisect_3_end*}}
 
+# Leakage walk readings of one state, CLK high and D and Q low
+proc made_up_leakage {pwr half} {
+    set corner [dict create name made_up process tt vdd 1.8 temp 25]
+    set plan [characterise::plan twindle__dff_1 $corner {CLK D VGND VNB VPB VPWR Q} \
+        $characterise::drive_1_loads netlist.spice models.lib]
+    set walk [dict create states [list [dict create at 2e-3 half 1e-3 levels {CLK 1 D 0 Q 0}]]]
+    set values [dict create m_leak_0_vpwr $pwr m_leak_0_vpwr_half $half m_leak_0_vpb -1e-12 \
+        m_leak_0_vpb_half -1e-12 m_leak_0_clk 1e-20 m_leak_0_clk_half 3e-20]
+    return [characterise::leakage_walk_figures $plan $walk $values]
+}
+
+test leakage-settled {a state whose power agrees between its two readings, from VPWR, VPB and CLK} -body {
+    format %.4g [dict get [made_up_leakage -2e-12 -2.01e-12] CLK&!D&!Q]
+} -result 5.4e-12
+
+test leakage-moving {a state whose power still moves by 5%} -body {
+    failure {made_up_leakage -2e-12 -2.15e-12}
+} -match glob -result {1 {*leakage of state CLK&!D&!Q moves*}}
+
 # Grids from the pre-run
 
 test drive-zero {an output edge with no drive current fails} -body {
