@@ -832,3 +832,54 @@ The figures below compare the sign-off run on a09b315 (the last datasheet before
 Every mismatch row now holds in all 30 samples, where schmittinv_1 missed in 8 (hysteresis) and 2 (supply) and schmittbuf_1 in 4. Every cell works at a lower supply than the kit's at every corner, where the earlier cells needed 55 to 60 mV more at ss_100C_1v60. The hysteresis rose from about 30% to 35 to 39% above threshold and from 21% to 26% at 0.4 V. The costs are area (nand2_1 and nor2_1 grew to the kit's 4 sites, schmittinv_1 by one site and schmittbuf_1 by two), standby current (13 to 20 times at 0.4 V) and speed above threshold, where our cells are now 1.7 to 2.4 times slower than the kit's instead of within 22%. Below threshold they are 2.2 to 16 times faster than the kit's.
 
 The Schmitt stage first left its output without a router access point. The block failed with DRT-0073 on schmittinv_1's Y, because the metal1 link of nx passed within met1.2 of every mcon landing on Y. The link was narrowed, and the block has routed since. nand2_1's first draw with the 0.28 um pfets moved A to the met2 column at 1.61 um to keep li.3 from Y, and ``make benchmark`` then took 7 router iterations, 87 violations after the first and 175 s. With A back on the column at 1.15 um and Y's rise moved left, it takes 4, 70 and 32 s.
+
+Flip-flop layout
+----------------
+
+``twindle__dff_1`` takes 21 sites (19.706 um2, against 20.0192 um2 for the kit's ``sky130_fd_sc_hd__dfxtp_1``). It holds the plan's 24 devices, each an nfet_01v8 or pfet_01v8 of W 0.42 um and L 0.25 um, in two islands: the main one with ck2, the data inverter, both latches and their inverters, and a second with ck1 and the output inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Stage
+     - nfet (drain, gate, source)
+     - pfet (drain, gate, source)
+   * - ck1
+     - clk_n, CLK, VGND
+     - clk_n, CLK, VPWR
+   * - ck2
+     - clk_p, clk_n, VGND
+     - clk_p, clk_n, VPWR
+   * - data inverter
+     - data_n, D, VGND
+     - data_n, D, VPWR
+   * - master transmission gate
+     - master, clk_n, data_n
+     - master, clk_p, data_n
+   * - master feedback
+     - master, clk_p, master_low and master_low, master_n, VGND
+     - master, clk_n, master_high and master_high, master_n, VPWR
+   * - master inverter
+     - master_n, master, VGND
+     - master_n, master, VPWR
+   * - slave transmission gate
+     - slave, clk_p, master_n
+     - slave, clk_n, master_n
+   * - slave feedback
+     - slave, clk_n, slave_low and slave_low, slave_n, VGND
+     - slave, clk_p, slave_high and slave_high, slave_n, VPWR
+   * - slave inverter
+     - slave_n, slave, VGND
+     - slave_n, slave, VPWR
+   * - output inverter
+     - Q, slave_n, VGND
+     - Q, slave_n, VPWR
+
+The row has one band of gate contacts, so every bar takes the band's whole height and two bars of different nets stand at least 0.48 um apart (0.27 um bars with poly.2 between them). A transmission gate's nfet and pfet take opposite clocks and cannot sit one above the other. In each latch the gate's pfet and the feedback's clocked nfet take the same clock, so they share one poly column. The gate's nfet stands one pitch to its left, over a p column that spans both gates, and the feedback's clocked pfet one pitch to its right, over the feedback's wide n stack node. The storage node is then the n column left of the shared gate and the p column right of it. They are joined on li1, across the n row and down through the band over the uncontacted stack node.
+
+Metal1 runs in four lanes on the tracks at 0.51, 0.85, 1.19 and 1.53 um. clk_n takes the lane at 0.85 um and clk_p the one at 1.19 um from the clock inverters to the slave. The lanes at 0.51 and 1.53 um carry master to its inverter, master_n to the master's feedback, and slave to its inverter, and slave_n takes the lane at 1.19 um beyond the slave. Two mcons on neighbouring lanes must stand 0.26 um apart in x, because their landings, 0.23 um tall, leave 0.11 um between tracks 0.34 um apart. ``twindle::via_stack`` grew every landing to met1.6, 0.1 um past its mcon on each side, so a via that lands on a lane now skips that growth (``area 0``).
+
+The clock lanes pass over D and CLK, so those inputs reach the tracks at 0.51 and 1.53 um through a strip of li1 in a supply column 0.43 um wide (0.505 um for CLK), whose contact sits at one side through the new column key ``at`` of ``twindle::mos``. D crosses the met2 column at 1.15 um, CLK the one at 8.51 um and Q the one at 9.43 um. Q stands at the right end with all four tracks clear.
+
+On cd62967 ``signoff run`` on a copy of ``signoff/twindle.toml`` passed drc, abutment, lvs, pex, lef and original for every cell, and goals except the tap's area. On 266c026 the routed block registers the parity network's four first XORs in dff_1, clocked from the pin ``clk`` through schmittbuf_1. ``make block`` routed it at 40% utilization with no violation in 25.9 s, and ``signoff run --only routed`` passed. ``make benchmark`` at 70% took 6 router iterations on our row against the kit's 4, with 91 violations after the first against 13, and 148.2 s against 21.3 s. Its last violation, a short of schmittinv_1's Y to that cell's own metal1 VPWR strap, took the router about 110 s to clear.
