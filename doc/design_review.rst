@@ -882,4 +882,4 @@ Metal1 runs in four lanes on the tracks at 0.51, 0.85, 1.19 and 1.53 um. clk_n t
 
 The clock lanes pass over D and CLK, so those inputs reach the tracks at 0.51 and 1.53 um through a strip of li1 in a supply column 0.43 um wide (0.505 um for CLK), whose contact sits at one side through the new column key ``at`` of ``twindle::mos``. D crosses the met2 column at 1.15 um, CLK the one at 8.51 um and Q the one at 9.43 um. Q stands at the right end with all four tracks clear.
 
-On cd62967 ``signoff run`` on a copy of ``signoff/twindle.toml`` passed drc, abutment, lvs, pex, lef and original for every cell, and goals except the tap's area. On 266c026 the routed block registers the parity network's four first XORs in dff_1, clocked from the pin ``clk`` through schmittbuf_1. ``make block`` routed it at 40% utilization with no violation in 25.9 s, and ``signoff run --only routed`` passed. ``make benchmark`` at 70% took 6 router iterations on our row against the kit's 4, with 91 violations after the first against 13, and 148.2 s against 21.3 s. Its last violation, a short of schmittinv_1's Y to that cell's own metal1 VPWR strap, took the router about 110 s to clear.
+On cd62967 ``signoff run`` on a copy of ``signoff/twindle.toml`` passed drc, abutment, lvs, pex, lef and original for every cell. On 266c026 the routed block registers the parity network's four first XORs in dff_1, clocked from the pin ``clk`` through schmittbuf_1. ``make block`` routed it at 40% utilization with no violation in 25.9 s, ``signoff run`` passed routed, and goals passed for dff_1. ``make benchmark`` on b9413dd, with the same netlist at 70%, took 6 router iterations on our row against the kit's 4, with 91 violations after the first against 13, and 148.2 s against 21.3 s. Its last violation, a short of schmittinv_1's Y to that cell's own metal1 VPWR strap, took the router about 110 s to clear.
