@@ -91,7 +91,7 @@ foreach x {2.205 4.64 5.8 6.33 8.84} {
 }
 
 # Lanes. Their mcons land on the lanes, which meet the area rule.
-proc lane {net y from to} {
+proc lane {y from to} {
     twindle::wire [list layer metal1 box [list $from [expr {$y - 0.07}] $to [expr {$y + 0.07}]]]
 }
 proc landing {x y {along x}} {
@@ -101,32 +101,32 @@ proc landing {x y {along x}} {
 # clk_n at 0.85 um, from ck1 to ck2 and the four clk_n gates. The mcon on
 # ck1's drain sits on a stub left of it, clear of CLK's landing at 0.51 um.
 twindle::wire {box {7.92 0.765 8.145 0.935}}
-lane clk_n 0.85 0.47 8.15
+lane 0.85 0.47 8.15
 foreach x {0.53 1.725 2.885 5.12 7.92} {landing $x 0.85}
 
 # clk_p at 1.19 um, from ck2 to its four gates. Its mcon sits left of the
 # column and grows along y, clear of ck2's landing on clk_n.
 twindle::wire {box {0.13 1.105 0.345 1.275}}
 landing 0.13 1.19 y
-lane clk_p 1.19 0.1 6.03
+lane 1.19 0.1 6.03
 foreach x {2.205 4.64 5.8} {landing $x 1.19}
 
 # slave_n at 1.19 um, from the slave's inverter to its feedback and to the
 # output inverter
-lane slave_n 1.19 6.27 9.07
+lane 1.19 6.27 9.07
 foreach x {6.33 7.215 8.84} {landing $x 1.19}
 
 # master_n at 0.51 um, from its inverter to the master's feedback
-lane master_n 0.51 3.305 4.53
+lane 0.51 3.305 4.53
 foreach x {3.365 4.3} {landing $x 0.51}
 
 # slave at 0.51 um, to the slave's inverter
-lane slave 0.51 5.64 7.105
+lane 0.51 5.64 7.105
 foreach x {5.7 6.875} {landing $x 0.51}
 
 # master at 1.53 um, to the master's inverter
 twindle::wire {box {2.545 1.445 2.97 1.615}}
-lane master 1.53 2.74 4.19
+lane 1.53 2.74 4.19
 foreach x {2.8 3.96} {landing $x 1.53}
 
 # D and CLK run down and up their supply columns to the tracks at 0.51 and
