@@ -221,7 +221,7 @@ test pwl-pulse {a pulse as wide as its ramps reaches the rail, one half as wide 
 # settled delay, whichever is larger.
 proc bisect_to {threshold delay low high} {
     set state [characterise::bisection_start [dict create low $low high $high]]
-    set state [characterise::bisection_step $state $delay]
+    set state [characterise::bisection_step $state [list $delay 0]]
     while {![dict get $state done]} {
         set gap [characterise::bisection_gap $state]
         set state [characterise::bisection_step $state [expr {$gap >= $threshold}]]
@@ -234,7 +234,7 @@ test bisection-floor-near-zero {a hold near zero stops at 1% of the delay, not o
     set width [expr {[dict get $state high] - [dict get $state low]}]
     list [expr {[dict get $state high] >= -2e-13}] [expr {$width <= 3e-12}] [expr {$width > 1.5e-12}] \
         [dict get $state round]
-} -result {1 1 1 12}
+} -result {1 1 1 11}
 
 test bisection-floor-of-value {a setup far above the delay stops at 1% of the value} -body {
     set state [bisect_to 8e-10 3e-10 -2e-9 2e-9]
@@ -245,9 +245,8 @@ test bisection-floor-of-value {a setup far above the delay stops at 1% of the va
 
 test bisection-held-at-both-ends {a bracket whose failing end holds} -body {
     set state [characterise::bisection_start {low -1e-9 high 1e-9}]
-    set state [characterise::bisection_step $state 3e-10]
-    failure {characterise::bisection_step $state 1}
-} -match glob -result {1 {*still holds at the bracket's end*}}
+    failure {characterise::bisection_step $state {3e-10 1}}
+} -match glob -result {1 {*new value even at the bracket's end*}}
 
 # Made-up hold bisection of tests/cases
 proc made_up_bisection {} {
@@ -259,12 +258,18 @@ proc made_up_bisection {} {
     return [list $plan [list $bisection]]
 }
 
-test bisect-log {three rounds of a hold bisection read from a log} -body {
+test bisect-log {three rounds of a hold bisection read from a log, the first with both ends} -body {
     lassign [made_up_bisection] plan bisections
     set lines [characterise::log_lines [file join $cases char_bisect.txt]]
     set state [lindex [characterise::bisection_replay $plan $bisections $lines 3] 0]
     list [dict get $state delay] [dict get $state round] [dict get $state low] [dict get $state high]
-} -result {3.611388e-10 3 -1.3e-9 0.0}
+} -result {3.611388e-10 3 0.0 6.5e-10}
+
+test bisect-far-end {a run at the failing end whose Q still switches} -body {
+    lassign [made_up_bisection] plan bisections
+    set lines [characterise::log_lines [file join $cases char_bisect_far.txt]]
+    failure {characterise::bisection_replay $plan $bisections $lines 3}
+} -match glob -result {1 {*m_hold_rise_i0_j0: Q takes its new value even at the bracket's end*}}
 
 test bisect-untriggered {a settled run whose Q never crosses fails} -body {
     lassign [made_up_bisection] plan bisections

@@ -177,20 +177,20 @@ proc characterise::flop_run_commands {plan trial} {
 }
 
 # Clock-to-Q run: Q is set low, then rises at the second rising clock edge
-# (t2) and falls at the third (t3). D moves half the lead after each
-# falling clock edge is over. The edges before t2 and t3 are a lead apart,
-# and each measured edge has a settle time before the next. Only the measured
-# edges take the clock ramp, and the others that of D.
+# (t2) and falls at the third (t3). D moves half the lead after each falling
+# clock edge is over. Each edge before t2 and t3 leaves a lead between its
+# ramp and the next, and each measured edge has a settle time before the
+# next. Only the measured edges take the clock ramp, and the others that of D.
 proc characterise::clock_trial {plan tag load ramp data_ramp lead settle tmax abstol} {
     set clock [dict get $plan clock]
     set data [dict get $plan data]
-    set start $ramp
-    set fall [expr {$start + $lead}]
+    set start $data_ramp
+    set fall [expr {$start + $data_ramp + $lead}]
     set data_rise [expr {$fall + $data_ramp + $lead / 2}]
-    set t2 [expr {$fall + $lead}]
+    set t2 [expr {$fall + ($data_ramp + $ramp) / 2 + $lead}]
     set fall2 [expr {$t2 + $settle}]
     set data_fall [expr {$fall2 + $data_ramp + $lead / 2}]
-    set t3 [expr {$fall2 + $lead}]
+    set t3 [expr {$fall2 + ($data_ramp + $ramp) / 2 + $lead}]
     set end [expr {$t3 + $settle}]
     set edges [dict create \
         $clock [list [list $start $data_ramp] [list $fall $data_ramp] [list $t2 $ramp] [list $fall2 $data_ramp] [list $t3 $ramp]] \
@@ -340,7 +340,11 @@ proc characterise::flop_prerun_from_log {plan lines} {
     return [dict create currents [flop_currents $plan $results] results $results]
 }
 
-# Clock-to-Q sweep over clock slew and load
+# Clock-to-Q sweep over clock slew and load. The longest time step is a
+# tenth of the quicker output slew, where a logic cell's is a twentieth,
+# because the flop's delay is many times its slew. With the flop's trtol of 1
+# that moved the extracted dff_1's delays at tt_025C_1v80 by under 0.1% and
+# its slews by under 0.7%.
 proc characterise::flop_sweep_trials {plan pre} {
     variable lead_share
     variable window_share
@@ -357,8 +361,8 @@ proc characterise::flop_sweep_trials {plan pre} {
             set load [expr {$load_fF * 1e-15}]
             set pace [pace $plan $results 0 0 $load]
             set trial [clock_trial $plan m_c_i${i}_j$j $load $ramp $data_ramp \
-                [expr {$ramp + $lead_share * [dict get $pace settle]}] [expr {$ramp + $window_share * [dict get $pace settle]}] \
-                [expr {[dict get $pace slew] / 20}] $abstol]
+                [expr {$lead_share * [dict get $pace settle]}] [expr {$ramp + $window_share * [dict get $pace settle]}] \
+                [expr {[dict get $pace slew] / 10}] $abstol]
             dict set trial charge 1
             dict set trial input [expr {$i == 0 && $j == 0}]
             dict set trial i $i
@@ -572,32 +576,43 @@ proc characterise::bisection_trial {plan bisection gap tag} {
         tstop [expr {$end + 0.05 * $settle}] from [expr {$t2 - $clock_ramp / 2}]]
 }
 
-# The first run of a bisection, at its holding end, gives the settled delay
-# (_w). Every other run is judged by Q at the deadline (_v), its extreme from
-# there to the end (_x) and its level at the end (_e).
-proc characterise::bisection_names {tag settled} {
-    return [expr {$settled ? [list ${tag}_w ${tag}_e] : [list ${tag}_v ${tag}_x ${tag}_e]}]
+# The first round runs both ends of the bracket. The holding end gives the
+# settled delay (_w) and must end at the new level (_e), and at the failing
+# end Q must never cross half the supply after the clock edge (_x of the run
+# tagged _far). Every later run is judged by Q at the deadline (_v), its
+# extreme from there to the end (_x) and its level at the end (_e).
+proc characterise::bisection_names {tag first} {
+    if {$first} {return [list ${tag}_w ${tag}_e ${tag}_far_x]}
+    return [list ${tag}_v ${tag}_x ${tag}_e]
 }
 
-proc characterise::bisection_commands {plan trial settled {delay 0}} {
+proc characterise::bisection_commands {plan trial first {delay 0}} {
     variable pushout
     set vdd [dict get $plan corner vdd]
     set out [node [dict get $plan output]]
     set tag [dict get $trial tag]
     set edge [expr {[dict get $trial level] ? "rise" : "fall"}]
+    set extreme [expr {[dict get $trial level] ? "min" : "max"}]
     set lines [flop_run_commands $plan $trial]
     set end [format %.12g [dict get $trial end]]
-    if {$settled} {
+    if {$first} {
         lappend lines [format "meas tran %s_w trig at=%.12g targ v(%s) val=%.6g %s=LAST td=%.12g" \
             $tag [dict get $trial t2] $out [expr {$vdd / 2}] $edge [dict get $trial from]]
     } else {
         set deadline [format %.12g [expr {[dict get $trial t2] + (1 + $pushout) * $delay}]]
-        set extreme [expr {[dict get $trial level] ? "min" : "max"}]
         lappend lines "meas tran ${tag}_v find v($out) at=$deadline"
         lappend lines "meas tran ${tag}_x $extreme v($out) from=$deadline to=$end"
     }
     lappend lines "meas tran ${tag}_e find v($out) at=$end"
     return $lines
+}
+
+proc characterise::far_end_commands {plan trial} {
+    set out [node [dict get $plan output]]
+    set tag [dict get $trial tag]
+    set extreme [expr {[dict get $trial level] ? "max" : "min"}]
+    return [concat [flop_run_commands $plan $trial] [list [format "meas tran %s_x %s v(%s) from=%.12g to=%.12g" \
+        $tag $extreme $out [dict get $trial t2] [dict get $trial end]]]]
 }
 
 # Whether Q reached and kept its new value by the deadline
@@ -620,10 +635,7 @@ proc characterise::bisection_floor {value delay} {
 # Next gap of a bisection, or nothing once it is done
 proc characterise::bisection_gap {state} {
     if {[dict get $state done]} {return {}}
-    switch -- [dict get $state round] {
-        0 {return [dict get $state high]}
-        1 {return [dict get $state low]}
-    }
+    if {[dict get $state round] == 0} {return [dict get $state high]}
     return [expr {([dict get $state low] + [dict get $state high]) / 2.0}]
 }
 
@@ -632,28 +644,23 @@ proc characterise::bisection_start {bisection} {
         high [dict get $bisection high] gaps {}]
 }
 
-# One round's outcome: the settled delay, or whether the run held
+# One round's outcome: for the first, the settled delay and whether Q moved
+# at the failing end, and for the others whether the run held
 proc characterise::bisection_step {state outcome} {
     set gap [bisection_gap $state]
     dict lappend state gaps $gap
-    switch -- [dict get $state round] {
-        0 {
-            if {$outcome <= 0} {error "settled clock-to-Q delay of $outcome s"}
-            dict set state delay $outcome
-        }
-        1 {
-            if {$outcome} {error "the cell still holds at the bracket's end, [format %.4g $gap] s"}
-        }
-        default {
-            dict set state [expr {$outcome ? "high" : "low"}] $gap
-        }
+    if {[dict get $state round] == 0} {
+        lassign $outcome delay moved
+        if {$delay <= 0} {error "settled clock-to-Q delay of $delay s"}
+        if {$moved} {error "Q takes its new value even at the bracket's end, [format %.4g [dict get $state low]] s"}
+        dict set state delay $delay
+    } else {
+        dict set state [expr {$outcome ? "high" : "low"}] $gap
     }
     dict incr state round
-    if {[dict get $state round] >= 2} {
-        set width [expr {[dict get $state high] - [dict get $state low]}]
-        if {$width <= [bisection_floor [dict get $state high] [dict get $state delay]]} {
-            dict set state done 1
-        }
+    set width [expr {[dict get $state high] - [dict get $state low]}]
+    if {$width <= [bisection_floor [dict get $state high] [dict get $state delay]]} {
+        dict set state done 1
     }
     return $state
 }
@@ -682,7 +689,8 @@ proc characterise::bisection_replay {plan bisections lines count {path run.log}}
                     if {$level ? $end < 0.9 * $vdd : $end > 0.1 * $vdd} {
                         error "characterise: [dict get $bisection tag] ends its settled run at $end V"
                     }
-                    set outcome [dict get $values ${tag}_w]
+                    set far [dict get $values ${tag}_far_x]
+                    set outcome [list [dict get $values ${tag}_w] [expr {$level ? $far > $vdd / 2 : $far < $vdd / 2}]]
                 } else {
                     set trial [bisection_trial $plan $bisection [bisection_gap $state] $tag]
                     set outcome [bisection_holds $vdd [dict get $trial level] $values $tag]
@@ -703,8 +711,13 @@ proc characterise::bisection_round_commands {plan bisections states round} {
     foreach bisection $bisections state $states {
         set gap [bisection_gap $state]
         if {$gap eq ""} continue
-        set trial [bisection_trial $plan $bisection $gap [dict get $bisection tag]_r$round]
+        set tag [dict get $bisection tag]_r$round
+        set trial [bisection_trial $plan $bisection $gap $tag]
         lappend lines {*}[bisection_commands $plan $trial [expr {$round == 0}] [dict get $state delay]]
+        if {$round == 0} {
+            set far [bisection_trial $plan $bisection [dict get $bisection low] ${tag}_far]
+            lappend lines {*}[far_end_commands $plan $far]
+        }
     }
     return $lines
 }

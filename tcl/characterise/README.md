@@ -54,7 +54,7 @@ A flip-flop (kind `flop`) takes D on the rising edge of CLK, and its one output 
 
 1. Four operating points, CLK and D at each level with Q held at half the supply, give a drive current. One latch still holds its value there, and the operating point may leave it anywhere, so we take the largest supply current. It is at most the output's real drive, and the window it gives is long enough.
 2. The pre-run simulates CLK to Q at the lightest and heaviest load with a sharp clock, in windows of 50 times C V / I. Its delays and slews give the slew index and the settle times as for a logic cell.
-3. The sweep runs CLK to Q over 7 clock slews by 7 loads. Each run sets Q low with a first clock edge, then clocks it high and low again. D moves while CLK is low, well before each measured edge, and only the two measured rising edges take the clock slew of the grid point.
+3. The sweep runs CLK to Q over 7 clock slews by 7 loads. Each run sets Q low with a first clock edge, then clocks it high and low again. D moves while CLK is low, well before each measured edge, and only the two measured rising edges take the clock slew of the grid point. The longest time step is a tenth of the output slew, where a logic cell's is a twentieth, because a flop's delay is several times its slew. With a `trtol` of 1 that moved the extracted dff_1's delays at tt_025C_1v80 by under 0.1% and its slews by under 0.7%.
 4. The same script holds every state of CLK, D and Q in turn and reads the supply currents for leakage.
 5. The constraints are found by bisection, round by round. Before each round ngspice starts `stage.tcl`, which reads the log so far, replays every bisection and writes the next round's runs.
 
@@ -67,9 +67,9 @@ A constraint holds at a given gap when Q reaches its new value no later than 10%
 | pulse width high | from CLK's rise to its fall | the middle slew (entry 4) |
 | pulse width low | from CLK's fall to its rise | the middle slew |
 
-Each bisection starts with a run at its holding end, far enough from the clock that D has settled, which gives the settled delay. The second run checks that the other end of the bracket fails. Every further run halves the bracket, and the bisection stops once the bracket is no wider than 1% of the value or 1% of the settled delay, whichever is larger. The delay's share matters because a hold table crosses zero inside a realistic slew grid, where 1% of the value alone would never stop. The written value is the holding end of the last bracket, and a negative hold is written as it is. A pulse narrower than its clock ramps is a runt that does not reach the rail, as it would be in a real clock. The deck allows 24 rounds, and a bisection that has not stopped by then fails the job.
+The first round of each bisection runs both ends of its bracket. At the holding end D is far enough from the clock to have settled, and that run gives the settled delay. At the other end Q must never cross half the supply after the clock edge. Every further run halves the bracket, and the bisection stops once the bracket is no wider than 1% of the value or 1% of the settled delay, whichever is larger. The delay's share matters because a hold table crosses zero inside a realistic slew grid, where 1% of the value alone would never stop. The written value is the holding end of the last bracket, and a negative hold is written as it is. A pulse narrower than its clock ramps is a runt that does not reach the rail, as it would be in a real clock. The deck allows 24 rounds, and a bisection that has not stopped by then fails the job.
 
-Each setup, hold or pulse run starts from the light load, sets Q to the opposite of the value that the measured edge must bring, and ends three settle times after its last clock edge. These runs take no time step of their own and use a truncation error tolerance (`trtol`) of 1 instead of 7. On the stand-in flip-flop of `tests/cases/` at tt_025C_1v80, that read Q at the deadline within 0.02 V of a run with the sweep's step of a twentieth of the output slew, in an eighth of the time points.
+Each setup, hold or pulse run starts from the light load, sets Q to the opposite of the value that the measured edge must bring, and ends three settle times after its last clock edge. These runs take a longest time step of a tenth of the settle time and a truncation error tolerance (`trtol`) of 1 instead of 7. On the stand-in flip-flop of `tests/cases/` at tt_025C_1v80, that read Q at the deadline within 0.02 V of a run with the sweep's step of a twentieth of the output slew, in an eighth of the time points.
 
 A flip-flop's leakage is read at the end of each state of the walk, and again halfway through it. The state's power must agree between the two readings within 1%, or within the operating points' current tolerance for each source where the currents are a few femtoamperes. The floating nodes between the clocked devices of the stand-in took about 100 us to reach their leakage balance at tt_025C_1v80, so each state is held 1e8 settle times with no time step of its own. Operating points would not do here, because one latch is left to chance at every input state.
 
