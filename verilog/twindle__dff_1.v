@@ -23,7 +23,7 @@ module twindle__dff_1 (
     // cell_rise and cell_fall of the tt_025C_1v80 tables at index_1 entry 4 (0.269 ns) and index_2 entry 4 (0.005 pF)
     // setup and hold of the tt_025C_1v80 tables at index_1 entry 2 (0.269 ns) and index_2 entry 2 (0.269 ns), the larger of the two data edges
     specify
-        (posedge CLK => (Q +: D)) = (0.659, 0.695);
+        (posedge CLK => (Q +: D)) = (0.660, 0.695);
         $setuphold(posedge CLK, D, 0.1770, -0.0734);
     endspecify
 endmodule

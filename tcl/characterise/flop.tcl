@@ -42,6 +42,8 @@ proc characterise::flop_deck_text {plan stage} {
     set lines [list "* $cell at [dict get $corner name]: [dict get $corner process], $vdd V, [dict get $corner temp] C"]
     lappend lines ".lib \"[dict get $plan models]\" [dict get $corner process]"
     lappend lines ".include \"[dict get $plan netlist]\""
+    # A truncation error tolerance of 1 in place of 7 keeps the bisection's
+    # runs accurate with a long time step, and the sweep's with a tenth of a slew.
     lappend lines ".option $options trtol=1" ".temp [dict get $corner temp]"
     lappend lines ".param vdd=$vdd load=1e-15 gforce=0"
     lappend lines "xdut [join [lmap port [dict get $plan ports] {node $port}]] $cell"
