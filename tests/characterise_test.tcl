@@ -546,14 +546,16 @@ proc pin_group {cell name} {
     error "no pin $name"
 }
 
-test liberty-flop-storage {the ff group and the clock pin} -body {
+test liberty-flop-storage {the ff group and the clock pin with its pulse widths} -body {
     set cell [made_up_flop_cell]
     set storage [lindex [characterise::liberty_groups $cell ff] 0]
     list [dict get $storage names] [characterise::liberty_attribute $storage clocked_on] \
         [characterise::liberty_attribute $storage next_state] \
         [characterise::liberty_attribute [pin_group $cell CLK] clock] \
+        [characterise::liberty_attribute [pin_group $cell CLK] min_pulse_width_high] \
+        [characterise::liberty_attribute [pin_group $cell CLK] min_pulse_width_low] \
         [characterise::liberty_attribute [pin_group $cell Q] function]
-} -result {{IQ IQN} CLK D true IQ}
+} -result {{IQ IQN} CLK D true 0.35 0.52 IQ}
 
 test liberty-flop-timing {the timing types of each pin, against the clock} -body {
     set cell [made_up_flop_cell]

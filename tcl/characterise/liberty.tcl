@@ -91,6 +91,10 @@ proc characterise::cell_lines {name entry} {
         lappend lines "        pin ($pin) \{" "            direction : input;"
         if {$kind eq "flop" && $pin eq [dict get $plan clock]} {
             lappend lines "            clock : true;"
+            foreach level {high low} edge {rise fall} {
+                set width [dict get $results constraints pulse $edge value]
+                lappend lines "            min_pulse_width_$level : [number [expr {$width * 1e9}]];"
+            }
         }
         lappend lines "            capacitance : [number [expr {($rise + $fall) / 2 * 1e12}]];"
         lappend lines "            rise_capacitance : [number [expr {$rise * 1e12}]];"

@@ -79,11 +79,11 @@ A flip-flop's leakage is read at the end of each state of the walk, and again ha
 | rise_transition, fall_transition of Q | 20% to 80% of the swing |
 | rise_power, fall_power of Q, related to CLK | energy from VPWR and VPB from the measured clock edge to the next one, less the standing current and, on a rising output, C V^2 |
 | rise_constraint, fall_constraint of `setup_rising` and `hold_rising` on D | the bisection above, for D rising and falling, index_1 the clock slew and index_2 the D slew |
-| rise_constraint, fall_constraint of `min_pulse_width` on CLK | the high and the low pulse, at the middle slew |
+| rise_constraint, fall_constraint of `min_pulse_width` on CLK, and its `min_pulse_width_high` and `min_pulse_width_low` | the high and the low pulse, at the middle slew |
 | capacitance of CLK and D | charge into the pin over its edge at the first grid point, over the swing |
 | leakage_power | power from every source in each state of CLK, D and Q |
 
-One corner of the extracted dff_1 takes 3.4 to 3.8 minutes on one core, about half of it in the sweep and half in 12 or 13 rounds of bisection, against a few seconds for a logic cell. The pool therefore starts the flip-flops' jobs first.
+The pulse widths are written twice, as the kit's library does in a timing group, which `signoff` simulates again, and as the pin's plain attributes, which some tools read alone. One corner of the extracted dff_1 takes 130 to 155 s on one core, about 40% of it in the sweep and half in 12 rounds of bisection, against 15 to 40 s for a logic cell. The pool therefore starts the flip-flops' jobs first.
 
 ## Adding a cell
 
