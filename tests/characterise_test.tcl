@@ -523,7 +523,10 @@ proc made_up_flop_entry {} {
     dict set constraints hold fall 0 0 value -2.4e-11
     dict set constraints pulse rise value 3.5e-10
     dict set constraints pulse fall value 5.2e-10
+    set pin_power [dict create CLK [dict create rise [lrepeat 7 2e-14] fall [lrepeat 7 3e-14]] \
+        D [dict create rise [lrepeat 7 1.4e-14] fall [lrepeat 7 2e-14]]]
     set results [dict create leakage {CLK&D&Q 2e-11 !CLK&!D&!Q 3e-11} slews $slews constraints $constraints \
+        pin_power $pin_power \
         capacitance {CLK {{0 0} {rise 1.6e-15 fall 1.3e-15}} D {{0 0} {rise 1.6e-15 fall 1.5e-15}}} \
         arcs [list [dict create output Q related CLK sense non_unate type rising_edge tables $tables]]]
     return [dict create kind flop area 19.32 plan $plan results $results supplies [dict get $plan supplies]]
@@ -566,6 +569,17 @@ test liberty-flop-timing {the timing types of each pin, against the clock} -body
         }
     }
 } -result {{{CLK min_pulse_width {rise_constraint fall_constraint}}} {{CLK setup_rising {rise_constraint fall_constraint}} {CLK hold_rising {rise_constraint fall_constraint}}} {{CLK rising_edge {cell_rise rise_transition cell_fall fall_transition}}}}
+
+test liberty-flop-pin-power {each input's energy over its own slew, in pJ} -body {
+    set cell [made_up_flop_cell]
+    lmap pin {CLK D} {
+        set power [lindex [characterise::liberty_groups [pin_group $cell $pin] internal_power] 0]
+        lmap edge {rise fall} {
+            set table [lindex [characterise::liberty_groups $power ${edge}_power] 0]
+            list [llength [characterise::liberty_numbers $table index_1]] [lsort -unique [characterise::liberty_numbers $table values]]
+        }
+    }
+} -result {{{7 0.02} {7 0.03}} {{7 0.014} {7 0.02}}}
 
 test liberty-flop-constraints {clock slew by data slew, in ns, with a negative hold as it is} -body {
     set cell [made_up_flop_cell]

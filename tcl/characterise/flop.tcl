@@ -377,6 +377,85 @@ proc characterise::flop_sweep_trials {plan pre} {
     return $trials
 }
 
+# Input pin energy: at each slew of the index, a run at the light load with
+# Q low throughout, in which CLK falls, D rises and falls, and CLK rises again,
+# each at that slew and each with the energy window of the sweep after it.
+proc characterise::pin_power_trials {plan pre} {
+    variable window_share
+    set clock [dict get $plan clock]
+    set data [dict get $plan data]
+    set results [dict get $pre results]
+    set abstol [current_tolerance [dict get $pre currents]]
+    set slews [slew_index $results]
+    set quick [expr {[lindex $slews 0] / 0.6}]
+    set load [expr {[lindex [dict get $plan loads] 0] * 1e-15}]
+    set pace [pace $plan $results 0 0 $load]
+    set lead [expr {$window_share * [dict get $pace settle]}]
+    set trials {}
+    set i 0
+    foreach slew $slews {
+        set ramp [expr {$slew / 0.6}]
+        set half [expr {$ramp / 2}]
+        set step [expr {$ramp + $lead}]
+        set fall [expr {$quick + $quick / 2 + $lead + $half}]
+        set rise [expr {$fall + $step}]
+        set drop [expr {$rise + $step}]
+        set back [expr {$drop + $step}]
+        set end [expr {$back + $half + $lead}]
+        set windows [dict create clock_fall [list [expr {$fall - $half}] [expr {$rise - $half}]] \
+            data_rise [list [expr {$rise - $half}] [expr {$drop - $half}]] \
+            data_fall [list [expr {$drop - $half}] [expr {$back - $half}]] \
+            clock_rise [list [expr {$back - $half}] $end]]
+        lappend trials [dict create tag m_p_i$i i $i load $load tmax [expr {[dict get $pace slew] / 10}] \
+            abstol $abstol starts [dict create $clock 0 $data 0] \
+            edges [dict create $clock [list [list $quick $quick] [list $fall $ramp] [list $back $ramp]] \
+                $data [list [list $rise $ramp] [list $drop $ramp]]] \
+            windows $windows tstop [expr {$end + 0.05 * $lead}]]
+        incr i
+    }
+    return $trials
+}
+
+proc characterise::pin_power_names {plan trial} {
+    set names {}
+    foreach window [dict keys [dict get $trial windows]] {
+        foreach port [raised_supplies $plan] {
+            lappend names [dict get $trial tag]_q${window}_[node $port] [dict get $trial tag]_e${window}_[node $port]
+        }
+    }
+    return $names
+}
+
+proc characterise::pin_power_commands {plan trial} {
+    set lines [flop_run_commands $plan $trial]
+    set tag [dict get $trial tag]
+    dict for {window bounds} [dict get $trial windows] {
+        lassign $bounds from to
+        foreach port [raised_supplies $plan] {
+            set name [node $port]
+            lappend lines [format "meas tran %s_q%s_%s integ i(v%s) from=%.12g to=%.12g" $tag $window $name $name $from $to]
+            lappend lines [format "meas tran %s_e%s_%s find i(v%s) at=%.12g" $tag $window $name $name $to]
+        }
+    }
+    return $lines
+}
+
+# Energy from the raised supplies in each window, as {CLK {rise fall} D {rise fall}}
+proc characterise::pin_power_figures {plan trial values} {
+    set vdd [dict get $plan corner vdd]
+    set figures {}
+    dict for {window bounds} [dict get $trial windows] {
+        lassign [split $window _] key edge
+        set pin [dict get $plan [expr {$key eq "clock" ? "clock" : "data"}]]
+        set energy 0.0
+        foreach port [raised_supplies $plan] {
+            set energy [expr {$energy + $vdd * [window_charge $trial $values $port $window $window]}]
+        }
+        dict set figures $pin $edge $energy
+    }
+    return $figures
+}
+
 # Leakage walk: one run that visits every state of CLK, D and Q, each held
 # until the supply currents settle, read halfway and at its end. The time
 # step is left to the truncation error, and the current tolerance is the
@@ -760,6 +839,9 @@ proc characterise::flop_stage {plan step round} {
             foreach trial [flop_sweep_trials $plan $pre] {
                 lappend commands {*}[clock_trial_commands $plan $trial]
             }
+            foreach trial [pin_power_trials $plan $pre] {
+                lappend commands {*}[pin_power_commands $plan $trial]
+            }
             lappend commands {*}[leakage_walk_commands $plan [leakage_walk $plan $pre]]
             write_script sweep.cmd [concat $commands {"echo sweep_end"}]
         }
@@ -781,10 +863,25 @@ proc characterise::flop_results {plan path} {
     set pre [flop_prerun_from_log $plan $lines]
     set trials [flop_sweep_trials $plan $pre]
     set walk [leakage_walk $plan $pre]
+    set powers [pin_power_trials $plan $pre]
     set names [leakage_walk_names $plan $walk]
     foreach trial $trials {lappend names {*}[clock_trial_names $plan $trial]}
+    foreach trial $powers {lappend names {*}[pin_power_names $plan $trial]}
     set values [measures_in $lines $names sweep_end $path]
     measures_in $lines {} characterise_end $path
+
+    # Input pin energy by slew. The clock's own energy on a rising edge is
+    # taken off Q's, so that a clock edge that switches Q is not counted twice.
+    set pin_power {}
+    foreach trial $powers {
+        dict for {pin edges} [pin_power_figures $plan $trial $values] {
+            dict for {edge energy} $edges {
+                set row [expr {[dict exists $pin_power $pin $edge] ? [dict get $pin_power $pin $edge] : {}}]
+                dict set pin_power $pin $edge [linsert $row end $energy]
+            }
+        }
+    }
+    set clock_rise [dict get $pin_power [dict get $plan clock] rise]
 
     set vdd [dict get $plan corner vdd]
     set slews [slew_index [dict get $pre results]]
@@ -800,6 +897,7 @@ proc characterise::flop_results {plan path} {
             if {$edge eq "rise"} {
                 set energy [expr {$energy - [dict get $trial load] * $vdd * $vdd}]
             }
+            set energy [expr {$energy - [lindex $clock_rise [dict get $trial i]]}]
             dict set figures $edge energy $energy
         }
         dict set seen [dict get $trial i] [dict get $trial j] $figures
@@ -832,5 +930,6 @@ proc characterise::flop_results {plan path} {
     set bisections [bisections $plan $pre]
     set states [bisection_replay $plan $bisections $lines $rounds $path]
     return [dict create leakage [leakage_walk_figures $plan $walk $values] arcs [list $arc] \
-        capacitance $capacitance slews $slews constraints [constraint_figures $bisections $states]]
+        capacitance $capacitance slews $slews constraints [constraint_figures $bisections $states] \
+        pin_power $pin_power]
 }

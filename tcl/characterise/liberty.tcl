@@ -103,6 +103,12 @@ proc characterise::cell_lines {name entry} {
         foreach line $related {lappend lines "            $line"}
         if {$kind eq "flop"} {
             lappend lines {*}[constraint_lines $plan $results $pin]
+            lappend lines "            internal_power () \{"
+            foreach edge {rise fall} {
+                lappend lines {*}[table_lines 16 ${edge}_power energy_[llength $slews] $slews {} \
+                    [list [dict get $results pin_power $pin $edge]] 1e12]
+            }
+            lappend lines "            \}"
         }
         lappend lines "        \}"
     }
@@ -227,6 +233,11 @@ proc characterise::liberty_text {corner entries} {
             "        index_1 (\"$numbers\");" "        index_2 (\"$numbers\");" "    \}"
         lappend lines "    lu_table_template (pulse_1) \{" "        variable_1 : related_pin_transition;" \
             "        index_1 (\"1\");" "    \}"
+        variable points
+        set numbers {}
+        for {set at 1} {$at <= $points} {incr at} {lappend numbers $at}
+        lappend lines "    power_lut_template (energy_$points) \{" "        variable_1 : input_transition_time;" \
+            "        index_1 (\"[join $numbers {, }]\");" "    \}"
     }
     foreach {cell entry} $entries {
         lappend lines {*}[cell_lines $cell $entry]

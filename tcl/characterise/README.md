@@ -55,8 +55,9 @@ A flip-flop (kind `flop`) takes D on the rising edge of CLK, and its one output 
 1. Four operating points, CLK and D at each level with Q held at half the supply, give a drive current. One latch still holds its value there, and the operating point may leave it anywhere, so we take the largest supply current. It is at most the output's real drive, and the window it gives is long enough.
 2. The pre-run simulates CLK to Q at the lightest and heaviest load with a sharp clock, in windows of 50 times C V / I. Its delays and slews give the slew index and the settle times as for a logic cell.
 3. The sweep runs CLK to Q over 7 clock slews by 7 loads. Each run sets Q low with a first clock edge, then clocks it high and low again. D moves while CLK is low, well before each measured edge, and only the two measured rising edges take the clock slew of the grid point. The longest time step is a tenth of the output slew, where a logic cell's is a twentieth, because a flop's delay is several times its slew. With a `trtol` of 1 that moved the extracted dff_1's delays at tt_025C_1v80 by under 0.1% and its slews by under 0.7%.
-4. The same script holds every state of CLK, D and Q in turn and reads the supply currents for leakage.
-5. The constraints are found by bisection, round by round. Before each round ngspice starts `stage.tcl`, which reads the log so far, replays every bisection and writes the next round's runs.
+4. For each slew of the index, one run at the light load with Q held low lets CLK fall, D rise and fall, and CLK rise again, all at that slew, for the energy of the inputs.
+5. The same script holds every state of CLK, D and Q in turn and reads the supply currents for leakage.
+6. The constraints are found by bisection, round by round. Before each round ngspice starts `stage.tcl`, which reads the log so far, replays every bisection and writes the next round's runs.
 
 A constraint holds at a given gap when Q reaches its new value no later than 10% past its settled clock-to-Q delay at that grid point, and stays there to the end of the run. "Reaches" means Q has crossed half the supply at that deadline, and "stays" means it does not cross back and ends within 10% of its rail. The gaps are taken between 50% points:
 
@@ -77,7 +78,8 @@ A flip-flop's leakage is read at the end of each state of the walk, and again ha
 |---|---|
 | cell_rise, cell_fall of Q, `timing_type : rising_edge` | 50% of CLK to 50% of Q, over clock slew and load |
 | rise_transition, fall_transition of Q | 20% to 80% of the swing |
-| rise_power, fall_power of Q, related to CLK | energy from VPWR and VPB from the measured clock edge to the next one, less the standing current and, on a rising output, C V^2 |
+| rise_power, fall_power of Q, related to CLK | energy from VPWR and VPB from the measured clock edge to the next one, less the standing current, the clock's own energy on a rising edge that leaves Q alone, and, on a rising output, C V^2 |
+| rise_power, fall_power of CLK and D | energy from VPWR and VPB over each edge of the input runs, Q staying low, less the standing current |
 | rise_constraint, fall_constraint of `setup_rising` and `hold_rising` on D | the bisection above, for D rising and falling, index_1 the clock slew and index_2 the D slew |
 | rise_constraint, fall_constraint of `min_pulse_width` on CLK, and its `min_pulse_width_high` and `min_pulse_width_low` | the high and the low pulse, at the middle slew |
 | capacitance of CLK and D | charge into the pin over its edge at the first grid point, over the swing |
