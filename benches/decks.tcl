@@ -1,0 +1,97 @@
+# Usage: tclsh benches/decks.tcl DECK ... ?-nominal DECK ...?
+#
+# A bench of several decks, as signoff's command. Each deck is a circuit of
+# its own, so that one deck's transients do not carry another's devices. Each
+# runs in the run's folder after signoff's header and netlist, the first as
+# run.sp and the others under their own names, and every figure that a deck
+# prints is a parameter of the decks after it. Decks after -nominal run only
+# at the corners themselves and are left out of mismatch samples.
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_SEED} {
+    if {![info exists env($name)]} {
+        puts stderr "decks: $name is not set; this runs as the command of a signoff bench"
+        exit 2
+    }
+}
+
+proc read_file {path} {
+    if {[catch {open $path r} channel]} {
+        puts stderr "decks: cannot read $path"
+        exit 2
+    }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set decks {}
+set nominal 0
+foreach word $argv {
+    if {$word eq "-nominal"} {
+        set nominal 1
+    } else {
+        lappend decks $word $nominal
+    }
+}
+if {[llength $decks] == 0} {
+    puts stderr "decks: usage: tclsh benches/decks.tcl DECK ... ?-nominal DECK ...?"
+    exit 2
+}
+
+set root [pwd]
+set folder $env(SIGNOFF_DIR)
+set header [read_file $env(SIGNOFF_HEADER)]
+set parameters [regexp -all -inline -line {^\.param\s.*$} $header]
+set sample [expr {$env(SIGNOFF_SEED) ne ""}]
+set figures [dict create]
+set status 0
+
+foreach {deck nominal_only} $decks {
+    set name [expr {$deck eq [lindex $decks 0] ? "run" : [file rootname [file tail $deck]]}]
+    if {$nominal_only && $sample} {
+        puts "decks: $name is left out of mismatch samples"
+        continue
+    }
+
+    # Title and .end are the runner's
+    set body {}
+    foreach line [lrange [split [read_file $deck] \n] 1 end] {
+        if {[string tolower [string trim $line]] eq ".end"} continue
+        lappend body [string map [list \$ROOT $root] $line]
+    }
+
+    # The last .param wins, so the header's and the figures so far come after
+    # the deck's own defaults. As signoff does, spare parameters follow them,
+    # because ngspice loses one of the last parameters defined twice.
+    set lines [list "* $name at $env(SIGNOFF_CORNER)" [string trimright $header \n] ".include cells.spice" \
+        {*}$body {*}$parameters]
+    dict for {figure value} $figures {
+        lappend lines ".param $figure=$value"
+    }
+    set spares {}
+    for {set number 0} {$number < 100} {incr number} {
+        lappend spares decks_spare$number=0
+    }
+    lappend lines ".param [join $spares]" ".end"
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    # stdbuf keeps a message on stderr from landing inside a printed number
+    set log [file join $folder $name.log]
+    cd $folder
+    set failed [catch {exec stdbuf -oL ngspice -b $name.sp >& $log}]
+    cd $root
+    set output [read_file $log]
+    puts -nonewline $output
+    flush stdout
+    if {$failed} {
+        puts "decks: ngspice ended $name.sp with an error"
+        set status 1
+        break
+    }
+    foreach {- figure value} [regexp -all -inline -line {^(\w+)\s*=\s*([-+0-9.eE]+)\s*$} $output] {
+        dict set figures $figure $value
+    }
+}
+exit $status
