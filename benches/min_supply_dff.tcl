@@ -17,7 +17,7 @@ namespace eval register {
 
     # A subthreshold delay grows about e-fold for every 35 mV less supply
     variable slope 0.035
-    variable tries 3
+    variable tries 4
 
     variable power dff_vdd
 }
@@ -144,7 +144,7 @@ proc register::state {} {
         {*}[vectors dff_edge {0 0 0  1 0 0  1 0.1 1  20 0 1  20 0.1 0  40 0 0}] \
         {*}[vectors dff_clock [clock $bits $holds]] \
         {*}[vectors dff_data [data $bits]]]
-    foreach name {index level delay guess measured measured_delay period factor try still half ok} {
+    foreach name {index level delay guess measured measured_delay period factor try still half low_edge high_edge found ok} {
         lappend lines "let dff_$name = 0"
     }
     lappend lines "let dff_top = dff_supply" "let dff_index = -1" "let dff_high = 0" "let dff_low = 0" \
@@ -179,17 +179,19 @@ proc register::next {} {
 }
 
 # The inverter's delay at dff_level, estimated from the last level measured.
-# A try that misses an edge runs again with a window ten times as long, and
-# one whose delay is far from its estimate runs again from that delay.
-# dff_delay stays 0 when no try finds both edges.
+# A try in which an edge does not pass 20% to 80% of the swing inside its
+# half of the window runs again with a window ten times as long, and one whose
+# delay is far from its estimate runs again from that delay. The edges are
+# looked for before they are measured, so that no measure fails. dff_delay
+# stays 0 when no try finds them.
 proc register::delay {} {
     variable slope
     variable tries
     return [list \
         "if dff_measured gt 0" \
         "let dff_factor = exp((dff_measured - dff_level) / $slope)" \
-        "if dff_factor gt 30" "let dff_factor = 30" "end" \
-        "if dff_factor lt 1 / 30" "let dff_factor = 1 / 30" "end" \
+        "if dff_factor gt 1000" "let dff_factor = 1000" "end" \
+        "if dff_factor lt 1 / 1000" "let dff_factor = 1 / 1000" "end" \
         "let dff_guess = dff_measured_delay * dff_factor" \
         "end" \
         "alter vdff dc = \$&dff_level" \
@@ -197,23 +199,27 @@ proc register::delay {} {
         "alter @vdff_clock\[pwl\] = \[ 0 \$&dff_still 1 \$&dff_still \]" \
         "let dff_still = dff_data_levels\[1\] * dff_level" \
         "alter @vdff_data\[pwl\] = \[ 0 \$&dff_still 1 \$&dff_still \]" \
-        "let dff_half = dff_level / 2" \
-        "set dff_half = \"\$&dff_half\"" \
+        "let dff_half = dff_level / 2" "let dff_low_edge = 0.2 * dff_level" "let dff_high_edge = 0.8 * dff_level" \
+        "set dff_half = \"\$&dff_half\"" "set dff_low_edge = \"\$&dff_low_edge\"" "set dff_high_edge = \"\$&dff_high_edge\"" \
         "let dff_delay = 0" \
         "let dff_try = 0" \
         "while dff_try lt $tries" \
         "let dff_try = dff_try + 1" \
         "let dff_points = (dff_edge_times + dff_edge_ramps) * dff_guess + dff_edge_levels * dff_level" \
         "alter @vdff_edge\[pwl\] = dff_points" \
-        "let dff_stop = 40 * dff_guess" \
-        "set dff_step = \"\$&dff_guess\"" \
-        "set dff_stop = \"\$&dff_stop\"" \
+        "let dff_middle = 20 * dff_guess" "let dff_end = 39.5 * dff_guess" "let dff_stop = 40 * dff_guess" \
+        "set dff_middle = \"\$&dff_middle\"" "set dff_end = \"\$&dff_end\"" \
+        "set dff_step = \"\$&dff_guess\"" "set dff_stop = \"\$&dff_stop\"" \
         "tran \$dff_step \$dff_stop" \
-        "let dff_rise = 0" \
-        "let dff_fall = 0" \
+        "meas tran dff_middle_2 find v(dff_ref_2) at=\$dff_middle > /dev/null" \
+        "meas tran dff_middle_3 find v(dff_ref_3) at=\$dff_middle > /dev/null" \
+        "meas tran dff_end_2 find v(dff_ref_2) at=\$dff_end > /dev/null" \
+        "meas tran dff_end_3 find v(dff_ref_3) at=\$dff_end > /dev/null" \
+        "let dff_found = (v(dff_ref_2)\[0\] lt dff_low_edge) and (dff_middle_2 gt dff_high_edge) and (dff_end_2 lt dff_low_edge)" \
+        "let dff_found = dff_found and (v(dff_ref_3)\[0\] gt dff_high_edge) and (dff_middle_3 lt dff_low_edge) and (dff_end_3 gt dff_high_edge)" \
+        "if dff_found" \
         "meas tran dff_rise trig v(dff_ref_2) val=\$dff_half fall=1 targ v(dff_ref_3) val=\$dff_half rise=1 > /dev/null" \
         "meas tran dff_fall trig v(dff_ref_2) val=\$dff_half rise=1 targ v(dff_ref_3) val=\$dff_half fall=1 > /dev/null" \
-        "if (dff_rise gt 0) and (dff_fall gt 0)" \
         "let dff_delay = (dff_rise + dff_fall) / 2" \
         "if (dff_delay lt 3 * dff_guess) and (dff_delay gt dff_guess / 10)" "break" "end" \
         "let dff_guess = dff_delay" \
@@ -229,9 +235,6 @@ proc register::delay {} {
 proc register::top_delays {} {
     return [list \
         "if (dff_level eq dff_top) and (dff_delay gt 0)" \
-        "let dff_low_edge = 0.2 * dff_level" "let dff_high_edge = 0.8 * dff_level" \
-        "set dff_low_edge = \"\$&dff_low_edge\"" "set dff_high_edge = \"\$&dff_high_edge\"" \
-        "let dff_rise_slew = 0" "let dff_fall_slew = 0" \
         "meas tran dff_rise_slew trig v(dff_ref_2) val=\$dff_high_edge fall=1 targ v(dff_ref_2) val=\$dff_low_edge fall=1 > /dev/null" \
         "meas tran dff_fall_slew trig v(dff_ref_2) val=\$dff_low_edge rise=1 targ v(dff_ref_2) val=\$dff_high_edge rise=1 > /dev/null" \
         "let dff_top_rise = dff_rise" "let dff_top_fall = dff_fall" \
@@ -263,8 +266,8 @@ proc register::run {} {
 proc register::search {name label} {
     set lines [concat [state] [list "while 1"] [next] [list "if dff_level eq 0" "break" "end"] \
         [delay] [top_delays] [list "let dff_ok = 0" "if dff_delay gt 0"] [run] [list "end"] \
-        [list "if dff_ok" "let dff_high = dff_level" "echo \"$label holds at \$&dff_level V\"" \
-            "else" "let dff_low = dff_level" "echo \"$label fails at \$&dff_level V\"" "end" "end"] \
+        [list "if dff_ok" "let dff_high = dff_level" "echo \"$label holds at \$&dff_level V, inv_1 delay \$&dff_delay s\"" \
+            "else" "let dff_low = dff_level" "echo \"$label fails at \$&dff_level V, inv_1 delay \$&dff_delay s\"" "end" "end"] \
         [list "let held_$name = dff_high gt 0" "let lowest_$name = dff_high"]]
     return $lines
 }
