@@ -63,7 +63,7 @@ foreach {deck nominal_only} $decks {
     # The last .param wins, so the header's and the figures so far come after
     # the deck's own defaults. As signoff does, spare parameters follow them,
     # because ngspice loses one of the last parameters defined twice.
-    set lines [list "* $name at $env(SIGNOFF_CORNER)" [string trimright $header \n] ".include cells.spice" \
+    set lines [list "* $name at $env(SIGNOFF_CORNER)" [string trimright $header \n] ".include \"$env(SIGNOFF_NETLIST)\"" \
         {*}$body {*}$parameters]
     dict for {figure value} $figures {
         lappend lines ".param $figure=$value"

@@ -19,6 +19,12 @@ namespace eval register {
     variable slope 0.035
     variable tries 4
 
+    # Largest time step, as a share of the period. With the default of a
+    # quarter period, a master latch of the extracted cell flipped on a
+    # rising clock edge at 0.5 V (tt), and a twentieth of a period gives the
+    # result of a two-hundredth at the cost of a quarter period.
+    variable steps 20
+
     variable power dff_vdd
 }
 
@@ -144,7 +150,7 @@ proc register::state {} {
         {*}[vectors dff_edge {0 0 0  1 0 0  1 0.1 1  20 0 1  20 0.1 0  40 0 0}] \
         {*}[vectors dff_clock [clock $bits $holds]] \
         {*}[vectors dff_data [data $bits]]]
-    foreach name {index level delay guess measured measured_delay period factor try still half low_edge high_edge found ok} {
+    foreach name {index level delay guess measured measured_delay period largest factor try still half low_edge high_edge found ok} {
         lappend lines "let dff_$name = 0"
     }
     lappend lines "let dff_top = dff_supply" "let dff_index = -1" "let dff_high = 0" "let dff_low = 0" \
@@ -209,8 +215,9 @@ proc register::delay {} {
         "alter @vdff_edge\[pwl\] = dff_points" \
         "let dff_middle = 20 * dff_guess" "let dff_end = 39.5 * dff_guess" "let dff_stop = 40 * dff_guess" \
         "set dff_middle = \"\$&dff_middle\"" "set dff_end = \"\$&dff_end\"" \
-        "set dff_step = \"\$&dff_guess\"" "set dff_stop = \"\$&dff_stop\"" \
-        "tran \$dff_step \$dff_stop" \
+        "let dff_largest = dff_guess / 5" \
+        "set dff_step = \"\$&dff_guess\"" "set dff_stop = \"\$&dff_stop\"" "set dff_largest = \"\$&dff_largest\"" \
+        "tran \$dff_step \$dff_stop 0 \$dff_largest" \
         "meas tran dff_middle_2 find v(dff_ref_2) at=\$dff_middle > /dev/null" \
         "meas tran dff_middle_3 find v(dff_ref_3) at=\$dff_middle > /dev/null" \
         "meas tran dff_end_2 find v(dff_ref_2) at=\$dff_end > /dev/null" \
@@ -246,6 +253,7 @@ proc register::top_delays {} {
 proc register::run {} {
     variable bits
     variable holds
+    variable steps
     set periods [periods $bits $holds]
     set lines [list \
         "let dff_measured = dff_level" "let dff_measured_delay = dff_delay" \
@@ -256,8 +264,9 @@ proc register::run {} {
         "let dff_points = dff_data_times * dff_period + dff_data_ramps * dff_delay + dff_data_levels * dff_level" \
         "alter @vdff_data\[pwl\] = dff_points" \
         "let dff_step = dff_period / 4" "let dff_stop = [expr {$periods + 0.25}] * dff_period" \
-        "set dff_step = \"\$&dff_step\"" "set dff_stop = \"\$&dff_stop\"" \
-        "tran \$dff_step \$dff_stop" \
+        "let dff_largest = dff_period / $steps" \
+        "set dff_step = \"\$&dff_step\"" "set dff_stop = \"\$&dff_stop\"" "set dff_largest = \"\$&dff_largest\"" \
+        "tran \$dff_step \$dff_stop 0 \$dff_largest" \
         "linearize"]
     return [concat $lines [checks]]
 }

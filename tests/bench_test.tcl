@@ -7,7 +7,10 @@ configure -verbose {pass body error}
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests lib.tcl]
 source [file join $root benches chain.tcl]
+source [file join $root benches min_supply_dff.tcl]
+source [file join $root tcl characterise liberty.tcl]
 cd $root
+set cases [file join tests cases]
 
 # Each 0.4 V figure of min_supply must move by less than 5 mV when gmin
 # drops from 1e-15 to 1e-16 S, or the leak and not the cells sets it
@@ -39,6 +42,286 @@ foreach corner {tt_025C_0v40 ss_025C_0v40} {
         list [dict size $reference] $moved
     } -match glob -result {* {}}
 }
+
+# The flip-flop's figure must not depend on how many inverter delays make a
+# period: doubling them may move it by one 5 mV step at most
+set doubled_decks {}
+foreach view {extracted schematic} suffix {"" _sch} {
+    set deck [file join $study min_supply_dff${suffix}_200.sp]
+    exec tclsh benches/min_supply_dff.tcl -view $view -delays 200 > $deck
+    lappend doubled_decks $deck
+}
+set doubled [scratch_config [file join $study doubled.toml] \
+    {benches/min_supply\.sp -nominal benches/min_supply_dff\.sp benches/min_supply_dff_sch\.sp} [join $doubled_decks]]
+
+proc step_moved {name base doubled} {
+    foreach {which figures} [list base $base doubled $doubled] {
+        if {![dict exists $figures $name]} {error "the $which run has no $name"}
+    }
+    set moved [expr {[dict get $doubled $name] - [dict get $base $name]}]
+    if {abs($moved) > 5 + 1e-6} {
+        return [format "%s %g mV at 100 delays, %g mV at 200" $name [dict get $base $name] [dict get $doubled $name]]
+    }
+    return {}
+}
+
+foreach corner {tt_025C_0v40 ss_025C_0v40} {
+    test doubled-period-$corner "dff_1 at $corner moves by one step at most when the period doubles" -body {
+        step_moved dff_1_mv [simulate $base $corner] [simulate $doubled $corner]
+    } -result {}
+}
+
+test step-moved-limit {one step either way holds, just past it does not} -body {
+    list [step_moved a_mv {a_mv 90} {a_mv 95}] [step_moved a_mv {a_mv 90} {a_mv 85}] \
+        [step_moved a_mv {a_mv 90} {a_mv 95.5}] [step_moved a_mv {a_mv 90} {a_mv 84.5}]
+} -result {{} {} {a_mv 90 mV at 100 delays, 95.5 mV at 200} {a_mv 90 mV at 100 delays, 84.5 mV at 200}}
+
+test step-moved-missing {a run that printed no figure} -body {
+    failure {step_moved a_mv {a_mv 90} {b_mv 90}}
+} -result {1 {the doubled run has no a_mv}}
+
+# The inverter delay that sets the flip-flop's period, against inv_1's
+# Liberty tables at the same input slew and a load of one inv_1 input. Each
+# edge is held to its own table, so a swapped edge shows as well as a factor.
+
+proc liberty_group {group kind name} {
+    foreach child [dict get $group groups] {
+        if {[dict get $child kind] eq $kind && [lindex [dict get $child names] 0] eq $name} {return $child}
+    }
+    error "no $kind $name"
+}
+
+proc liberty_attribute {group name} {
+    set attributes [dict get $group attributes]
+    if {![dict exists $attributes $name]} {error "[dict get $group kind] has no $name"}
+    return [dict get $attributes $name]
+}
+
+# Numbers of a list of quoted, comma-separated strings
+proc liberty_numbers {strings} {
+    set numbers {}
+    foreach text $strings {
+        foreach word [split $text ,] {
+            set word [string trim $word]
+            if {![is_number $word]} {error "'$word' is not a number"}
+            lappend numbers $word
+        }
+    }
+    return $numbers
+}
+
+# Slews, loads and rows of a delay table of inv_1
+proc inverter_table {path kind} {
+    set pin [liberty_group [liberty_group [characterise::read_liberty $path] cell twindle__inv_1] pin Y]
+    foreach child [dict get $pin groups] {
+        if {[dict get $child kind] ne "timing"} continue
+        foreach table [dict get $child groups] {
+            if {[dict get $table kind] ne $kind} continue
+            set slews [liberty_numbers [liberty_attribute $table index_1]]
+            set loads [liberty_numbers [liberty_attribute $table index_2]]
+            set rows [lmap row [liberty_attribute $table values] {liberty_numbers [list $row]}]
+            if {[llength $rows] != [llength $slews]} {error "$kind has [llength $rows] rows for [llength $slews] slews"}
+            foreach row $rows {
+                if {[llength $row] != [llength $loads]} {error "$kind has a row of [llength $row] for [llength $loads] loads"}
+            }
+            return [list $slews $loads $rows]
+        }
+    }
+    error "inv_1 has no $kind table"
+}
+
+proc inverter_load {path} {
+    set pin [liberty_group [liberty_group [characterise::read_liberty $path] cell twindle__inv_1] pin A]
+    return [liberty_numbers [liberty_attribute $pin capacitance]]
+}
+
+# Position of a value between two neighbours of an index, no extrapolation
+proc bracket {index value} {
+    for {set at 0} {$at < [llength $index] - 1} {incr at} {
+        set low [lindex $index $at]
+        set high [lindex $index $at+1]
+        if {$value >= $low && $value <= $high} {
+            return [list $at [expr {double($value - $low) / ($high - $low)}]]
+        }
+    }
+    error "$value lies outside the index [lindex $index 0] to [lindex $index end]"
+}
+
+proc table_value {table slew load} {
+    lassign $table slews loads rows
+    lassign [bracket $slews $slew] row across
+    lassign [bracket $loads $load] column up
+    set corners {}
+    foreach step {0 1} {
+        set values [lindex $rows $row+$step]
+        lappend corners [expr {[lindex $values $column] * (1 - $up) + [lindex $values $column+1] * $up}]
+    }
+    return [expr {[lindex $corners 0] * (1 - $across) + [lindex $corners 1] * $across}]
+}
+
+# Percent by which each edge of the bench's delay is off its table. Liberty
+# times are in ns and the bench's in ps.
+proc delay_against_liberty {figures path} {
+    set load [inverter_load $path]
+    set differences {}
+    foreach edge {rise fall} {
+        foreach name [list dff_1_inv_${edge}_ps dff_1_inv_${edge}_slew_ps] {
+            if {![dict exists $figures $name]} {error "no figure $name"}
+        }
+        set table [inverter_table $path cell_$edge]
+        set expected [table_value $table [expr {[dict get $figures dff_1_inv_${edge}_slew_ps] / 1000.0}] $load]
+        lappend differences $edge [expr {100.0 * ([dict get $figures dff_1_inv_${edge}_ps] / 1000.0 - $expected) / $expected}]
+    }
+    return $differences
+}
+
+# The mean of the two edges, which sets the period, against the mean of the
+# two tables, in percent
+proc mean_against_liberty {figures path} {
+    set load [inverter_load $path]
+    set bench 0
+    set expected 0
+    foreach edge {rise fall} {
+        foreach name [list dff_1_inv_${edge}_ps dff_1_inv_${edge}_slew_ps] {
+            if {![dict exists $figures $name]} {error "no figure $name"}
+        }
+        set bench [expr {$bench + [dict get $figures dff_1_inv_${edge}_ps] / 2000.0}]
+        set table [inverter_table $path cell_$edge]
+        set expected [expr {$expected + [table_value $table [expr {[dict get $figures dff_1_inv_${edge}_slew_ps] / 1000.0}] $load] / 2}]
+    }
+    return [expr {100.0 * ($bench - $expected) / $expected}]
+}
+
+proc off_liberty {differences} {
+    set off {}
+    dict for {edge percent} $differences {
+        if {abs($percent) > 10} {lappend off [format "%s %+.1f%%" $edge $percent]}
+    }
+    return $off
+}
+
+test inverter-delay-liberty "the delay that sets the period at tt_025C_0v40 is within 10% of inv_1's tables" -body {
+    set percent [mean_against_liberty [simulate $base tt_025C_0v40] lib/twindle__tt_025C_0v40.lib]
+    puts [format "  inv_1 delay against Liberty: mean %+.1f%%" $percent]
+    off_liberty [list mean $percent]
+} -result {}
+
+test inverter-edges-liberty "each edge of that delay at tt_025C_0v40 is within 10% of its table" -body {
+    set differences [delay_against_liberty [simulate $base tt_025C_0v40] lib/twindle__tt_025C_0v40.lib]
+    puts [format "  inv_1 delay against Liberty: rise %+.1f%%, fall %+.1f%%" {*}[dict values $differences]]
+    off_liberty $differences
+} -result {}
+
+# The small library's tables give 1200 ns rise and 600 ns fall at 200 ns and 0.002 pF
+set exact {dff_1_inv_rise_ps 1.2e6 dff_1_inv_rise_slew_ps 2e5 dff_1_inv_fall_ps 6e5 dff_1_inv_fall_slew_ps 2e5}
+
+test liberty-interpolated {a point between the indices of both tables} -body {
+    set table [inverter_table [file join $cases dff_liberty_inv.lib] cell_rise]
+    list [table_value $table 150 0.002] [table_value $table 400 0.005] [inverter_load [file join $cases dff_liberty_inv.lib]]
+} -result {1150.0 1700.0 0.002}
+
+test liberty-limit {delays 9.9% off hold, 10.2% off do not} -body {
+    set path [file join $cases dff_liberty_inv.lib]
+    set within [dict merge $exact {dff_1_inv_rise_ps 1.3188e6 dff_1_inv_fall_ps 5.406e5}]
+    set past [dict merge $exact {dff_1_inv_rise_ps 1.3224e6 dff_1_inv_fall_ps 5.388e5}]
+    list [off_liberty [delay_against_liberty $within $path]] [off_liberty [delay_against_liberty $past $path]]
+} -result {{} {{rise +10.2%} {fall -10.2%}}}
+
+test liberty-swapped {a rise delay reported as the fall, and a factor of two} -body {
+    set path [file join $cases dff_liberty_inv.lib]
+    set swapped [dict merge $exact {dff_1_inv_rise_ps 6e5 dff_1_inv_fall_ps 1.2e6}]
+    set doubled [dict merge $exact {dff_1_inv_rise_ps 2.4e6}]
+    list [off_liberty [delay_against_liberty $swapped $path]] [off_liberty [delay_against_liberty $doubled $path]]
+} -result {{{rise -50.0%} {fall +100.0%}} {{rise +100.0%}}}
+
+test liberty-mean {the mean 9.9% and 10.2% off, and a swapped edge, which the mean does not show} -body {
+    set path [file join $cases dff_liberty_inv.lib]
+    set within [dict merge $exact {dff_1_inv_rise_ps 1.3188e6 dff_1_inv_fall_ps 6.594e5}]
+    set past [dict merge $exact {dff_1_inv_rise_ps 1.3224e6 dff_1_inv_fall_ps 6.612e5}]
+    set swapped [dict merge $exact {dff_1_inv_rise_ps 6e5 dff_1_inv_fall_ps 1.2e6}]
+    lmap figures [list $within $past $swapped] {off_liberty [list mean [mean_against_liberty $figures $path]]}
+} -result {{} {{mean +10.2%}} {}}
+
+test liberty-short-row {a table with a row one value short} -body {
+    failure {delay_against_liberty $exact [file join $cases dff_liberty_short_row.lib]}
+} -result {1 {cell_fall has a row of 2 for 3 loads}}
+
+test liberty-no-table {a library without the fall table} -body {
+    failure {delay_against_liberty $exact [file join $cases dff_liberty_no_fall.lib]}
+} -result {1 {inv_1 has no cell_fall table}}
+
+test liberty-missing-figure {a run that printed no slew} -body {
+    failure {delay_against_liberty [dict remove $exact dff_1_inv_fall_slew_ps] [file join $cases dff_liberty_inv.lib]}
+} -result {1 {no figure dff_1_inv_fall_slew_ps}}
+
+test liberty-outside {a slew beyond the table} -body {
+    failure {delay_against_liberty [dict merge $exact {dff_1_inv_rise_slew_ps 5e5}] [file join $cases dff_liberty_inv.lib]}
+} -result {1 {500.0 lies outside the index 100 to 400}}
+
+# The shift register's stimulus
+
+test register-samples {each stage is checked once the first bit has reached it, then the last bits held} -body {
+    set samples [register::samples {1 0 1 1 0 0 1 0 1} 4 10]
+    list [llength $samples] [dict get $samples 2] [dict get $samples 5] [dict get $samples 10] [dict get $samples 30]
+} -result {58 {1 1} {1 1 2 1 3 0 4 1} {1 1 2 0 3 1 4 0} {1 1 2 0 3 1 4 0}}
+
+test register-clock-order {the clock's points rise in time, with a ramp of a hundredth of a period} -body {
+    set times {}
+    foreach {period ramp level} [register::clock {1 0 1} 2] {lappend times [expr {$period + 0.01 * $ramp}]}
+    list [expr {$times eq [lsort -real $times]}] [llength [lsort -unique -real $times]] [llength $times]
+} -result {1 13 13}
+
+test register-data {the data source is inverted, and after the last bit it takes the other level} -body {
+    lmap {period ramp level} [register::data {1 0 1}] {list $period $ramp $level}
+} -result {{0 0 0} {1.25 0 0} {1.25 1 1} {2.25 0 1} {2.25 1 0} {3.25 0 0} {3.25 1 1}}
+
+# The runner of min_supply's decks, on small decks of its own
+
+proc decks_run {seed args} {
+    set folder [file join $::study decks]
+    file delete -force $folder
+    file mkdir $folder
+    set environment [list SIGNOFF_DIR=[file normalize $folder] SIGNOFF_CORNER=tt_025C_0v40 SIGNOFF_SEED=$seed \
+        SIGNOFF_HEADER=[file normalize [file join $::cases decks_header.spice]] \
+        SIGNOFF_NETLIST=[file normalize [file join $::cases decks_cells.spice]]]
+    set status [catch {exec env {*}$environment tclsh benches/decks.tcl {*}$args 2>@1} output]
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {lappend figures $name [expr {round($value)}]}
+    }
+    return [list $status $figures [lsearch -all -inline -glob [split $output \n] decks:*]]
+}
+
+set decks [lmap name {first second} {file join $cases decks_$name.sp}]
+
+test decks-figures-passed {a later deck reads an earlier one's figure, and a deck of the corners runs} -body {
+    decks_run "" {*}$decks -nominal [file join $cases decks_nominal.sp]
+} -result {0 {half_mv 200 twice_mv 400 nominal_mv 400} {}}
+
+test decks-sample {in a mismatch sample the decks of the corners are left out} -body {
+    decks_run 3 {*}$decks -nominal [file join $cases decks_nominal.sp]
+} -result {0 {half_mv 200 twice_mv 400} {{decks: decks_nominal is left out of mismatch samples}}}
+
+test decks-broken {a deck that ngspice cannot run ends the runner with an error} -body {
+    decks_run "" [file join $cases decks_broken.sp] {*}$decks
+} -result {1 {} {{decks: ngspice ended run.sp with an error}}}
+
+test decks-outside-signoff {without signoff's environment} -body {
+    list [catch {exec env -u SIGNOFF_DIR tclsh benches/decks.tcl [lindex $decks 0] 2>@1} output] $output
+} -match glob -result {1 {decks: SIGNOFF_DIR is not set*}}
+
+test decks-missing {a deck that is not there} -body {
+    lrange [decks_run "" [file join $cases no_such_deck.sp]] 0 1
+} -result {1 {}}
+
+# The bench's cells are the cell table's benched kinds
+test bench-cells {min_supply's cell list in signoff/twindle.toml} -body {
+    if {![regexp {name = "min_supply"\ncommand = "[^"]*"\ncell = \[([^\]]*)\]} [read_text signoff/twindle.toml] -> listed]} {
+        error "signoff/twindle.toml has no cell list for min_supply"
+    }
+    set listed [lmap item [split $listed ,] {string trim $item " \""}]
+    list [lsort $listed] [expr {[lsort $listed] eq [lsort [cell_table::names logic schmitt tie flop]]}]
+} -match glob -result {* 1}
 
 # The generators' instance lines
 
