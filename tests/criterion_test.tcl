@@ -89,8 +89,7 @@ proc bench_copy {name bench {patch ""}} {
     }
     set deck [file join $folder benches $bench.sp]
     exec tclsh [file join $folder benches $bench.tcl] > $deck
-    return [set ::copies($name) [scratch_config [file join $::work $name.toml] \
-        "deck = \"benches/$bench.sp\"" "deck = \"$deck\""]]
+    return [set ::copies($name) [scratch_config [file join $::work $name.toml] [deck_pattern $bench] "\\1$deck\""]]
 }
 
 # Figures and run folder, one run each

@@ -238,6 +238,13 @@ proc scratch_config {path {pattern ""} {replacement ""}} {
     return $path
 }
 
+# A bench's own deck in signoff/twindle.toml, as a pattern for scratch_config:
+# the deck of a deck bench, or the first deck of a bench of decks together
+# with the decks after it, so that the replacement \1DECK" leaves DECK alone.
+proc deck_pattern {bench} {
+    return "(deck = \"|command = \"tclsh benches/decks\\.tcl )benches/$bench\\.sp\[^\"\]*\""
+}
+
 # One bench at one corner through signoff sim, without mismatch samples. It
 # exits non-zero while any row of the configuration stays unmeasured, so the
 # bench's own line decides, and without that line the case fails.

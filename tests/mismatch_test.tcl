@@ -77,7 +77,7 @@ proc figure_of {text name} {
 # line decides.
 proc signoff_runs {} {
     if {[info exists ::signoff_folder]} {return $::signoff_folder}
-    set config [scratch_config [file join $::work mismatch_sample.toml]]
+    set config [scratch_config [file join $::work mismatch_sample.toml] [deck_pattern min_supply] {\1benches/min_supply.sp"}]
     catch {exec signoff sim $config min_supply --corner $::corner --samples 2 -j 1 2>@1} output
     if {![regexp -line {runs in (\S+)\s*$} $output -> folder]} {
         error "signoff sim names no run folder: [string range $output end-400 end]"

@@ -10,15 +10,14 @@ source [file join $root benches chain.tcl]
 cd $root
 
 set study [file join build staircase]
-set base [scratch_config [file join $study staircase_base.toml]]
+set base [scratch_config [file join $study staircase_base.toml] [deck_pattern min_supply] {\1benches/min_supply.sp"}]
 
 # The staircase supply must give the figures of a dc sweep over the same
 # levels, which solves every point afresh and takes about five times as long
 foreach bench {min_supply kit_compare} {
     set deck [file join $study ${bench}_dc.sp]
     exec tclsh benches/$bench.tcl -sweep dc > $deck
-    set dc_reference($bench) [scratch_config [file join $study ${bench}_dc.toml] \
-        "deck = \"benches/$bench.sp\"" "deck = \"$deck\""]
+    set dc_reference($bench) [scratch_config [file join $study ${bench}_dc.toml] [deck_pattern $bench] "\\1$deck\""]
 }
 
 proc differences {reference staircase} {
