@@ -19,10 +19,10 @@ namespace eval register {
     variable slope 0.035
     variable tries 4
 
-    # Largest time step, as a share of the period. With the default of a
-    # quarter period, a master latch of the extracted cell flipped on a
-    # rising clock edge at 0.5 V (tt), and a twentieth of a period gives the
-    # result of a two-hundredth at the cost of a quarter period.
+    # Largest time step, as a share of the period. With ngspice's default of
+    # a quarter period, a master latch of the extracted cell flipped on a
+    # rising clock edge at 0.5 V (tt). A twentieth gives the result of a
+    # two-hundredth, in fewer Newton iterations than the quarter took.
     variable steps 20
 
     variable power dff_vdd

@@ -67,7 +67,14 @@ proc step_moved {name base doubled} {
 
 foreach corner {tt_025C_0v40 ss_025C_0v40} {
     test doubled-period-$corner "dff_1 at $corner moves by one step at most when the period doubles" -body {
-        step_moved dff_1_mv [simulate $base $corner] [simulate $doubled $corner]
+        set at_100 [simulate $base $corner]
+        set at_200 [simulate $doubled $corner]
+        foreach name {dff_1_mv dff_1_sch_mv} {
+            if {[dict exists $at_100 $name] && [dict exists $at_200 $name]} {
+                puts "  $name at $corner: [dict get $at_100 $name] mV at 100 delays, [dict get $at_200 $name] mV at 200"
+            }
+        }
+        step_moved dff_1_mv $at_100 $at_200
     } -result {}
 }
 
