@@ -1,11 +1,4 @@
-# Usage: tclsh benches/decks.tcl DECK ... ?-nominal DECK ...?
-#
-# A bench of several decks, as signoff's command. Each deck is a circuit of
-# its own, so that one deck's transients do not carry another's devices. Each
-# runs in the run's folder after signoff's header and netlist, the first as
-# run.sp and the others under their own names, and every figure that a deck
-# prints is a parameter of the decks after it. Decks after -nominal run only
-# at the corners themselves and are left out of mismatch samples.
+# Usage: tclsh benches/decks.tcl DECK ... ?-nominal DECK ...?, as the command of a signoff bench
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_SEED} {
     if {![info exists env($name)]} {
@@ -24,6 +17,7 @@ proc read_file {path} {
     return $text
 }
 
+# Decks after -nominal are left out of mismatch samples
 set decks {}
 set nominal 0
 foreach word $argv {
@@ -46,6 +40,9 @@ set sample [expr {$env(SIGNOFF_SEED) ne ""}]
 set figures [dict create]
 set status 0
 
+# Each deck is a circuit of its own, so that a transient of one carries none
+# of another's devices. The first runs as run.sp, as signoff names a deck's
+# run, and every figure printed so far is a parameter of the decks after it.
 foreach {deck nominal_only} $decks {
     set name [expr {$deck eq [lindex $decks 0] ? "run" : [file rootname [file tail $deck]]}]
     if {$nominal_only && $sample} {

@@ -43,8 +43,8 @@ foreach corner {tt_025C_0v40 ss_025C_0v40} {
     } -match glob -result {* {}}
 }
 
-# The flip-flop's figure must not depend on how many inverter delays make a
-# period: doubling them may move it by one 5 mV step at most
+# The flip-flop's figure may move by one 5 mV step at most when a period
+# takes twice as many inverter delays
 set doubled_decks {}
 foreach view {extracted schematic} suffix {"" _sch} {
     set deck [file join $study min_supply_dff${suffix}_200.sp]
