@@ -380,6 +380,8 @@ proc characterise::flop_sweep_trials {plan pre} {
 # Input pin energy: at each slew of the index, a run at the light load with
 # Q low throughout, in which CLK falls, D rises and falls, and CLK rises again,
 # each at that slew and each with the energy window of the sweep after it.
+# No output edge is timed here, so the step is left to the truncation error
+# up to a tenth of the settle time, as in the bisection.
 proc characterise::pin_power_trials {plan pre} {
     variable window_share
     set clock [dict get $plan clock]
@@ -406,7 +408,7 @@ proc characterise::pin_power_trials {plan pre} {
             data_rise [list [expr {$rise - $half}] [expr {$drop - $half}]] \
             data_fall [list [expr {$drop - $half}] [expr {$back - $half}]] \
             clock_rise [list [expr {$back - $half}] $end]]
-        lappend trials [dict create tag m_p_i$i i $i load $load tmax [expr {[dict get $pace slew] / 10}] \
+        lappend trials [dict create tag m_p_i$i i $i load $load tmax [expr {[dict get $pace settle] / 10}] \
             abstol $abstol starts [dict create $clock 0 $data 0] \
             edges [dict create $clock [list [list $quick $quick] [list $fall $ramp] [list $back $ramp]] \
                 $data [list [list $rise $ramp] [list $drop $ramp]]] \
