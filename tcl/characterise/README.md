@@ -85,7 +85,7 @@ A flip-flop's leakage is read at the end of each state of the walk, and again ha
 | capacitance of CLK and D | charge into the pin over its edge at the first grid point, over the swing |
 | leakage_power | power from every source in each state of CLK, D and Q |
 
-The pulse widths are written twice, as the kit's library does in a timing group, which `signoff` simulates again, and as the pin's plain attributes, which some tools read alone. One corner of the extracted dff_1 takes 130 to 155 s on one core, about 40% of it in the sweep and half in 12 rounds of bisection, against 15 to 40 s for a logic cell. The pool therefore starts the flip-flops' jobs first.
+The pulse widths are written twice, as the kit's library does in a timing group, which `signoff` simulates again, and as the pin's plain attributes, which some tools read alone. One corner of the extracted dff_1 takes 2 to 2.5 minutes on one core, about 40% of it in the sweep and half in 12 rounds of bisection, against 15 to 40 s for a logic cell. The pool therefore starts the flip-flops' jobs first.
 
 ## Adding a cell
 
