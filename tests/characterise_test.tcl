@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 configure -verbose {pass body error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {cells config grid measure deck flop results liberty verilog} {
+foreach part {cells config grid measure deck flop results liberty verilog models} {
     source [file join $root tcl characterise $part.tcl]
 }
 set cases [file join $root tests cases]
@@ -208,6 +208,122 @@ test deck-flop {a flop's deck has the sign-off gmin, every bisection round and t
         [regexp -line {^echo characterise_end$} $text]
 } -result [list 1 $characterise::rounds 1]
 
+# A flop's parts
+proc made_up_flop_plan {part} {
+    set corner [dict create name made_up process tt vdd 1.8 temp 25]
+    set plan [characterise::plan twindle__dff_1 $corner {CLK D VGND VNB VPB VPWR Q} \
+        $characterise::drive_1_loads netlist.spice models.lib]
+    if {$part ne ""} {dict set plan part $part}
+    return $plan
+}
+
+proc deck_steps {plan} {
+    set text [characterise::deck_text $plan stage.tcl]
+    return [list [regexp -line {^source prerun\.cmd$} $text] [regexp -line {^source sweep\.cmd$} $text] \
+        [llength [regexp -all -inline -line {^source bisect_\d+\.cmd$} $text]]]
+}
+
+test deck-flop-parts {the sweep part runs no bisection, and the bisecting parts no sweep} -body {
+    lmap part {sweep setup hold} {deck_steps [made_up_flop_plan $part]}
+} -result [list {1 1 0} [list 1 0 $characterise::rounds] [list 1 0 $characterise::rounds]]
+
+test deck-flop-unknown-part {a part that the flop does not have} -body {
+    failure {characterise::deck_text [made_up_flop_plan clock] stage.tcl}
+} -match glob -result {1 {*no flop part clock*}}
+
+test flop-part-bisections {setup in one part, hold and pulse widths in the other, none in the sweep} -body {
+    set found [lmap kind {setup hold setup pulse hold pulse} {dict create kind $kind}]
+    lmap part {sweep setup hold {}} {
+        lmap bisection [characterise::part_bisections [made_up_flop_plan $part] $found] {dict get $bisection kind}
+    }
+} -result {{} {setup setup} {hold pulse hold pulse} {setup hold setup pulse hold pulse}}
+
+test flop-parts-merged {each part's figures once, in either order} -body {
+    set sweep {arcs a leakage l}
+    set setup {constraints {setup s}}
+    set hold {constraints {hold h pulse p}}
+    set forward [characterise::merged_parts [characterise::merged_parts $setup $hold] $sweep]
+    set backward [characterise::merged_parts [characterise::merged_parts $sweep $hold] $setup]
+    list [lsort [dict keys [dict get $forward constraints]]] [lsort [dict keys [dict get $backward constraints]]] \
+        [dict get $forward arcs] [dict get $backward leakage]
+} -result {{hold pulse setup} {hold pulse setup} a l}
+
+test flop-parts-clash {two parts with the same figure} -body {
+    list [failure {characterise::merged_parts {arcs a} {arcs b leakage l}}] \
+        [failure {characterise::merged_parts {constraints {hold h}} {constraints {setup s hold g}}}]
+} -result {{1 {characterise: two parts give the figure arcs}} {1 {characterise: two parts give the hold constraints}}}
+
+test stage-idle-round {a round with nothing to run, one with a run, and scripts that are not whole} -body {
+    list [characterise::idle_script [file join $cases char_stage_idle.cmd]] \
+        [characterise::idle_script [file join $cases char_stage_busy.cmd]] \
+        [failure {characterise::idle_script [file join $cases char_stage_bare.cmd]}] \
+        [failure {characterise::idle_script [file join $cases char_no_such.cmd]}]
+} -match glob -result {1 0 {1 {*is no stage script}} {1 {*cannot read*}}}
+
+# Model sections
+set kit_library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+
+test models-section {the typical section keeps its parameters and continuous models, and drops the discrete ones} -body {
+    set lines [characterise::continuous_section $kit_library tt]
+    list [lsearch -inline $lines {.param MC_MM_SWITCH=*}] \
+        [llength [lsearch -all -glob $lines {.include "*/combined/continuous/parameters_fet_tt.spice"}]] \
+        [llength [lsearch -all -glob $lines {.include "*/combined/continuous/models_fet.spice"}]] \
+        [llength [lsearch -all -glob $lines {*/corners/*}]] [llength [lsearch -all -glob $lines {*/rescap/*}]]
+} -result {{.param MC_MM_SWITCH=0} 1 1 0 0}
+
+test models-unknown-section {a section that the library does not have} -body {
+    failure {characterise::continuous_section $kit_library nokit}
+} -match glob -result {1 {*has no whole section nokit}}
+
+test models-missing {a library that is not there} -body {
+    failure {characterise::continuous_section [file join $cases char_no_such.spice] tt}
+} -match glob -result {1 {*cannot read*}}
+
+test models-garbled {a section with a line that is neither a parameter nor an include} -body {
+    failure {characterise::continuous_section [file join $cases char_models_garbled.spice] tt}
+} -match glob -result {1 {*line 6 in section tt is neither a parameter nor an include: .model stray*}}
+
+test models-no-fets {a section without the continuous fet models} -body {
+    failure {characterise::continuous_section [file join $cases char_models_no_fet.spice] tt}
+} -match glob -result {1 {*does not include the continuous fet models}}
+
+test models-unclosed {a section without its end} -body {
+    failure {characterise::continuous_section [file join $cases char_models_unclosed.spice] tt}
+} -match glob -result {1 {*has no whole section tt}}
+
+# The same device through the kit's whole section and through ours. The nfet
+# and pfet draw their on currents at ss and ff, which must agree to the last
+# printed digit.
+proc device_currents {library process} {
+    set folder [file join $::root build test characterise models_$process]
+    file mkdir $folder
+    set deck [file join $folder [file rootname [file tail $library]].sp]
+    set lines [list "* device currents" ".lib \"$library\" $process" ".option gmin=1e-15 abstol=1e-15" \
+        "vdd d 0 1.8" "xn d d 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.25" \
+        "vss s 0 0" "xp s s d d sky130_fd_pr__pfet_01v8 w=0.42 l=0.25" \
+        ".control" "op" "print i(vdd) i(vss)" "quit" ".endc" ".end"]
+    set channel [open $deck w]
+    puts $channel [join $lines \n]
+    close $channel
+    set log [exec sh -c {cd "$1" && ngspice -b "$2" 2>&1} sh $folder [file tail $deck]]
+    if {![regexp -line {^i\(vdd\) = (\S+)} $log -> drain] || ![regexp -line {^i\(vss\) = (\S+)} $log -> source]} {
+        error "no currents in the log of $deck"
+    }
+    return [list $drain $source]
+}
+
+test models-same-currents {ss and ff currents through the kit's sections and through ours} -body {
+    set ours [file join $root build test characterise models.spice]
+    characterise::write_models $kit_library {ss ff} $ours
+    set result {}
+    foreach process {ss ff} {
+        set kit [device_currents $kit_library $process]
+        set own [device_currents $ours $process]
+        lappend result [expr {$kit eq $own}] [expr {abs([lindex $own 0]) > 1e-5 && abs([lindex $own 1]) > 1e-5}]
+    }
+    set result
+} -result {1 1 1 1}
+
 # Flip-flop waveforms and bisection
 
 test pwl-pulse {a pulse as wide as its ramps reaches the rail, one half as wide reaches half of it} -body {
@@ -396,7 +512,7 @@ foreach corner [characterise::corners [file join $root signoff twindle.limits.to
 # picosecond. The one nearest zero must have stopped at 1% of its settled
 # delay, and not before that bracket was reached.
 test hold-floor-tt_025C_1v80 "the hold nearest zero at tt_025C_1v80 stops at the delay's floor" -body {
-    set folder [file join $root build characterise twindle__dff_1 tt_025C_1v80]
+    set folder [file join $root build characterise twindle__dff_1 tt_025C_1v80 hold]
     source [file join $folder plan.tcl]
     set results [characterise::job_results $plan [file join $folder run.log]]
     set nearest {}

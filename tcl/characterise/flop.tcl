@@ -24,10 +24,24 @@ namespace eval characterise {
     # The floating nodes of the clocked stacks take about 1e5 settle times to
     # reach their leakage balance at tt_025C_1v80, and far more when cold.
     variable leakage_hold 1e8
+    # A flop's corner runs as three ngspice jobs, each with its own dc and
+    # pre-run: the clock-to-Q sweep with energy and leakage, the setup
+    # bisections, and the hold and pulse-width bisections. One job alone
+    # would take longer than every logic cell's corner together.
+    variable parts {setup hold sweep}
 }
 
 proc characterise::is_flop {plan} {
     return [expr {[dict exists $plan kind] && [dict get $plan kind] eq "flop"}]
+}
+
+# The part of a flop's figures that a plan runs, or all of them
+proc characterise::flop_part {plan} {
+    variable parts
+    if {![dict exists $plan part]} {return all}
+    set part [dict get $plan part]
+    if {$part ni $parts} {error "characterise: no flop part $part"}
+    return $part
 }
 
 # Deck of a flip-flop
@@ -65,11 +79,15 @@ proc characterise::flop_deck_text {plan stage} {
     lappend lines ".save [join $saved]"
 
     lappend lines .control {*}[flop_dc_commands $plan] "echo dc_end"
-    foreach step {prerun sweep} {
-        lappend lines "shell tclsh $stage $step" "source $step.cmd"
+    lappend lines "shell tclsh $stage prerun" "source prerun.cmd"
+    set part [flop_part $plan]
+    if {$part in {all sweep}} {
+        lappend lines "shell tclsh $stage sweep" "source sweep.cmd"
     }
-    for {set round 0} {$round < $rounds} {incr round} {
-        lappend lines "shell tclsh $stage bisect $round" "source bisect_$round.cmd"
+    if {$part ne "sweep"} {
+        for {set round 0} {$round < $rounds} {incr round} {
+            lappend lines "shell tclsh $stage bisect $round" "source bisect_$round.cmd"
+        }
     }
     lappend lines "echo characterise_end" quit .endc .end
     return [join $lines \n]\n
@@ -597,7 +615,17 @@ proc characterise::bisections {plan pre} {
         lappend found [dict merge $common [dict create tag m_pulse_$edge kind pulse edge $edge \
             i $pulse_entry clock_ramp $ramp data_ramp $quick low 0.0 high [expr {$ramp + 4 * $settle}]]]
     }
-    return $found
+    return [part_bisections $plan $found]
+}
+
+proc characterise::part_bisections {plan bisections} {
+    switch -- [flop_part $plan] {
+        sweep {return {}}
+        setup {set kinds setup}
+        hold {set kinds {hold pulse}}
+        default {return $bisections}
+    }
+    return [lmap bisection $bisections {expr {[dict get $bisection kind] in $kinds ? $bisection : [continue]}}]
 }
 
 # One bisection run at a gap. Setup runs take D's edge before the clock's by
@@ -825,6 +853,12 @@ proc characterise::constraint_figures {bisections states} {
 
 # Stages run from the deck
 proc characterise::flop_stage {plan step round} {
+    # Once a round has nothing to run, neither has any later one, and the
+    # replay of the whole log would cost each of them a second or more
+    if {$step eq "bisect" && $round > 0 && [idle_script bisect_[expr {$round - 1}].cmd]} {
+        write_script bisect_$round.cmd [list "echo bisect_${round}_end"]
+        return
+    }
     set lines [log_lines run.log]
     switch -- $step {
         prerun {
@@ -858,11 +892,39 @@ proc characterise::flop_stage {plan step round} {
     }
 }
 
+# A stage script with no command but its closing echo
+proc characterise::idle_script {path} {
+    if {[catch {open $path r} channel]} {
+        error "characterise: cannot read $path"
+    }
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[lindex $lines 0] ne "*ng_script"} {
+        error "characterise: $path is no stage script"
+    }
+    return [expr {[llength $lines] == 2 && [regexp {^echo \S+_end$} [lindex $lines 1]]}]
+}
+
 # Flip-flop figures from the log
 proc characterise::flop_results {plan path} {
     variable rounds
     set lines [log_lines $path]
     set pre [flop_prerun_from_log $plan $lines]
+    set results {}
+    if {[flop_part $plan] in {all sweep}} {
+        set results [flop_sweep_results $plan $pre $lines $path]
+    }
+    if {[flop_part $plan] ne "sweep"} {
+        set bisections [bisections $plan $pre]
+        set states [bisection_replay $plan $bisections $lines $rounds $path]
+        dict set results constraints [constraint_figures $bisections $states]
+    }
+    measures_in $lines {} characterise_end $path
+    return $results
+}
+
+# Clock-to-Q tables, pin energy, capacitance and leakage from a sweep's log
+proc characterise::flop_sweep_results {plan pre lines path} {
     set trials [flop_sweep_trials $plan $pre]
     set walk [leakage_walk $plan $pre]
     set powers [pin_power_trials $plan $pre]
@@ -870,7 +932,6 @@ proc characterise::flop_results {plan path} {
     foreach trial $trials {lappend names {*}[clock_trial_names $plan $trial]}
     foreach trial $powers {lappend names {*}[pin_power_names $plan $trial]}
     set values [measures_in $lines $names sweep_end $path]
-    measures_in $lines {} characterise_end $path
 
     # Input pin energy by slew. The clock's own energy on a rising edge is
     # taken off Q's, so that a clock edge that switches Q is not counted twice.
@@ -929,9 +990,26 @@ proc characterise::flop_results {plan path} {
     set arc [dict create output [dict get $plan output] related [dict get $plan clock] \
         sense non_unate type rising_edge tables $tables]
 
-    set bisections [bisections $plan $pre]
-    set states [bisection_replay $plan $bisections $lines $rounds $path]
     return [dict create leakage [leakage_walk_figures $plan $walk $values] arcs [list $arc] \
-        capacitance $capacitance slews $slews constraints [constraint_figures $bisections $states] \
-        pin_power $pin_power]
+        capacitance $capacitance slews $slews pin_power $pin_power]
+}
+
+# Figures of a flop's parts as one set. Parts must not give the same figure.
+proc characterise::merged_parts {old new} {
+    set merged $old
+    dict for {key value} $new {
+        if {$key eq "constraints" && [dict exists $merged constraints]} {
+            dict for {kind figures} $value {
+                if {[dict exists $merged constraints $kind]} {
+                    error "characterise: two parts give the $kind constraints"
+                }
+                dict set merged constraints $kind $figures
+            }
+        } elseif {[dict exists $merged $key]} {
+            error "characterise: two parts give the figure $key"
+        } else {
+            dict set merged $key $value
+        }
+    }
+    return $merged
 }

@@ -1,7 +1,7 @@
 # Library Liberty and Verilog
 
 set here [file dirname [file normalize [info script]]]
-foreach part {cells config grid measure deck flop results liberty verilog pool} {
+foreach part {cells config grid measure deck flop results liberty verilog pool models} {
     source [file join $here $part.tcl]
 }
 
@@ -73,11 +73,12 @@ proc characterise::main {arguments} {
             default {error "characterise: unknown option $option"}
         }
     }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file exists $models]} {error "characterise: no $models"}
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
     set start [clock milliseconds]
     set corners [corners signoff/twindle.limits.toml]
+    set models [file join $out models.spice]
+    write_models $library [lmap corner $corners {dict get $corner process}] $models
     set cells [library_cells $config]
 
     # Cell areas and ports
@@ -107,12 +108,16 @@ proc characterise::main {arguments} {
         set ports [netlist_ports $netlist $cell]
         set row [cell $cell]
         set loads [expr {[dict exists $row loads] ? [dict get $row loads] : {}}]
-        foreach corner $corners {
-            set folder [file join $out $cell [dict get $corner name]]
-            set plan [plan $cell $corner $ports $loads [relative_path $netlist $folder] $models]
-            write_job $folder $plan [relative_path tcl/characterise/stage.tcl $folder]
-            lappend folders $folder
-            dict set plans $folder $plan
+        set parts [expr {$cell in $flops ? $characterise::parts : {{}}}]
+        foreach part $parts {
+            foreach corner $corners {
+                set folder [file join $out $cell [dict get $corner name] {*}$part]
+                set plan [plan $cell $corner $ports $loads [relative_path $netlist $folder] [relative_path $models $folder]]
+                if {$part ne ""} {dict set plan part $part}
+                write_job $folder $plan [relative_path tcl/characterise/stage.tcl $folder]
+                lappend folders $folder
+                dict set plans $folder $plan
+            }
         }
     }
     puts "running [llength $folders] ngspice jobs, $slots at a time"
@@ -131,8 +136,14 @@ proc characterise::main {arguments} {
             lappend problems "$folder: $results"
             continue
         }
-        dict set entries [dict get $plan corner name] [dict get $plan cell] \
-            [dict create plan $plan results $results supplies [dict get $plan supplies]]
+        set key [list [dict get $plan corner name] [dict get $plan cell]]
+        if {[dict exists $entries {*}$key]} {
+            if {[catch {merged_parts [dict get $entries {*}$key results] $results} results]} {
+                lappend problems "$folder: $results"
+                continue
+            }
+        }
+        dict set entries {*}$key [dict create plan $plan results $results supplies [dict get $plan supplies]]
     }
     if {[llength $problems] > 0} {
         error "characterise: [join $problems \n]"

@@ -1,0 +1,1 @@
+echo bisect_4_end

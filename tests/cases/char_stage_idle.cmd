@@ -1,0 +1,2 @@
+*ng_script
+echo bisect_4_end

@@ -28,7 +28,11 @@ The Verilog models are written from the first typical corner. Each module lies b
 
 ## How a cell is characterised
 
-Each cell with pins gets one ngspice process per corner, run in batch mode with one thread, in `build/characterise/CELL/CORNER/`. A pool runs as many of them at once as `nproc` reports. Because ngspice takes 5 to 9 s to read the models, everything for one cell and corner happens in that one process:
+Each cell with pins gets one ngspice process per corner, run in batch mode with one thread, in `build/characterise/CELL/CORNER/`. A pool runs as many of them at once as `nproc` reports.
+
+The decks read `build/characterise/models.spice`, which `models.tcl` writes from the kit's combined `sky130.lib.spice`. For each process it copies that section's parameters and its includes of the continuous models, and leaves out the legacy discrete models (RF devices, vpp capacitors, SONOS and SRAM cells), which no cell of ours uses. Those take ngspice about 8 s to read, against 0.2 s for the rest. nfet_01v8 and pfet_01v8 come from the continuous models alone, so the figures do not change (the Liberty and Verilog files came out byte for byte the same on the flip-flop branch), and a device outside them would stop ngspice with an unknown subcircuit. A test compares the currents of both devices at ss and ff through the kit's section and through ours.
+
+Everything for one cell and corner happens in that one process:
 
 1. An operating point for each output edge, with the output held at half the supply, gives the drive current I.
 2. The pre-run simulates each arc at the lightest and heaviest load with a sharp input, in a window of about ten times C V / I. It gives the cell's own delay and output slew at this corner.
@@ -85,7 +89,9 @@ A flip-flop's leakage is read at the end of each state of the walk, and again ha
 | capacitance of CLK and D | charge into the pin over its edge at the first grid point, over the swing |
 | leakage_power | power from every source in each state of CLK, D and Q |
 
-The pulse widths are written twice, as the kit's library does in a timing group, which `signoff` simulates again, and as the pin's plain attributes, which some tools read alone. One corner of the extracted dff_1 takes 2 to 2.5 minutes on one core, about 40% of it in the sweep and half in 12 rounds of bisection, against 15 to 40 s for a logic cell. The pool therefore starts the flip-flops' jobs first.
+The pulse widths are written twice, as the kit's library does in a timing group, which `signoff` simulates again, and as the pin's plain attributes, which some tools read alone.
+
+A flip-flop's corner runs as three processes, in `build/characterise/CELL/CORNER/PART/`, and each repeats the operating points and the pre-run. `sweep` runs the clock-to-Q tables, the input energy and the leakage, `setup` the setup bisections, and `hold` the hold and pulse-width bisections. The parts' figures are joined before the Liberty file is written, and two parts that give the same figure stop the run. In one process a corner of dff_1 took 2 to 2.5 minutes on one core, longer than the rest of the library at that corner together. Bisection needs about 12 of its 24 rounds, and once a round has nothing left to run the later ones skip the replay of the log. The pool starts the flip-flops' jobs first.
 
 ## Adding a cell
 
