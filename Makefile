@@ -83,6 +83,7 @@ KIT_CELLS  := inv_1 buf_1 nand2_1 nor2_1
 KIT_NETS   := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 
 benches: $(SCHEMATICS) build/bench/min_supply.sp build/bench/min_supply_dff.sp build/bench/min_supply_dff_sch.sp \
+	build/bench/min_supply_dff_kit.sp \
 	build/bench/hysteresis.sp build/bench/kit_compare.sp $(KIT_NETS)
 
 build/bench/%_sch.spice: xschem/%.sch
@@ -106,6 +107,11 @@ build/bench/min_supply_dff.sp: benches/min_supply_dff.tcl benches/chain.tcl tcl/
 build/bench/min_supply_dff_sch.sp: benches/min_supply_dff.tcl benches/chain.tcl tcl/cells.tcl
 	@mkdir -p build/bench
 	tclsh benches/min_supply_dff.tcl -view schematic > $@
+
+# The kit's dfxtp_1 in the same register, which no row reads
+build/bench/min_supply_dff_kit.sp: benches/min_supply_dff.tcl benches/chain.tcl tcl/cells.tcl
+	@mkdir -p build/bench
+	tclsh benches/min_supply_dff.tcl -view kit > $@
 
 build/bench/hysteresis.sp: benches/hysteresis.tcl benches/chain.tcl tcl/cells.tcl
 	@mkdir -p build/bench

@@ -33,6 +33,10 @@ if {[llength $decks] == 0} {
 }
 
 set root [pwd]
+set paths [list \$ROOT $root]
+if {[info exists env(PDK_ROOT)]} {
+    lappend paths \$PDK_ROOT $env(PDK_ROOT)
+}
 set folder $env(SIGNOFF_DIR)
 set header [read_file $env(SIGNOFF_HEADER)]
 set parameters [regexp -all -inline -line {^\.param\s.*$} $header]
@@ -50,11 +54,22 @@ foreach {deck nominal_only} $decks {
         continue
     }
 
-    # Title and .end are the runner's
+    # Title and .end are the runner's. Every file that a deck includes is
+    # looked for first, so that a missing netlist is named in the message.
     set body {}
     foreach line [lrange [split [read_file $deck] \n] 1 end] {
         if {[string tolower [string trim $line]] eq ".end"} continue
-        lappend body [string map [list \$ROOT $root] $line]
+        if {[string first \$PDK_ROOT $line] >= 0 && ![info exists env(PDK_ROOT)]} {
+            puts stderr "decks: $deck names \$PDK_ROOT, which is not set"
+            exit 2
+        }
+        set line [string map $paths $line]
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
+                && ![file isfile [file join $folder $path]]} {
+            puts stderr "decks: $deck includes $path, which is not there"
+            exit 2
+        }
+        lappend body $line
     }
 
     # The last .param wins, so the header's and the figures so far come after
