@@ -143,12 +143,17 @@ proc register::checks {} {
 # The search's state, in the constant plot so that every run sees it. high
 # is the lowest level that held with none failing above it, and low the
 # highest level that failed (0 for none yet).
+#
+# The edge has no point at the window's end (40 delays) and holds its level
+# there. The end reaches tran as a string of six digits, and a point a few
+# hundred attoseconds before it stalled ngspice with "Timestep too small"
+# (the kit's register at ff_n40C_1v95, 1.95 V).
 proc register::state {} {
     variable levels
     variable bits
     variable holds
     set lines [list "setplot const" "compose dff_levels values [join $levels]" \
-        {*}[vectors dff_edge {0 0 0  1 0 0  1 0.1 1  20 0 1  20 0.1 0  40 0 0}] \
+        {*}[vectors dff_edge {0 0 0  1 0 0  1 0.1 1  20 0 1  20 0.1 0}] \
         {*}[vectors dff_clock [clock $bits $holds]] \
         {*}[vectors dff_data [data $bits]]]
     foreach name {index level delay guess measured measured_delay period largest factor try still half low_edge high_edge found ok} {

@@ -282,6 +282,13 @@ test register-data {the data source is inverted, and after the last bit it takes
     lmap {period ramp level} [register::data {1 0 1}] {list $period $ramp $level}
 } -result {{0 0 0} {1.25 0 0} {1.25 1 1} {2.25 0 1} {2.25 1 0} {3.25 0 0} {3.25 1 1}}
 
+test edge-window-end {the timing edge has no point within a delay of its window's end} -body {
+    set times [lrange [lsearch -inline -glob [register::state] "compose dff_edge_times values *"] 3 end]
+    set stop [lsearch -inline -regexp [register::delay] {^let dff_stop = }]
+    if {![regexp {^let dff_stop = ([0-9.]+) \* dff_guess$} $stop -> window]} {error "no window end in '$stop'"}
+    list [expr {[tcl::mathfunc::max {*}$times] < $window - 1}] [tcl::mathfunc::max {*}$times]
+} -result {1 20}
+
 # The runner of min_supply's decks, on small decks of its own
 
 proc decks_run {seed args} {
@@ -320,6 +327,125 @@ test decks-outside-signoff {without signoff's environment} -body {
 test decks-missing {a deck that is not there} -body {
     lrange [decks_run "" [file join $cases no_such_deck.sp]] 0 1
 } -result {1 {}}
+
+# The register on the kit's cells
+
+# A deck's circuit and control lines, without its comments and blank lines
+proc deck_lines {text} {
+    lsearch -all -inline -not -regexp [split $text \n] {^\s*(\*.*)?$}
+}
+
+# Lines of the kit deck that are not the extracted deck's once its cell names,
+# and the figure and vector names made from them, are the kit's. A token that
+# both decks share is left alone, so stage nodes such as dff_1 stay as they are.
+proc kit_differences {extracted kit names} {
+    set ours [deck_lines $extracted]
+    set theirs [deck_lines $kit]
+    set includes [lsearch -all -inline -regexp $theirs {^\.include\M}]
+    set theirs [lsearch -all -inline -not -regexp $theirs {^\.include\M}]
+    if {[llength $ours] != [llength $theirs]} {
+        return [list $includes "[llength $ours] lines against [llength $theirs]"]
+    }
+    set differences {}
+    foreach line $ours other $theirs {
+        if {$line eq $other} continue
+        set pattern {[A-Za-z0-9_]+|[^A-Za-z0-9_\s]+}
+        set tokens [regexp -all -inline $pattern $line]
+        set others [regexp -all -inline $pattern $other]
+        if {[llength $tokens] != [llength $others]} {
+            lappend differences $other
+            continue
+        }
+        foreach token $tokens token_other $others {
+            if {$token ne $token_other && [string map $names $token] ne $token_other} {
+                lappend differences $other
+                break
+            }
+        }
+    }
+    return [list $includes $differences]
+}
+
+set kit_names {twindle__dff_1 sky130_fd_sc_hd__dfxtp_1 twindle__inv_1 sky130_fd_sc_hd__inv_1
+    dff_1_x dfxtp_1_k dff_1 dfxtp_1 extracted kit}
+
+test kit-deck-same-bench {the kit deck is the extracted one with the kit's cell names and the kit's netlist} -body {
+    set extracted [exec tclsh benches/min_supply_dff.tcl]
+    set kit [exec tclsh benches/min_supply_dff.tcl -view kit]
+    list [kit_differences $extracted $kit $kit_names] [regexp -all {twindle__} [join [deck_lines $kit] \n]]
+} -result {{{{.include "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"}} {}} 0}
+
+test kit-deck-difference-seen {a changed period or a missed cell name is found} -body {
+    set extracted [exec tclsh benches/min_supply_dff.tcl]
+    set kit [exec tclsh benches/min_supply_dff.tcl -view kit]
+    set slower [string map {".param clock_delays = 100" ".param clock_delays = 200"} $kit]
+    set missed [regsub {(Xdff_1 \S+ \S+ \S+ \S+ \S+ \S+ \S+) sky130_fd_sc_hd__dfxtp_1} $kit {\1 twindle__dff_1}]
+    list [lindex [kit_differences $extracted $slower $kit_names] 1] [regexp -all {twindle__} [join [deck_lines $missed] \n]]
+} -result {{{.param clock_delays = 200}} 1}
+
+test kit-ports {the kit's dfxtp_1 and inv_1 have our cells' ports in the same order} -body {
+    set text [read_text [file join $env(PDK_ROOT) $register::kit_netlist]]
+    set found {}
+    foreach cell {twindle__dff_1 twindle__inv_1} {
+        set kit [cell_table::kit $cell]
+        if {![regexp -line "^\\.subckt $kit (.*)\$" $text -> ports]} {error "the kit's netlist has no $kit"}
+        lappend found [expr {[regexp -all -inline {\S+} $ports] eq [cell_table::ports $cell]}]
+    }
+    set found
+} -result {1 1}
+
+test kit-view-garbled {a view the generator does not know} -body {
+    list [catch {exec tclsh benches/min_supply_dff.tcl -view kits} message] [lindex [split $message \n] 0]
+} -match glob -result {1 {min_supply_dff: usage:*}}
+
+proc kit_decks_run {environment} {
+    set folder [file join $::study decks]
+    file delete -force $folder
+    file mkdir $folder
+    lappend environment SIGNOFF_DIR=[file normalize $folder] SIGNOFF_CORNER=tt_025C_0v40 SIGNOFF_SEED= \
+        SIGNOFF_HEADER=[file normalize [file join $::cases decks_header.spice]] \
+        SIGNOFF_NETLIST=[file normalize [file join $::cases decks_cells.spice]]
+    set status [catch {exec env {*}$environment tclsh benches/decks.tcl benches/min_supply_dff_kit.sp 2>@1} output]
+    return [list $status [lsearch -all -inline -glob [split $output \n] decks:*] [file exists [file join $folder run.log]]]
+}
+
+test kit-netlist-missing {a kit folder without the kit's netlist ends the run before ngspice} -body {
+    set empty [file normalize [file join $study no_kit]]
+    file mkdir $empty
+    kit_decks_run [list PDK_ROOT=$empty]
+} -match glob -result {1 {{decks: benches/min_supply_dff_kit.sp includes */sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice, which is not there}} 0}
+
+test kit-pdk-root-unset {a deck that names $PDK_ROOT without it set} -body {
+    kit_decks_run [list -u PDK_ROOT]
+} -result {1 {{decks: benches/min_supply_dff_kit.sp names $PDK_ROOT, which is not set}} 0}
+
+# The study's runner, on printed lines of its own
+
+source [file join $root benches study min_supply_dff.tcl]
+
+test study-figure {the kit's figure read from a signoff sim line} -body {
+    study::read_figure "min_supply tt_025C_1v80: dfxtp_1_mv=155, dfxtp_1_inv_rise_ps=30.9" kit tt_025C_1v80
+} -result 155
+
+test study-figure-missing {a line without the view's figure} -body {
+    failure {study::read_figure "min_supply tt_025C_1v80: dff_1_mv=95" kit tt_025C_1v80}
+} -result {1 {min_supply_dff: no dfxtp_1_mv at tt_025C_1v80 (printed: dff_1_mv)}}
+
+test study-figure-garbled {a figure that does not parse} -body {
+    failure {study::read_figure "min_supply tt_025C_1v80: dfxtp_1_mv=1.5.5" kit tt_025C_1v80}
+} -match glob -result {1 {*does not parse*}}
+
+test study-no-line {a run that printed no line for its corner} -body {
+    failure {study::read_figure "decks: ngspice ended run.sp with an error" kit tt_025C_1v80}
+} -match glob -result {1 {*no single line*}}
+
+test study-corners {the corners of the locked limits, and a file without any} -body {
+    list [study::corners signoff/twindle.limits.toml] [failure {study::corners tests/cases/no_cells.toml}]
+} -result {{tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95 tt_025C_0v40 ss_025C_0v40} {1 {min_supply_dff: tests/cases/no_cells.toml names no corner}}}
+
+test study-stale-deck {a committed deck that its generator would not write} -body {
+    failure {study::check_deck kit benches/min_supply_dff.sp}
+} -result {1 {min_supply_dff: benches/min_supply_dff.sp is not what tclsh benches/min_supply_dff.tcl -view kit writes}}
 
 # The bench's cells are the cell table's benched kinds
 test bench-cells {min_supply's cell list in signoff/twindle.toml} -body {
