@@ -166,12 +166,12 @@ Once the first cells had landed, the plan was extended with the flip-flop, the t
      - A flip-flop's lowest supply found with a clock period "long enough that doubling it changes nothing" never settles. A four-flop shift register at tt 25 C needed 285, 255, 200 and 155 mV at periods of 1, 2, 8 and 32 ms, because write time grows exponentially as the supply falls, so the 250 mV row would pass or fail by where the search gave up.
      - high
      - The clock period is 100 inv_1 delays measured in the same run, at the same supply and corner, followed by ten periods of retention with the clock stopped at each level. The search may bisect once a coarse scan from the top shows no failing point above the figure.
-     - the rows ``dff_min_supply`` and ``dff_min_supply_vs_schematic``, and a bench test that doubling the multiple moves the figure by at most one 5 mV step. Both come with the flip-flop and stand in ``signoff/pending`` until then.
+     - the rows ``dff_min_supply`` and ``dff_min_supply_vs_schematic`` of the ``min_supply`` bench, and the bench tests ``doubled-period-tt_025C_0v40`` and ``doubled-period-ss_025C_0v40`` in ``tests/bench_test.tcl``, which fail when dff_1's figure moves by more than one 5 mV step with the period at 200 delays
    * - 12
      - Setup and hold found by bisection "to 1% of the value" have no stopping rule where the hold crosses zero. A stand-in flip-flop at tt_025C_1v80 held -24.2 ps with 20 ps edges and +14.3 ps with a 300 ps clock ramp.
      - medium
      - Bisection stops at the larger of 1% of the value and 1% of the clock-to-Q delay at that grid point, and a negative hold is written as it is.
-     - ``signoff run`` arcs, which simulates each constraint at one grid point and 30% short of it, and a characteriser test at a grid point whose hold is near zero. Both come with the flip-flop.
+     - ``signoff run`` arcs, which simulates dff_1 at each setup, hold and pulse width of one grid point and 30% short of it, and the characteriser tests ``bisection-floor-near-zero`` and ``hold-floor-tt_025C_1v80`` in ``tests/characterise_test.tcl``. The second takes the hold nearest zero in the tt_025C_1v80 run and checks that its bracket stopped at 1% of that point's clock-to-Q delay.
    * - 13
      - The min_supply rows run at every corner, so ff_n40C_1v95 tests the cells at -40 C below threshold, where a minimum pfet_01v8_hvt carries well under a picoampere at 0.25 V. The reviewer's stand-in chains needed 205 to 245 mV there.
      - medium
@@ -833,8 +833,8 @@ Every mismatch row now holds in all 30 samples, where schmittinv_1 missed in 8 (
 
 The Schmitt stage first left its output without a router access point. The block failed with DRT-0073 on schmittinv_1's Y, because the metal1 link of nx passed within met1.2 of every mcon landing on Y. The link was narrowed, and the block has routed since. nand2_1's first draw with the 0.28 um pfets moved A to the met2 column at 1.61 um to keep li.3 from Y, and ``make benchmark`` then took 7 router iterations, 87 violations after the first and 175 s. With A back on the column at 1.15 um and Y's rise moved left, it takes 4, 70 and 32 s.
 
-Flip-flop layout
-----------------
+Flip-flop
+---------
 
 ``twindle__dff_1`` takes 21 sites (19.706 um2, against 20.0192 um2 for the kit's ``sky130_fd_sc_hd__dfxtp_1``). It holds the plan's 24 devices, each an nfet_01v8 or pfet_01v8 of W 0.42 um and L 0.25 um, in two islands: the main one with ck2, the data inverter, both latches and their inverters, and a second with ck1 and the output inverter.
 
@@ -883,3 +883,43 @@ Metal1 runs in four lanes on the tracks at 0.51, 0.85, 1.19 and 1.53 um. clk_n t
 The clock lanes pass over D and CLK, so those inputs reach the tracks at 0.51 and 1.53 um through a strip of li1 in a supply column 0.43 um wide (0.505 um for CLK), whose contact sits at one side through the new column key ``at`` of ``twindle::mos``. D crosses the met2 column at 1.15 um, CLK the one at 8.51 um and Q the one at 9.43 um. Q stands at the right end with all four tracks clear.
 
 On cd62967 ``signoff run`` on a copy of ``signoff/twindle.toml`` passed drc, abutment, lvs, pex, lef and original for every cell. On 266c026 the routed block registers the parity network's four first XORs in dff_1, clocked from the pin ``clk`` through schmittbuf_1. ``make block`` routed it at 40% utilization with no violation in 25.9 s, ``signoff run`` passed routed, and goals passed for dff_1. ``make benchmark`` on b9413dd, with the same netlist at 70%, took 6 router iterations on our row against the kit's 4, with 91 violations after the first against 13, and 148.2 s against 21.3 s. Its last violation, a short of schmittinv_1's Y to that cell's own metal1 VPWR strap, took the router about 110 s to clear.
+
+Lowest supply against the kit's flip-flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the ``min_supply`` register on the kit's ``sky130_fd_sc_hd__dfxtp_1``, with the kit's ``sky130_fd_sc_hd__inv_1`` as the clock and data drivers and as the inverter whose delay sets the period. Both come from the kit's own netlist under ``$PDK_ROOT``, which has no wiring parasitics. The deck is written by the same generator as ours (``tclsh benches/min_supply_dff.tcl -view kit``), and a bench test checks that it differs from the extracted deck only in the cell names and the netlist it includes. No row reads it.
+
+The run was made on 48774fc. The kit's figures come from ``tclsh benches/study/min_supply_dff.tcl -view kit``, and ours from ``signoff sim`` of ``min_supply`` on a scratch copy of ``signoff/twindle.toml``. The runner's ``-view extracted`` gave the same five figures, and dff_1 agreed with its schematic exactly at every corner. With two jobs on two cores the runner took 93 s for the kit's five corners and 118 s for ours, and ``signoff sim`` took 71 to 109 s a corner, chains included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - dff_1
+     - dfxtp_1
+     - Difference
+   * - tt_025C_1v80
+     - 90 mV
+     - 155 mV
+     - -65 mV
+   * - ss_100C_1v60
+     - 130 mV
+     - 140 mV
+     - -10 mV
+   * - ff_n40C_1v95
+     - 125 mV
+     - 525 mV
+     - -400 mV
+   * - tt_025C_0v40
+     - 90 mV
+     - 155 mV
+     - -65 mV
+   * - ss_025C_0v40
+     - 95 mV
+     - 245 mV
+     - -150 mV
+
+dff_1 works at a lower supply than the kit's flip-flop at every corner, and the closest is ss_100C_1v60 (10 mV). At ff_n40C_1v95 the kit's register fails at 520 mV by a race and not by losing a stored level. At the ninth clock edge its third stage takes the level that the second stage has just been given.
+
+The first kit run stopped at ff_n40C_1v95 with ``Timestep too small`` while timing the inverter at 1.95 V. The end of the timing window reaches ``tran`` as a string of six digits, and the edge's last point lay 0.4 fs before it. On 48774fc the edge has no point there and holds its level past 20 delays, and a bench test keeps its last point a delay or more inside the window. Our figures did not move. The runner gave 90, 130, 125, 90 and 95 mV on 94a7001, before the change, as after it.

@@ -346,10 +346,10 @@ proc kit_differences {extracted kit names} {
     if {[llength $ours] != [llength $theirs]} {
         return [list $includes "[llength $ours] lines against [llength $theirs]"]
     }
+    set pattern {[A-Za-z0-9_]+|[^A-Za-z0-9_\s]+}
     set differences {}
     foreach line $ours other $theirs {
         if {$line eq $other} continue
-        set pattern {[A-Za-z0-9_]+|[^A-Za-z0-9_\s]+}
         set tokens [regexp -all -inline $pattern $line]
         set others [regexp -all -inline $pattern $other]
         if {[llength $tokens] != [llength $others]} {

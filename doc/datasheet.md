@@ -138,3 +138,41 @@ The largest leakage over the input states in each corner's Liberty file, as a cu
 | schmittbuf_1 | 291 fA | 5.9 pA |
 
 The pfet_01v8 pull-ups leak 13 to 20 times as much as the earlier pfet_01v8_hvt ones at 0.4 V (6 to 17 fA in the Liberty files of commit ba7ebe4, the last before the redraw), and 1.7 to 2.2 times as much at 1.8 V. That is the price of the lower working supply at ss_100C_1v60.
+
+## Flip-flop
+
+twindle__dff_1 is a positive-edge D flip-flop, in which Q takes the level of D at each rising edge of CLK. It is a master and a slave latch, each with a transmission gate and clocked feedback, built from 24 devices of W 0.42 um and L 0.25 um (the Design review, section Flip-flop, lists its stages).
+
+| Cell | Function | Sites | Area (um2) | Kit's high-density cell (um2) |
+|---|---|---|---|---|
+| twindle__dff_1 | Q = D at the rising edge of CLK | 21 | 19.706 | 20.0192 (dfxtp_1, 16 sites) |
+
+It takes five sites more than the kit's dfxtp_1 and is still 1.6% smaller, because our row is 2.04 um high and the kit's 2.72 um.
+
+### Lowest working supply
+
+Four flip-flops form a shift register, with data and clock each through an inv_1 of the same family, and the clock period is 100 delays of that inv_1, measured at the same supply in the same run. The register must shift 1, 0, 1, 1, 0, 0, 1, 0, 1 through every stage and then hold for ten periods with the clock stopped high and ten with it stopped low, with every Q within 10% of its rail. The figure is the lowest supply at which it does, in 5 mV steps. The kit's register is the same deck with the kit's dfxtp_1 and inv_1, taken from the kit's own netlist, which has no wiring parasitics. Negative means that ours works at a lower supply.
+
+| Corner | dff_1 | dfxtp_1 | Difference |
+|---|---|---|---|
+| tt_025C_1v80 | 90 mV | 155 mV | -65 mV |
+| ss_100C_1v60 | 130 mV | 140 mV | -10 mV |
+| ff_n40C_1v95 | 125 mV | 525 mV | -400 mV |
+| tt_025C_0v40 | 90 mV | 155 mV | -65 mV |
+| ss_025C_0v40 | 95 mV | 245 mV | -150 mV |
+
+Both columns come from runs on commit 48774fc, ours from `signoff sim` of `min_supply` and the kit's from `tclsh benches/study/min_supply_dff.tcl -view kit`. The limit is 250 mV at every corner, and the extracted dff_1 agrees with its schematic exactly at every corner. At ff_n40C_1v95 the kit's register fails at 520 mV by a race at a clock edge, where its third stage takes the level that the second has just been given.
+
+### Timing
+
+The Liberty files hold dff_1's clock-to-Q delays in 7 x 7 tables of clock slew and load, and its setup and hold in 3 x 3 tables of clock slew and data slew. One point of each corner, from the Liberty files of commit f377df6, at the fourth clock slew and a load of 0.005 pF. That slew is the middle of the constraint tables, and setup and hold are read there with the same data slew. The least pulse widths are given at that clock slew.
+
+| Corner | Clock and data slew | CLK to Q, rise | CLK to Q, fall | Setup, D rising | Setup, D falling | Hold, D rising | Hold, D falling | Least CLK high | Least CLK low |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 269 ps | 660 ps | 695 ps | 164 ps | 177 ps | -73 ps | -73 ps | 322 ps | 525 ps |
+| ss_100C_1v60 | 367 ps | 967 ps | 1035 ps | 244 ps | 213 ps | -125 ps | -50 ps | 485 ps | 716 ps |
+| ff_n40C_1v95 | 220 ps | 502 ps | 520 ps | 126 ps | 156 ps | -47 ps | -83 ps | 235 ps | 424 ps |
+| tt_025C_0v40 | 5.13 us | 13.9 us | 15.2 us | 3.52 us | 2.92 us | -1.55 us | 0.43 us | 8.39 us | 11.8 us |
+| ss_025C_0v40 | 10.5 us | 30.9 us | 33.9 us | 7.25 us | 5.35 us | -3.63 us | 1.72 us | 19.0 us | 24.6 us |
+
+Every hold is negative above threshold. At 0.4 V a falling D must still be held 0.43 us (tt) and 1.72 us (ss) after the clock edge.
