@@ -11,7 +11,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 # Cell lists from cells.tcl
 CELLS      := $(shell tclsh tcl/cells.tcl names)
 CELLS_READ := $(.SHELLSTATUS)
-BENCHED    := $(shell tclsh tcl/cells.tcl names logic schmitt tie)
+BENCHED    := $(shell tclsh tcl/cells.tcl names logic schmitt tie flop)
 ifneq ($(CELLS_READ) $(.SHELLSTATUS),0 0)
 $(error tclsh tcl/cells.tcl names failed, so make has no cell list)
 endif
@@ -19,7 +19,7 @@ ifeq ($(strip $(CELLS)),)
 $(error tclsh tcl/cells.tcl names printed no cell)
 endif
 ifeq ($(strip $(BENCHED)),)
-$(error tclsh tcl/cells.tcl names logic schmitt tie printed no cell)
+$(error tclsh tcl/cells.tcl names logic schmitt tie flop printed no cell)
 endif
 
 PRIMITIVES := twindle_pr__nfet_ref twindle_pr__nfet_4f twindle_pr__pfet_4f twindle_pr__pfethvt_4f
@@ -82,7 +82,9 @@ build/primitives/primitives.csv: $(EXTRACTED) tcl/characterise/primitives.tcl tc
 KIT_CELLS  := inv_1 buf_1 nand2_1 nor2_1
 KIT_NETS   := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 
-benches: $(SCHEMATICS) build/bench/min_supply.sp build/bench/hysteresis.sp build/bench/kit_compare.sp $(KIT_NETS)
+benches: $(SCHEMATICS) build/bench/min_supply.sp build/bench/min_supply_dff.sp build/bench/min_supply_dff_sch.sp \
+	build/bench/min_supply_dff_kit.sp \
+	build/bench/hysteresis.sp build/bench/kit_compare.sp $(KIT_NETS)
 
 build/bench/%_sch.spice: xschem/%.sch
 	@mkdir -p build/bench build/log
@@ -97,6 +99,19 @@ build/bench/%_sch.spice: xschem/%.sch
 build/bench/min_supply.sp: benches/min_supply.tcl benches/chain.tcl tcl/cells.tcl
 	@mkdir -p build/bench
 	tclsh benches/min_supply.tcl > $@
+
+build/bench/min_supply_dff.sp: benches/min_supply_dff.tcl benches/chain.tcl tcl/cells.tcl
+	@mkdir -p build/bench
+	tclsh benches/min_supply_dff.tcl > $@
+
+build/bench/min_supply_dff_sch.sp: benches/min_supply_dff.tcl benches/chain.tcl tcl/cells.tcl
+	@mkdir -p build/bench
+	tclsh benches/min_supply_dff.tcl -view schematic > $@
+
+# The kit's dfxtp_1 in the same register, which no row reads
+build/bench/min_supply_dff_kit.sp: benches/min_supply_dff.tcl benches/chain.tcl tcl/cells.tcl
+	@mkdir -p build/bench
+	tclsh benches/min_supply_dff.tcl -view kit > $@
 
 build/bench/hysteresis.sp: benches/hysteresis.tcl benches/chain.tcl tcl/cells.tcl
 	@mkdir -p build/bench

@@ -166,12 +166,12 @@ Once the first cells had landed, the plan was extended with the flip-flop, the t
      - A flip-flop's lowest supply found with a clock period "long enough that doubling it changes nothing" never settles. A four-flop shift register at tt 25 C needed 285, 255, 200 and 155 mV at periods of 1, 2, 8 and 32 ms, because write time grows exponentially as the supply falls, so the 250 mV row would pass or fail by where the search gave up.
      - high
      - The clock period is 100 inv_1 delays measured in the same run, at the same supply and corner, followed by ten periods of retention with the clock stopped at each level. The search may bisect once a coarse scan from the top shows no failing point above the figure.
-     - the rows ``dff_min_supply`` and ``dff_min_supply_vs_schematic``, and a bench test that doubling the multiple moves the figure by at most one 5 mV step. Both come with the flip-flop and stand in ``signoff/pending`` until then.
+     - the rows ``dff_min_supply`` and ``dff_min_supply_vs_schematic`` of the ``min_supply`` bench, and the bench tests ``doubled-period-tt_025C_0v40`` and ``doubled-period-ss_025C_0v40`` in ``tests/bench_test.tcl``, which fail when dff_1's figure moves by more than one 5 mV step with the period at 200 delays
    * - 12
      - Setup and hold found by bisection "to 1% of the value" have no stopping rule where the hold crosses zero. A stand-in flip-flop at tt_025C_1v80 held -24.2 ps with 20 ps edges and +14.3 ps with a 300 ps clock ramp.
      - medium
      - Bisection stops at the larger of 1% of the value and 1% of the clock-to-Q delay at that grid point, and a negative hold is written as it is.
-     - ``signoff run`` arcs, which simulates each constraint at one grid point and 30% short of it, and a characteriser test at a grid point whose hold is near zero. Both come with the flip-flop.
+     - ``signoff run`` arcs, which simulates dff_1 at each setup, hold and pulse width of one grid point and 30% short of it, and the characteriser tests ``bisection-floor-near-zero`` and ``hold-floor-tt_025C_1v80`` in ``tests/characterise_test.tcl``. The second takes the hold nearest zero in the tt_025C_1v80 run and checks that its bracket stopped at 1% of that point's clock-to-Q delay.
    * - 13
      - The min_supply rows run at every corner, so ff_n40C_1v95 tests the cells at -40 C below threshold, where a minimum pfet_01v8_hvt carries well under a picoampere at 0.25 V. The reviewer's stand-in chains needed 205 to 245 mV there.
      - medium
@@ -832,3 +832,94 @@ The figures below compare the sign-off run on a09b315 (the last datasheet before
 Every mismatch row now holds in all 30 samples, where schmittinv_1 missed in 8 (hysteresis) and 2 (supply) and schmittbuf_1 in 4. Every cell works at a lower supply than the kit's at every corner, where the earlier cells needed 55 to 60 mV more at ss_100C_1v60. The hysteresis rose from about 30% to 35 to 39% above threshold and from 21% to 26% at 0.4 V. The costs are area (nand2_1 and nor2_1 grew to the kit's 4 sites, schmittinv_1 by one site and schmittbuf_1 by two), standby current (13 to 20 times at 0.4 V) and speed above threshold, where our cells are now 1.7 to 2.4 times slower than the kit's instead of within 22%. Below threshold they are 2.2 to 16 times faster than the kit's.
 
 The Schmitt stage first left its output without a router access point. The block failed with DRT-0073 on schmittinv_1's Y, because the metal1 link of nx passed within met1.2 of every mcon landing on Y. The link was narrowed, and the block has routed since. nand2_1's first draw with the 0.28 um pfets moved A to the met2 column at 1.61 um to keep li.3 from Y, and ``make benchmark`` then took 7 router iterations, 87 violations after the first and 175 s. With A back on the column at 1.15 um and Y's rise moved left, it takes 4, 70 and 32 s.
+
+Flip-flop
+---------
+
+``twindle__dff_1`` takes 21 sites (19.706 um2, against 20.0192 um2 for the kit's ``sky130_fd_sc_hd__dfxtp_1``). It holds the plan's 24 devices, each an nfet_01v8 or pfet_01v8 of W 0.42 um and L 0.25 um, in two islands: the main one with ck2, the data inverter, both latches and their inverters, and a second with ck1 and the output inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Stage
+     - nfet (drain, gate, source)
+     - pfet (drain, gate, source)
+   * - ck1
+     - clk_n, CLK, VGND
+     - clk_n, CLK, VPWR
+   * - ck2
+     - clk_p, clk_n, VGND
+     - clk_p, clk_n, VPWR
+   * - data inverter
+     - data_n, D, VGND
+     - data_n, D, VPWR
+   * - master transmission gate
+     - master, clk_n, data_n
+     - master, clk_p, data_n
+   * - master feedback
+     - master, clk_p, master_low and master_low, master_n, VGND
+     - master, clk_n, master_high and master_high, master_n, VPWR
+   * - master inverter
+     - master_n, master, VGND
+     - master_n, master, VPWR
+   * - slave transmission gate
+     - slave, clk_p, master_n
+     - slave, clk_n, master_n
+   * - slave feedback
+     - slave, clk_n, slave_low and slave_low, slave_n, VGND
+     - slave, clk_p, slave_high and slave_high, slave_n, VPWR
+   * - slave inverter
+     - slave_n, slave, VGND
+     - slave_n, slave, VPWR
+   * - output inverter
+     - Q, slave_n, VGND
+     - Q, slave_n, VPWR
+
+The row has one band of gate contacts, so every bar takes the band's whole height and two bars of different nets stand at least 0.48 um apart (0.27 um bars with poly.2 between them). A transmission gate's nfet and pfet take opposite clocks and cannot sit one above the other. In each latch the gate's pfet and the feedback's clocked nfet take the same clock, so they share one poly column. The gate's nfet stands one pitch to its left, over a p column that spans both gates, and the feedback's clocked pfet one pitch to its right, over the feedback's wide n stack node. The storage node is then the n column left of the shared gate and the p column right of it. They are joined on li1, across the n row and down through the band over the uncontacted stack node.
+
+Metal1 runs in four lanes on the tracks at 0.51, 0.85, 1.19 and 1.53 um. clk_n takes the lane at 0.85 um and clk_p the one at 1.19 um from the clock inverters to the slave. The lanes at 0.51 and 1.53 um carry master to its inverter, master_n to the master's feedback, and slave to its inverter, and slave_n takes the lane at 1.19 um beyond the slave. Two mcons on neighbouring lanes must stand 0.26 um apart in x, because their landings, 0.23 um tall, leave 0.11 um between tracks 0.34 um apart. ``twindle::via_stack`` grew every landing to met1.6, 0.1 um past its mcon on each side, so a via that lands on a lane now skips that growth (``area 0``).
+
+The clock lanes pass over D and CLK, so those inputs reach the tracks at 0.51 and 1.53 um through a strip of li1 in a supply column 0.43 um wide (0.505 um for CLK), whose contact sits at one side through the new column key ``at`` of ``twindle::mos``. D crosses the met2 column at 1.15 um, CLK the one at 8.51 um and Q the one at 9.43 um. Q stands at the right end with all four tracks clear.
+
+On cd62967 ``signoff run`` on a copy of ``signoff/twindle.toml`` passed drc, abutment, lvs, pex, lef and original for every cell. On 266c026 the routed block registers the parity network's four first XORs in dff_1, clocked from the pin ``clk`` through schmittbuf_1. ``make block`` routed it at 40% utilization with no violation in 25.9 s, ``signoff run`` passed routed, and goals passed for dff_1. ``make benchmark`` on b9413dd, with the same netlist at 70%, took 6 router iterations on our row against the kit's 4, with 91 violations after the first against 13, and 148.2 s against 21.3 s. Its last violation, a short of schmittinv_1's Y to that cell's own metal1 VPWR strap, took the router about 110 s to clear.
+
+Lowest supply against the kit's flip-flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the ``min_supply`` register on the kit's ``sky130_fd_sc_hd__dfxtp_1``, with the kit's ``sky130_fd_sc_hd__inv_1`` as the clock and data drivers and as the inverter whose delay sets the period. Both come from the kit's own netlist under ``$PDK_ROOT``, which has no wiring parasitics. The deck is written by the same generator as ours (``tclsh benches/min_supply_dff.tcl -view kit``), and a bench test checks that it differs from the extracted deck only in the cell names and the netlist it includes. No row reads it.
+
+The run was made on 48774fc. The kit's figures come from ``tclsh benches/study/min_supply_dff.tcl -view kit``, and ours from ``signoff sim`` of ``min_supply`` on a scratch copy of ``signoff/twindle.toml``. The runner's ``-view extracted`` gave the same five figures, and dff_1 agreed with its schematic exactly at every corner. With two jobs on two cores the runner took 93 s for the kit's five corners and 118 s for ours, and ``signoff sim`` took 71 to 109 s a corner, chains included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - dff_1
+     - dfxtp_1
+     - Difference
+   * - tt_025C_1v80
+     - 90 mV
+     - 155 mV
+     - -65 mV
+   * - ss_100C_1v60
+     - 130 mV
+     - 140 mV
+     - -10 mV
+   * - ff_n40C_1v95
+     - 125 mV
+     - 525 mV
+     - -400 mV
+   * - tt_025C_0v40
+     - 90 mV
+     - 155 mV
+     - -65 mV
+   * - ss_025C_0v40
+     - 95 mV
+     - 245 mV
+     - -150 mV
+
+dff_1 works at a lower supply than the kit's flip-flop at every corner, and the closest is ss_100C_1v60 (10 mV). At ff_n40C_1v95 the kit's register fails at 520 mV by a race and not by losing a stored level. At the ninth clock edge its third stage takes the level that the second stage has just been given.
+
+The first kit run stopped at ff_n40C_1v95 with ``Timestep too small`` while timing the inverter at 1.95 V. The end of the timing window reaches ``tran`` as a string of six digits, and the edge's last point lay 0.4 fs before it. On 48774fc the edge has no point there and holds its level past 20 delays, and a bench test keeps its last point a delay or more inside the window. Our figures did not move. The runner gave 90, 130, 125, 90 and 95 mV on 94a7001, before the change, as after it.

@@ -1,7 +1,7 @@
 # Library Liberty and Verilog
 
 set here [file dirname [file normalize [info script]]]
-foreach part {cells config grid measure deck results liberty verilog pool} {
+foreach part {cells config grid measure deck flop results liberty verilog pool models} {
     source [file join $here $part.tcl]
 }
 
@@ -73,11 +73,12 @@ proc characterise::main {arguments} {
             default {error "characterise: unknown option $option"}
         }
     }
-    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file exists $models]} {error "characterise: no $models"}
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
     set start [clock milliseconds]
     set corners [corners signoff/twindle.limits.toml]
+    set models [file join $out models.spice]
+    write_models $library [lmap corner $corners {dict get $corner process}] $models
     set cells [library_cells $config]
 
     # Cell areas and ports
@@ -98,19 +99,25 @@ proc characterise::main {arguments} {
     # behind to be compared.
     file mkdir $out
     file delete -force [file join $out lib] [file join $out verilog]
+    # A flop's jobs take several times a logic cell's, so they start first.
     set folders {}
     set plans {}
-    foreach cell $simulated {
+    set flops [lmap cell $simulated {expr {[cell_kind $cell] eq "flop" ? $cell : [continue]}}]
+    foreach cell [concat $flops [lmap cell $simulated {expr {$cell in $flops ? [continue] : $cell}}]] {
         set netlist build/extracted/$cell.spice
         set ports [netlist_ports $netlist $cell]
         set row [cell $cell]
         set loads [expr {[dict exists $row loads] ? [dict get $row loads] : {}}]
-        foreach corner $corners {
-            set folder [file join $out $cell [dict get $corner name]]
-            set plan [plan $cell $corner $ports $loads [relative_path $netlist $folder] $models]
-            write_job $folder $plan [relative_path tcl/characterise/stage.tcl $folder]
-            lappend folders $folder
-            dict set plans $folder $plan
+        set parts [expr {$cell in $flops ? $characterise::parts : {{}}}]
+        foreach part $parts {
+            foreach corner $corners {
+                set folder [file join $out $cell [dict get $corner name] {*}$part]
+                set plan [plan $cell $corner $ports $loads [relative_path $netlist $folder] [relative_path $models $folder]]
+                if {$part ne ""} {dict set plan part $part}
+                write_job $folder $plan [relative_path tcl/characterise/stage.tcl $folder]
+                lappend folders $folder
+                dict set plans $folder $plan
+            }
         }
     }
     puts "running [llength $folders] ngspice jobs, $slots at a time"
@@ -129,8 +136,14 @@ proc characterise::main {arguments} {
             lappend problems "$folder: $results"
             continue
         }
-        dict set entries [dict get $plan corner name] [dict get $plan cell] \
-            [dict create plan $plan results $results supplies [dict get $plan supplies]]
+        set key [list [dict get $plan corner name] [dict get $plan cell]]
+        if {[dict exists $entries {*}$key]} {
+            if {[catch {merged_parts [dict get $entries {*}$key results] $results} results]} {
+                lappend problems "$folder: $results"
+                continue
+            }
+        }
+        dict set entries {*}$key [dict create plan $plan results $results supplies [dict get $plan supplies]]
     }
     if {[llength $problems] > 0} {
         error "characterise: [join $problems \n]"
@@ -182,6 +195,9 @@ proc characterise::main {arguments} {
                     $name $cell [dict get $arc related] [dict get $arc output] [lindex [dict get $results slews] 3] \
                     [lindex $loads 3] [lindex [dict get $tables rise delay] 3 3] [lindex [dict get $tables fall delay] 3 3]]
             }
+            if {[dict exists $results constraints]} {
+                puts [constraint_summary $name $cell [dict get $results slews] [dict get $results constraints]]
+            }
         }
     }
 
@@ -194,6 +210,22 @@ proc characterise::main {arguments} {
     }
     puts [format "characterised %d cells at %d corners in %.1f s" [llength $cells] [llength $corners] \
         [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+# Setup, hold and pulse widths of a flop at the middle of its grid
+proc characterise::constraint_summary {corner cell slews constraints} {
+    variable constraint_entries
+    set entry [lindex $constraint_entries [expr {[llength $constraint_entries] / 2}]]
+    set parts {}
+    foreach kind {setup hold} {
+        foreach edge {rise fall} {
+            lappend parts [format "%s %s %.4g s" $kind $edge [dict get $constraints $kind $edge $entry $entry value]]
+        }
+    }
+    foreach edge {rise fall} level {high low} {
+        lappend parts [format "pulse %s %.4g s" $level [dict get $constraints pulse $edge value]]
+    }
+    return [format "%s %s at clock and data slew %.3g s: %s" $corner $cell [lindex $slews $entry] [join $parts {, }]]
 }
 
 proc characterise::write_text {path text} {
