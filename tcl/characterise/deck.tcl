@@ -67,11 +67,8 @@ proc characterise::deck_text {plan stage} {
     lappend lines ".param [join $params]"
     lappend lines "xdut [join [lmap port [dict get $plan ports] {node $port}]] $cell"
 
-    set saved {}
-    dict for {port facts} [dict get $plan supplies] {
-        lappend lines "v[node $port] [node $port] 0 [expr {[dict get $facts level] ? {{vdd}} : 0}]"
-        lappend saved i(v[node $port])
-    }
+    lassign [supply_sources $plan] sources saved
+    lappend lines {*}$sources
     foreach pin [dict get $plan inputs] {
         set name [node $pin]
         lappend lines "v$name $name 0 pwl(0 {s_$name} {t1} {s_$name} {t1+ramp} {e_$name} {t2} {e_$name} {t2+ramp} {s_$name})"
@@ -92,6 +89,17 @@ proc characterise::deck_text {plan stage} {
     }
     lappend lines quit .endc .end
     return [join $lines \n]\n
+}
+
+# A source on each supply port, and the currents to save
+proc characterise::supply_sources {plan} {
+    set lines {}
+    set saved {}
+    dict for {port facts} [dict get $plan supplies] {
+        lappend lines "v[node $port] [node $port] 0 [expr {[dict get $facts level] ? {{vdd}} : 0}]"
+        lappend saved i(v[node $port])
+    }
+    return [list $lines $saved]
 }
 
 proc characterise::write_job {folder plan stage} {

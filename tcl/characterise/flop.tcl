@@ -62,11 +62,8 @@ proc characterise::flop_deck_text {plan stage} {
     lappend lines ".param vdd=$vdd load=1e-15 gforce=0"
     lappend lines "xdut [join [lmap port [dict get $plan ports] {node $port}]] $cell"
 
-    set saved {}
-    dict for {port facts} [dict get $plan supplies] {
-        lappend lines "v[node $port] [node $port] 0 [expr {[dict get $facts level] ? {{vdd}} : 0}]"
-        lappend saved i(v[node $port])
-    }
+    lassign [supply_sources $plan] sources saved
+    lappend lines {*}$sources
     # Input waveforms are set for each run with alter
     foreach pin [dict get $plan inputs] {
         set name [node $pin]
