@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 configure -verbose {pass body error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {cells config grid measure deck flop results liberty verilog models} {
+foreach part {cells config grid measure deck flop results liberty verilog models pool} {
     source [file join $root tcl characterise $part.tcl]
 }
 set cases [file join $root tests cases]
@@ -718,5 +718,195 @@ test liberty-missing {a Liberty file that is not there} -body {
 test liberty-unclosed {a Liberty file that ends inside a group} -body {
     failure {characterise::read_liberty [file join $cases char_unclosed.lib]}
 } -match glob -result {1 {*ends early*}}
+
+# Select inputs, on the stand-in threshold-adjustable inverter of tests/cases,
+# whose row is added here until the library's table has it
+set adjustable_row {twindle__schmittinvadj_1 schmitt {A TD TU VGND VNB VPB VPWR Y} {Y "!A"} -}
+
+proc adjustable_plan {corner netlist models} {
+    set saved $cell_table::rows
+    lappend cell_table::rows {*}$::adjustable_row
+    try {
+        return [characterise::plan twindle__schmittinvadj_1 $corner {A TD TU VGND VNB VPB VPWR Y} \
+            $characterise::drive_1_loads $netlist $models]
+    } finally {
+        set cell_table::rows $saved
+    }
+}
+
+proc made_up_adjustable_plan {} {
+    return [adjustable_plan [dict create name made_up process tt vdd 1.8 temp 25] netlist.spice models.lib]
+}
+
+# Capacitance and rail figures of the select runs in a log of tests/cases
+proc select_case {name} {
+    set plan [made_up_adjustable_plan]
+    set path [file join $::cases $name]
+    set pre [characterise::prerun_from_log $plan $path]
+    set transients [characterise::select_transients $plan $pre [characterise::slew_index [dict get $pre results]] 1e-10]
+    set names {}
+    foreach transient $transients {
+        lappend names {*}[characterise::transient_names $plan $transient]
+    }
+    set values [characterise::read_measures $path $names characterise_end]
+    set results {}
+    foreach transient $transients {
+        set figures [characterise::select_figures $plan $transient $values]
+        dict set results capacitance [dict get $transient select] [dict get $transient state] $figures
+        dict set results held [dict get $transient select] [dict get $transient state] [dict get $figures off]
+    }
+    return $results
+}
+
+proc femtofarads {figures} {
+    return [lmap {edge farads} $figures {format "%s %.3f" $edge [expr {$farads * 1e15}]}]
+}
+
+test select-arcs {TU and TD have no arc, and A's arc takes each of their four states as a side} -body {
+    list [characterise::select_inputs {A TD TU} {Y "!A"}] [characterise::arcs_of {A TD TU} {Y "!A"}]
+} -result {{TD TU} {{output Y related A sides {{TD 0 TU 0} {TD 0 TU 1} {TD 1 TU 0} {TD 1 TU 1}} sense negative_unate}}}
+
+test select-none {every input of the library's cells has an arc} -body {
+    lmap cell {twindle__inv_1 twindle__buf_1 twindle__nand2_1 twindle__nor2_1 twindle__schmittinv_1 twindle__tiehi_1} {
+        set row [characterise::cell $cell]
+        characterise::select_inputs [dict get $row inputs] [dict get $row outputs]
+    }
+} -result {{} {} {} {} {} {}}
+
+test select-runs {one run for each select pin and state of the other inputs, only the select pin moving} -body {
+    set plan [made_up_adjustable_plan]
+    set pre [characterise::prerun_from_log $plan [file join $cases char_select.txt]]
+    set transients [characterise::select_transients $plan $pre [characterise::slew_index [dict get $pre results]] 1e-10]
+    set moving {}
+    foreach line [characterise::transient_commands $plan [lindex $transients 6]] {
+        if {[regexp {^alterparam s_(\w+)=(\S+)$} $line -> pin start]} {dict set moving $pin $start}
+        if {[regexp {^alterparam e_(\w+)=(\S+)$} $line -> pin end]} {dict set moving $pin [list [dict get $moving $pin] $end]}
+    }
+    list [lmap transient $transients {list [dict get $transient select] [dict get $transient levels]}] $moving
+} -result {{{TD {A 0 TU 0}} {TD {A 0 TU 1}} {TD {A 1 TU 0}} {TD {A 1 TU 1}} {TU {A 0 TD 0}} {TU {A 0 TD 1}} {TU {A 1 TD 0}} {TU {A 1 TD 1}}} {a {1.8 1.8} td {0.0 0.0} tu {0.0 1.8}}}
+
+test select-figures {each select pin's capacitance is its most loading state's, and Y keeps its rail} -body {
+    set results [select_case char_select.txt]
+    set largest [tcl::mathfunc::max {*}[concat {*}[lmap {pin states} [dict get $results held] {dict values $states}]]]
+    list [femtofarads [characterise::pin_capacitance $results TD]] \
+        [femtofarads [characterise::pin_capacitance $results TU]] [format %.3f $largest]
+} -result {{{rise 0.880} {fall 0.876}} {{rise 0.795} {fall 0.772}} 0.120}
+
+test select-garbled {a select run's charge that is no number} -body {
+    failure {select_case char_select_garbled.txt}
+} -match glob -result {1 {*m_sel_tu_s2_q1_in*no number*}}
+
+test select-missing {a select run's charge that the log never names} -body {
+    failure {select_case char_select_missing.txt}
+} -match glob -result {1 {*has no measure m_sel_td_s1_q2_in*}}
+
+# Y high at 1.8 V may come down to 1.62 V while TD switches
+test select-rail-inside {Y 0.1799 V under its rail while TD switches} -body {
+    format %.4f [dict get [select_case char_select_inside.txt] held TD 0]
+} -result 0.1799
+
+test select-rail-past {Y 0.1801 V under its rail while TD switches} -body {
+    failure {select_case char_select_past.txt}
+} -match glob -result {1 {*Y moves 0.18 V from its rail at a 1.8 V supply while TD switches with !A&!TU}}
+
+# Made-up figures of the adjustable inverter
+proc made_up_adjustable_entry {} {
+    set plan [made_up_adjustable_plan]
+    set slews {1e-11 2e-11 4e-11 8e-11 1.6e-10 3.2e-10 6.4e-10}
+    set tables {}
+    foreach edge {rise fall} {
+        foreach kind {delay slew energy} {dict set tables $edge $kind [lrepeat 7 [lrepeat 7 3e-10]]}
+    }
+    set leakage {}
+    set watts 1e-12
+    foreach state [characterise::input_states {A TD TU}] {
+        dict set leakage [characterise::when_text $state] $watts
+        set watts [expr {$watts + 1e-12}]
+    }
+    set results [dict create leakage $leakage slews $slews \
+        capacitance {A {{0 0} {rise 4.6e-15 fall 4.5e-15}} TD {0 {rise 8.8e-16 fall 8.7e-16}} TU {0 {rise 7.9e-16 fall 7.7e-16}}} \
+        arcs [list [dict merge [lindex [dict get $plan arcs] 0] [dict create tables $tables]]]]
+    return [dict create kind logic area 8.76 plan $plan results $results supplies [dict get $plan supplies]]
+}
+
+proc made_up_adjustable_cell {} {
+    set corner [dict create name made_up process tt vdd 1.8 temp 25]
+    set path [file join $::root build test characterise made_up_adjustable.lib]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel [characterise::liberty_text $corner [list twindle__schmittinvadj_1 [made_up_adjustable_entry]]]
+    close $channel
+    return [lindex [characterise::liberty_groups [characterise::read_liberty $path] cell] 0]
+}
+
+test liberty-select-pins {TU and TD are inputs with a capacitance and no group, and Y's one arc is from A} -body {
+    set cell [made_up_adjustable_cell]
+    set pins [lmap pin {TD TU} {
+        set group [pin_group $cell $pin]
+        list $pin [characterise::liberty_attribute $group direction] [characterise::liberty_attribute $group capacitance] \
+            [llength [dict get $group groups]]
+    }]
+    set timing [lmap group [characterise::liberty_groups [pin_group $cell Y] timing] {
+        characterise::liberty_attribute $group related_pin
+    }]
+    list $pins $timing [characterise::liberty_attribute [pin_group $cell Y] function]
+} -result {{{TD input 0.000875 0} {TU input 0.00078 0}} A !A}
+
+test liberty-select-leakage {a leakage state for each of the eight settings of A, TD and TU, and the largest as the cell's} -body {
+    set cell [made_up_adjustable_cell]
+    set states [lmap group [characterise::liberty_groups $cell leakage_power] {
+        list [characterise::liberty_attribute $group when] [characterise::liberty_attribute $group value]
+    }]
+    list $states [characterise::liberty_attribute $cell cell_leakage_power]
+} -result {{{!A&!TD&!TU 0.001} {!A&!TD&TU 0.002} {!A&TD&!TU 0.003} {!A&TD&TU 0.004} {A&!TD&!TU 0.005} {A&!TD&TU 0.006} {A&TD&!TU 0.007} {A&TD&TU 0.008}} 0.008}
+
+test verilog-select {TU and TD are ports of the model, outside its function and its delays} -body {
+    set text [characterise::verilog_text [made_up_adjustable_cell] made_up]
+    list [regexp -all -inline -line {^\s*input\s.*$} $text] [regexp -all -inline -line {^\s*(?:assign|\().*$} $text]
+} -result {{{    input  wire A,} {    input  wire TD,} {    input  wire TU}} {{    assign Y = ~A;} {        (A => Y) = (0.300, 0.300);}}}
+
+# The stand-in through ngspice at ff_n40C_1v95, where a sharp TD edge moved
+# its Y furthest, 0.14 V at 1.95 V
+test select-stand-in {the stand-in characterised at ff_n40C_1v95, Y within 10% of its rail} -body {
+    set corner [lindex [lmap corner [characterise::corners [file join $root signoff twindle.limits.toml]] {
+        expr {[dict get $corner name] eq "ff_n40C_1v95" ? $corner : [continue]}
+    }] 0]
+    set base [file join $root build test characterise select]
+    set folder [file join $base ff_n40C_1v95]
+    characterise::write_models $kit_library ff [file join $base models.spice]
+    set plan [adjustable_plan $corner [file join $root tests cases char_schmittinvadj.spice] \
+        [file join $base models.spice]]
+    characterise::write_job $folder $plan [file join $root tcl characterise stage.tcl]
+    set failed [characterise::run_jobs [list $folder] 1]
+    if {[dict size $failed] > 0} {error "ngspice failed: $failed"}
+    set results [characterise::job_results $plan [file join $folder run.log]]
+    set vdd [dict get $corner vdd]
+    set held [concat {*}[lmap {pin states} [dict get $results held] {dict values $states}]]
+    list [lmap arc [dict get $results arcs] {dict get $arc related}] \
+        [dict size [dict get $results leakage]] \
+        [lmap pin {TD TU} {
+            set capacitance [characterise::pin_capacitance $results $pin]
+            expr {[dict get $capacitance rise] > 2e-16 && [dict get $capacitance rise] < 2e-15}
+        }] \
+        [expr {[tcl::mathfunc::max {*}$held] < 0.1 * $vdd}]
+} -result {A 8 {1 1} 1}
+
+# Once the adjustable cells are characterised, every corner's select runs are
+# read again from the last run's logs
+foreach cell [characterise::library_cells [file join $root signoff twindle.toml]] {
+    if {[characterise::cell_kind $cell] ne "logic"} continue
+    set row [characterise::cell $cell]
+    if {[llength [characterise::select_inputs [dict get $row inputs] [dict get $row outputs]]] == 0} continue
+    foreach corner [characterise::corners [file join $root signoff twindle.limits.toml]] {
+        set name [dict get $corner name]
+        test select-held-$cell-$name "$cell's outputs keep their rails at $name while its select pins switch" -body {
+            set folder [file join $root build characterise $cell $name]
+            source [file join $folder plan.tcl]
+            set results [characterise::job_results $plan [file join $folder run.log]]
+            set held [concat {*}[lmap {pin states} [dict get $results held] {dict values $states}]]
+            expr {[llength $held] > 0 && [tcl::mathfunc::max {*}$held] <= 0.1 * [dict get $corner vdd]}
+        } -result 1
+    }
+}
 
 cleanupTests

@@ -116,6 +116,13 @@ proc characterise::arcs {name} {
     return [arcs_of [dict get $row inputs] [dict get $row outputs]]
 }
 
+# Select inputs (TU, TD) move no output's logic value, so they get no arc of
+# their own, but every arc takes them as side inputs.
+proc characterise::select_inputs {inputs outputs} {
+    set related [lmap arc [arcs_of $inputs $outputs] {dict get $arc related}]
+    return [lmap input $inputs {expr {$input in $related ? [continue] : $input}}]
+}
+
 proc characterise::arcs_of {inputs outputs} {
     set arcs {}
     foreach {output function} $outputs {

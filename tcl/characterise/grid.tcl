@@ -253,6 +253,30 @@ proc characterise::sweep_transients {plan pre} {
         }
         incr arc_index
     }
+    lappend transients {*}[select_transients $plan $pre $slews $abstol]
+    return $transients
+}
+
+# A select input's capacitance is taken as any other pin's, at the first grid
+# point of the first arc, once for each state of the other inputs.
+proc characterise::select_transients {plan pre slews abstol} {
+    set inputs [dict get $plan inputs]
+    set selects [select_inputs $inputs [dict get $plan outputs]]
+    if {[llength $selects] == 0} {return {}}
+    set ramp [expr {[lindex $slews 0] / 0.6}]
+    set load [expr {[lindex [dict get $plan loads] 0] * 1e-15}]
+    set pace [pace $plan [dict get $pre results] 0 0 $load]
+    set transients {}
+    foreach pin $selects {
+        set state_index 0
+        foreach state [input_states [lsearch -all -inline -exact -not $inputs $pin]] {
+            lappend transients [window [dict create tag m_sel_[node $pin]_s$state_index \
+                select $pin levels $state state $state_index load $load ramp $ramp \
+                abstol $abstol charge 0 input 1] \
+                [expr {$ramp + 8 * [dict get $pace settle]}] [expr {[dict get $pace slew] / 20}]]
+            incr state_index
+        }
+    }
     return $transients
 }
 
@@ -301,7 +325,14 @@ proc characterise::charged_ports {plan transient} {
 # Transient measure names
 proc characterise::transient_names {plan transient} {
     set tag [dict get $transient tag]
-    set names [list ${tag}_d1 ${tag}_t1 ${tag}_d2 ${tag}_t2]
+    if {[dict exists $transient select]} {
+        set names {}
+        foreach output [dict keys [dict get $plan outputs]] {
+            lappend names ${tag}_low_[node $output] ${tag}_high_[node $output]
+        }
+    } else {
+        set names [list ${tag}_d1 ${tag}_t1 ${tag}_d2 ${tag}_t2]
+    }
     foreach port [charged_ports $plan $transient] {
         foreach number {1 2} {
             lappend names ${tag}_q${number}_[node $port] ${tag}_e${number}_[node $port]
@@ -311,6 +342,7 @@ proc characterise::transient_names {plan transient} {
 }
 
 proc characterise::transient_commands {plan transient} {
+    if {[dict exists $transient select]} {return [select_commands $plan $transient]}
     set vdd [dict get $plan corner vdd]
     set arc [lindex [dict get $plan arcs] [dict get $transient arc]]
     set side [lindex [dict get $arc sides] [dict get $transient side]]
@@ -341,8 +373,15 @@ proc characterise::transient_commands {plan transient} {
         }
     }
 
-    # Charge measures
+    lappend lines {*}[charge_commands $plan $transient $in]
+    return $lines
+}
+
+# Charge measures
+proc characterise::charge_commands {plan transient in} {
+    set tag [dict get $transient tag]
     set bounds [list [dict get $transient t1] [dict get $transient t2] [dict get $transient t3]]
+    set lines {}
     foreach port [charged_ports $plan $transient] {
         set source [expr {$port eq "in" ? "v$in" : "v[node $port]"}]
         foreach number {1 2} {
@@ -353,6 +392,27 @@ proc characterise::transient_commands {plan transient} {
             lappend lines "meas tran ${tag}_e${number}_$name find i($source) at=$to"
         }
     }
+    return $lines
+}
+
+# The select pin rises and falls, and every output's lowest and highest
+# level over the run show whether it kept its rail.
+proc characterise::select_commands {plan transient} {
+    set levels [dict get $transient levels]
+    set pin [dict get $transient select]
+    set tag [dict get $transient tag]
+    set lines [level_params $plan [dict merge $levels [list $pin 0]] [dict merge $levels [list $pin 1]]]
+    foreach name {load ramp t1 t2} {
+        lappend lines [format "alterparam %s=%.10g" $name [dict get $transient $name]]
+    }
+    lappend lines reset [format "set abstol=%.3g" [dict get $transient abstol]]
+    lappend lines [format "tran %.3g %s 0 %s" [expr {[dict get $transient tmax] / 10}] [dict get $transient tstop] [dict get $transient tmax]]
+    foreach output [dict keys [dict get $plan outputs]] {
+        set out [node $output]
+        lappend lines "meas tran ${tag}_low_$out min v($out) from=0 to=[dict get $transient tstop]"
+        lappend lines "meas tran ${tag}_high_$out max v($out) from=0 to=[dict get $transient tstop]"
+    }
+    lappend lines {*}[charge_commands $plan $transient [node $pin]]
     return $lines
 }
 

@@ -1,6 +1,8 @@
 # Job log to Liberty figures
 
-namespace eval characterise {}
+namespace eval characterise {
+    variable select_margin 0.1
+}
 
 # The standing current at the window's end is taken off the delivered charge
 # as leakage.
@@ -71,6 +73,13 @@ proc characterise::job_results {plan path} {
     # Side-state figures, then slowest side
     set seen {}
     foreach transient $transients {
+        if {[dict exists $transient select]} {
+            set figures [select_figures $plan $transient $values]
+            set key [list [dict get $transient select] [dict get $transient state]]
+            dict set results capacitance {*}$key [dict filter $figures key rise fall]
+            dict set results held {*}$key [dict get $figures off]
+            continue
+        }
         dict set seen [dict get $transient arc] [dict get $transient i] [dict get $transient j] \
             [dict get $transient side] [point_figures $plan $transient $values]
         if {[dict get $transient input]} {
@@ -106,6 +115,31 @@ proc characterise::job_results {plan path} {
     dict set results arcs $arcs
     dict set results slews $slews
     return $results
+}
+
+# A select pin that moves an output off its rail changes the cell's logic,
+# which its Liberty function and Verilog model would then hide, so the
+# characterisation stops. The limit is a tenth of the supply, as in the
+# logic check of sign-off.
+proc characterise::select_figures {plan transient values} {
+    variable select_margin
+    set vdd [dict get $plan corner vdd]
+    set tag [dict get $transient tag]
+    set levels [dict get $transient levels]
+    set pin [dict get $transient select]
+    set largest 0.0
+    foreach {output function} [dict get $plan outputs] {
+        set out [node $output]
+        set rail [expr {[evaluate $function [dict merge $levels [list $pin 0]]] ? $vdd : 0.0}]
+        set off [expr {max($rail - [dict get $values ${tag}_low_$out], [dict get $values ${tag}_high_$out] - $rail)}]
+        if {$off > $select_margin * $vdd} {
+            error [format "characterise: %s moves %.3g V from its rail at a %g V supply while %s switches with %s" \
+                $output $off $vdd $pin [when_text $levels]]
+        }
+        set largest [expr {max($largest, $off)}]
+    }
+    return [dict create rise [expr {[delivered_charge $transient $values in 1] / $vdd}] \
+        fall [expr {-[delivered_charge $transient $values in 2] / $vdd}] off $largest]
 }
 
 # Worst-case pin capacitance
