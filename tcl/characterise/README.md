@@ -26,6 +26,8 @@ Internal energy follows from capacitance and voltage, so it is written in pJ. Th
 
 The Verilog models are written from the first typical corner. Each module lies between `` `celldefine `` and `` `endcelldefine ``, and its `specify` delays are the fourth entry of each arc's cell_rise and cell_fall tables in both indexes. A flip-flop's model stores D in an `always` block on the clock edge of its `ff` group, gives the clock-to-Q delays as an edge-sensitive path, and checks D with one `$setuphold`. Its setup and hold are the middle entry of each constraint table, the larger of the two D edges, because a single check must hold for both. `$setuphold` is used rather than `$setup` and `$hold`, since only it allows the negative hold that the tables often give.
 
+A select input (TU and TD of the threshold-adjustable Schmitt cells) is an input pin with `direction : input`, its capacitance and no timing or power group. The Verilog model has it as a port, and neither the function nor the `specify` block names it.
+
 ## How a cell is characterised
 
 Each cell with pins gets one ngspice process per corner, run in batch mode with one thread, in `build/characterise/CELL/CORNER/`. A pool runs as many of them at once as `nproc` reports.
@@ -47,10 +49,20 @@ The slew index runs in equal ratios from the fastest output slew at the lightest
 | cell_rise, cell_fall | 50% of the input to 50% of the output |
 | rise_transition, fall_transition | 20% to 80% of the swing, with a straight input ramp |
 | rise_power, fall_power | energy from VPWR and VPB over the edge's window, less the standing current at its end, and less C V^2 on a rising output |
-| capacitance | charge into the pin over its edge at the first grid point, over the swing |
+| capacitance | charge into the pin over its edge at the first grid point, over the swing, and for a select pin from runs of its own |
 | leakage_power | power from every source at the operating point of each input state |
 
 Where side inputs allow more than one state, the slowest state's delay is kept with its slew and energy. A pin's capacitance is that of the state that loads it most, and `cell_leakage_power` is the largest state's. The tie cells have no leakage path in the models, and their supply currents come out as noise of either sign near 1e-17 A, so a negative leakage is written as 0.
+
+## Select inputs
+
+A select input is one that no output's function depends on, such as TU and TD of the threshold-adjustable Schmitt cells, which move the thresholds but never the logic value. It gets no arc of its own. Every other arc takes it as a side input in each of its states, so the tables of A in an adjustable cell are those of the slowest setting of TU and TD. Sign-off's arcs check compares each table with the slowest side state that its `when` allows, and an arc without `when` allows them all. Tables taken with TU and TD low, the cell's default setting, would be too fast in a design that raises them.
+
+No arc moves a select pin, so its capacitance comes from runs of its own. For each state of the other inputs, one transient at the first grid point of the first arc (the fastest slew of the index and the lightest load) raises and lowers the pin while the others stay steady. Its charge is read as for any pin, and the state that loads the pin most is kept.
+
+The same runs record the lowest and highest level of every output. If an output moves more than 10% of the supply from the rail that its function gives, the job fails, because the Liberty function and the Verilog model would no longer describe the cell. This is the margin of sign-off's logic check. On the stand-in of `tests/cases` at commit 7a72893, a sharp TD edge moved Y by up to 7.2% of the supply (0.14 V at ff_n40C_1v95) through the gate of the TD select device, and TU by up to 3.4%.
+
+Leakage is read in every state of all inputs, eight for A, TD and TU. No cell of today's library has a select input, and its Liberty and Verilog files came out byte for byte the same at commit 7a72893 (`tclsh tcl/characterise/run.tcl -jobs 2`, 669 s on two cores).
 
 ## How a flip-flop is characterised
 
@@ -108,4 +120,4 @@ A kind that is not listed here stops the characteriser.
 
 ## Tests
 
-`tests/characterise_test.tcl` covers the measure reader, every pick of a worst value in both orders, the grid against hand calculations and the generated views with their units. For the flip-flop it holds the bisection's stopping rule on made-up thresholds near zero and far from it, a bisection log with a run missing, garbled or never crossing, the Liberty groups and Verilog checks of a made-up flop, and the hold nearest zero of the last run at tt_025C_1v80. Its grid tests read the logs of the last run, so the characteriser must have run first. `tests/liberty_test.tcl` reads the committed files of every corner into one OpenSTA session, which must print no warning or error, and checks that each library is named after its file.
+`tests/characterise_test.tcl` covers the measure reader, every pick of a worst value in both orders, the grid against hand calculations and the generated views with their units. For the flip-flop it holds the bisection's stopping rule on made-up thresholds near zero and far from it, a bisection log with a run missing, garbled or never crossing, the Liberty groups and Verilog checks of a made-up flop, and the hold nearest zero of the last run at tt_025C_1v80. For select inputs it holds a stand-in threshold-adjustable Schmitt inverter, whose row it adds to the cell table while it runs. It checks the arcs and capacitance runs of that cell, a log with a charge garbled or missing, an output 0.1799 V and 0.1801 V from its rail at 1.8 V, the Liberty pins and leakage states and the Verilog ports, and one corner (ff_n40C_1v95) through ngspice, which takes about 80 s. Once a library cell has select inputs, the rail figures of its last run are read again at every corner. Its grid tests read the logs of the last run, so the characteriser must have run first. `tests/liberty_test.tcl` reads the committed files of every corner into one OpenSTA session, which must print no warning or error, and checks that each library is named after its file.
