@@ -82,8 +82,8 @@ build/primitives/primitives.csv: $(EXTRACTED) tcl/characterise/primitives.tcl tc
 KIT_CELLS  := inv_1 buf_1 nand2_1 nor2_1
 KIT_NETS   := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 
-benches: $(SCHEMATICS) build/bench/min_supply.sp build/bench/min_supply_dff.sp build/bench/min_supply_dff_sch.sp \
-	build/bench/min_supply_dff_kit.sp \
+benches: $(SCHEMATICS) build/bench/min_supply.sp build/bench/min_supply_adj.sp build/bench/min_supply_dff.sp \
+	build/bench/min_supply_dff_sch.sp build/bench/min_supply_dff_kit.sp \
 	build/bench/hysteresis.sp build/bench/kit_compare.sp $(KIT_NETS)
 
 build/bench/%_sch.spice: xschem/%.sch
@@ -99,6 +99,10 @@ build/bench/%_sch.spice: xschem/%.sch
 build/bench/min_supply.sp: benches/min_supply.tcl benches/chain.tcl tcl/cells.tcl
 	@mkdir -p build/bench
 	tclsh benches/min_supply.tcl > $@
+
+build/bench/min_supply_adj.sp: benches/min_supply.tcl benches/chain.tcl tcl/cells.tcl
+	@mkdir -p build/bench
+	tclsh benches/min_supply.tcl -adjustable > $@
 
 build/bench/min_supply_dff.sp: benches/min_supply_dff.tcl benches/chain.tcl tcl/cells.tcl
 	@mkdir -p build/bench

@@ -167,3 +167,19 @@ proc sweep_option {bench arguments} {
     }
     error "$bench: usage: tclsh benches/$bench.tcl ?-sweep staircase|dc?"
 }
+
+# Settings of an adjustable Schmitt trigger's selects, each tied to VGND or
+# to the supply. The first is the narrowest.
+proc select_settings {} {
+    return {tu0_td0 {TU 0 TD 0} tu1_td0 {TU 1 TD 0} tu0_td1 {TU 0 TD 1} tu1_td1 {TU 1 TD 1}}
+}
+
+proc adjustable {cell} {
+    set inputs [cell_table::inputs $cell]
+    expr {"TU" in $inputs && "TD" in $inputs}
+}
+
+proc select_nets {setting {power vdd}} {
+    set levels [dict get [select_settings] $setting]
+    return [dict map {pin level} $levels {expr {$level ? $power : "0"}}]
+}
