@@ -8,6 +8,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests lib.tcl]
 source [file join $root benches chain.tcl]
 source [file join $root benches min_supply_dff.tcl]
+source [file join $root benches min_supply.tcl]
 source [file join $root tcl characterise liberty.tcl]
 cd $root
 set cases [file join tests cases]
@@ -52,7 +53,7 @@ foreach view {extracted schematic} suffix {"" _sch} {
     lappend doubled_decks $deck
 }
 set doubled [scratch_config [file join $study doubled.toml] \
-    {benches/min_supply\.sp -nominal benches/min_supply_dff\.sp benches/min_supply_dff_sch\.sp} [join $doubled_decks]]
+    {benches/min_supply\.sp -nominal benches/min_supply_dff\.sp benches/min_supply_dff_sch\.sp[^"]*} [join $doubled_decks]]
 
 proc step_moved {name base doubled} {
     foreach {which figures} [list base $base doubled $doubled] {
@@ -446,6 +447,44 @@ test study-corners {the corners of the locked limits, and a file without any} -b
 test study-stale-deck {a committed deck that its generator would not write} -body {
     failure {study::check_deck kit benches/min_supply_dff.sp}
 } -result {1 {min_supply_dff: benches/min_supply_dff.sp is not what tclsh benches/min_supply_dff.tcl -view kit writes}}
+
+# min_supply's figures of a cell with TU and TD, from its own lines on
+# nodes that hold above made-up supplies, one for each setting and view.
+# Settings and limits are in the order of select_settings.
+proc adjustable_supply_run {name extracted schematic} {
+    lassign [staircase Vsup vdd [supply_levels]] source seconds
+    set lines [list "* min_supply's lines for a cell with TU and TD" ".param vdd = 0.4" $source]
+    set checks {}
+    foreach view {x s} limits [list $extracted $schematic] {
+        foreach setting [dict keys [select_settings]] limit $limits {
+            set node ${name}_${setting}_$view
+            lappend lines "B$node $node 0 V = v(vdd) > $limit ? v(vdd) : 0.85 * v(vdd)" "R$node $node 0 1meg"
+            lappend checks $node
+        }
+    }
+    lappend lines ".control" "tran 1 $seconds" "linearize"
+    foreach node $checks {
+        lappend lines {*}[lowest_lines $node [holds [list $node 1]] vdd]
+    }
+    lappend lines {*}[min_supply::adjustable_figure_lines $name] ".endc" ".end"
+    set deck [file join $::study adjustable_supply.sp]
+    write_lines $deck $lines
+    set output [ngspice_output $deck]
+    return [list [dict map {name value} [printed_figures $output] {format %.1f $value}] \
+        [regexp -all -inline -line {^chain \w+ never held.*$} $output]]
+}
+
+test adjustable-supply-rising {the highest setting, last in the extraction and first in the schematic} -body {
+    adjustable_supply_run adj_1 {0.0825 0.1025 0.1225 0.1525} {0.1425 0.1125 0.0925 0.0725}
+} -result {{adj_1_mv 155.0 adj_1_vs_schematic_mv 10.0} {}}
+
+test adjustable-supply-falling {the highest setting, first in the extraction and last in the schematic} -body {
+    adjustable_supply_run adj_1 {0.1525 0.1225 0.1025 0.0825} {0.0725 0.0925 0.1125 0.1725}
+} -result {{adj_1_mv 155.0 adj_1_vs_schematic_mv -20.0} {}}
+
+test adjustable-supply-never {a setting that fails at the corner's supply leaves out both figures} -body {
+    adjustable_supply_run adj_1 {0.0825 0.1025 0.1225 0.45} {0.0725 0.0925 0.1125 0.1725}
+} -result {{} {{chain adj_1_tu1_td1_x never held, not even at the corner's supply}}}
 
 # The bench's cells are the cell table's benched kinds
 test bench-cells {min_supply's cell list in signoff/twindle.toml} -body {

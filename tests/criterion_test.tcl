@@ -15,24 +15,7 @@ set work [file join build criteria]
 set cases [file join tests cases]
 file mkdir $work
 
-# Corner and options
-
-proc corner_of {name} {
-    set text [read_text signoff/twindle.limits.toml]
-    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
-        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
-        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> found] || $found ne $name} continue
-        set corner [dict create name $name]
-        foreach key {process vdd temp} {
-            if {![regexp -line "^$key\\s*=\\s*\"?(\[A-Za-z0-9.+-\]+)\"?\\s*\$" $block -> value]} {
-                error "corner $name has no $key"
-            }
-            dict set corner $key $value
-        }
-        return $corner
-    }
-    error "signoff/twindle.limits.toml has no corner $name"
-}
+# Options
 
 proc spice_options {} {
     if {![regexp -line {^options\s*=\s*"([^"]+)"} [read_text signoff/twindle.toml] -> options]} {

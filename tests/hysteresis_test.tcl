@@ -6,6 +6,8 @@ configure -verbose {pass body error}
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests lib.tcl]
+source [file join $root benches hysteresis.tcl]
+source [file join $root benches study sizing.tcl]
 cd $root
 
 set scratch [file join build schmitt]
@@ -34,11 +36,12 @@ proc corner_mv {corner} {
     error "signoff/twindle.limits.toml has no supply for $corner"
 }
 
-# Each run once, as several cases share the base runs
+# Each run once, as several cases share the base runs. The figures come from
+# the run's log, because signoff sim cuts its line short after 30 figures.
 array set runs {}
 proc simulate {config corner} {
     if {![info exists ::runs($config,$corner)]} {
-        set ::runs($config,$corner) [bench_figures $config hysteresis $corner]
+        set ::runs($config,$corner) [log_figures $config hysteresis $corner]
     }
     return $::runs($config,$corner)
 }
@@ -58,8 +61,17 @@ proc moved {base other names limit} {
     return $out
 }
 
-set thresholds {schmittinv_1_vtp_mv schmittinv_1_vtm_mv schmittbuf_1_vtp_mv schmittbuf_1_vtm_mv}
-set hysteresis {schmittinv_1_hyst_pct schmittbuf_1_hyst_pct}
+# Thresholds of every cell and setting, and each cell's hysteresis
+set thresholds {}
+set hysteresis {}
+foreach cell [cell_table::names schmitt] {
+    set name [cell_table::short $cell]
+    set settings [expr {[adjustable $cell] ? [lmap setting [dict keys [select_settings]] {string cat _$setting}] : {""}}]
+    foreach setting $settings {
+        lappend thresholds ${name}${setting}_vtp_mv ${name}${setting}_vtm_mv
+    }
+    lappend hysteresis ${name}_hyst_pct
+}
 
 test step-ss_025C_0v40 "halving the sweep step moves every threshold by less than 0.5% of VDD" -body {
     set limit [expr {0.005 * [corner_mv ss_025C_0v40]}]
@@ -97,5 +109,281 @@ test figure-moved {a move at the limit is reported} -body {
     set other [sim_figures "hysteresis tt: schmittinv_1_hyst_pct=22.6, schmittbuf_1_hyst_pct=21.8" hysteresis tt]
     moved $base $other $hysteresis 1
 } -result {{schmittinv_1_hyst_pct 21.6 -> 22.6}}
+
+# Cells with TU and TD
+
+# Until the cell table has such cells, the cases add rows for them here and
+# simulate the stand-ins in tests/cases in their place
+proc adjustable_cells {} {
+    lmap cell [cell_table::names schmitt] {expr {[adjustable $cell] ? $cell : [continue]}}
+}
+
+set stand_in tests/cases/schmitt_adjustable_stand_in.spice
+set stand_ins [expr {[llength [adjustable_cells]] == 0}]
+if {$stand_ins} {
+    lappend cell_table::rows \
+        twindle__schmittinvadj_1 schmitt {A TD TU VGND VNB VPB VPWR Y} {Y "!A"} - \
+        twindle__schmittbufadj_1 schmitt {A TD TU VGND VNB VPB VPWR X} {X "A"} -
+}
+
+# The bench with the stand-ins, or the committed one once the cells exist
+proc adjustable_config {} {
+    if {!$::stand_ins} {return $::base}
+    set names [cell_table::names schmitt]
+    set includes {}
+    foreach cell $names {
+        if {![adjustable $cell]} {lappend includes "\$ROOT/build/bench/${cell}_sch.spice"}
+    }
+    lappend includes "\$ROOT/$::stand_in"
+    set deck [file join $::scratch hysteresis_stand_in.sp]
+    write_lines $deck [hysteresis::deck $names $includes $hysteresis::step $hysteresis::rate tests/hysteresis_test.tcl]
+    return [scratch_config [file join $::scratch schmitt_stand_in.toml] $::deck "deck = \"$deck\""]
+}
+
+# Our own slow ramp, at half the bench's rate with a tenth of its step: one
+# instance of each cell in each setting, its selects tied by port name, on
+# the kit's models and the extracted netlists that signoff simulated
+proc ramp_thresholds {corner folder} {
+    set corner [corner_of $corner]
+    set vdd [dict get $corner vdd]
+    set rate [expr {$hysteresis::rate / 2}]
+    set largest [expr {$hysteresis::step / 10 / $rate}]
+    set turn [expr {$vdd / $rate}]
+    set lines [list "* hysteresis_test: each adjustable cell in each setting on a slow ramp" \
+        {*}[sizing::kit_models [dict get $corner process] 0] \
+        ".include \"[file normalize [file join $folder cells.spice]]\""]
+    if {$::stand_ins} {lappend lines ".include \"[file normalize $::stand_in]\""}
+    lappend lines ".option gmin=1e-15 abstol=1e-15" ".temp [dict get $corner temp]" \
+        "Vsup vdd 0 $vdd" "Vin in 0 PWL(0 0 $turn $vdd [expr {2 * $turn}] 0)"
+    set measures {}
+    foreach cell [adjustable_cells] {
+        set short [cell_table::short $cell]
+        set output [lindex [dict keys [cell_table::outputs $cell]] 0]
+        set inverting [string match "!*" [dict get [cell_table::outputs $cell] $output]]
+        foreach {tu td} {0 0 1 0 0 1 1 1} {
+            set node ${short}_tu${tu}_td${td}
+            set nets [dict create A in TU [expr {$tu ? "vdd" : 0}] TD [expr {$td ? "vdd" : 0}] \
+                VGND 0 VNB 0 VPB vdd VPWR vdd $output $node]
+            set line X$node
+            foreach port [cell_table::ports $cell] {append line " [dict get $nets $port]"}
+            lappend lines "$line $cell" "X${node}_load $node 0 0 vdd vdd ${node}_load twindle__inv_1"
+            set half [expr {$vdd / 2}]
+            lappend measures \
+                "meas tran up_$node find v(in) when v($node) = $half [expr {$inverting ? "fall" : "rise"}]=1 to=$turn" \
+                "meas tran down_$node find v(in) when v($node) = $half [expr {$inverting ? "rise" : "fall"}]=1 from=$turn"
+        }
+    }
+    lappend lines ".control" "tran $largest [expr {2 * $turn}] 0 $largest" {*}$measures ".endc" ".end"
+    set deck [file join $::scratch ramp_[dict get $corner name].sp]
+    write_lines $deck $lines
+    return [printed_figures [ngspice_output $deck]]
+}
+
+# Narrowest hysteresis and shifts from our thresholds, in % of VDD
+proc ramp_figures {thresholds vdd} {
+    set figures {}
+    foreach cell [adjustable_cells] {
+        set name [cell_table::short $cell]
+        set values {}
+        foreach {edge setting} {up tu0_td0 down tu0_td0 up tu1_td0 down tu0_td1} {
+            set key ${edge}_${name}_$setting
+            if {![dict exists $thresholds $key]} {error "our ramp has no $key"}
+            dict set values $edge $setting [dict get $thresholds $key]
+        }
+        dict with values {
+            dict set figures ${name}_hyst_pct [expr {100 * ([dict get $up tu0_td0] - [dict get $down tu0_td0]) / $vdd}]
+            dict set figures ${name}_vtp_shift_pct [expr {100 * ([dict get $up tu1_td0] - [dict get $up tu0_td0]) / $vdd}]
+            dict set figures ${name}_vtm_shift_pct [expr {100 * ([dict get $down tu0_td0] - [dict get $down tu0_td1]) / $vdd}]
+        }
+    }
+    return $figures
+}
+
+# Each threshold of the bench lies within its step of the crossing, so a
+# figure from two of them may be off by two steps
+proc shift_problems {bench ours limit} {
+    set problems {}
+    dict for {name value} $ours {
+        if {![dict exists $bench $name]} {
+            lappend problems "the bench printed no $name"
+        } elseif {abs([dict get $bench $name] - $value) > $limit} {
+            lappend problems [format "%s: bench %.3f, our ramp %.3f" $name [dict get $bench $name] $value]
+        }
+    }
+    return $problems
+}
+
+# Shifts that the bench would print with TU and TD swapped, or doubled
+proc swapped_shifts {bench vdd} {
+    set swapped {}
+    foreach cell [adjustable_cells] {
+        set name [cell_table::short $cell]
+        dict set swapped ${name}_vtp_shift_pct [expr {100 * ([dict get $bench ${name}_tu0_td1_vtp_mv] \
+            - [dict get $bench ${name}_tu0_td0_vtp_mv]) / (1000 * $vdd)}]
+        dict set swapped ${name}_vtm_shift_pct [expr {100 * ([dict get $bench ${name}_tu0_td0_vtm_mv] \
+            - [dict get $bench ${name}_tu1_td0_vtm_mv]) / (1000 * $vdd)}]
+    }
+    return [dict merge $bench $swapped]
+}
+
+proc doubled_shifts {bench} {
+    dict map {name value} $bench {expr {[string match *_shift_pct $name] ? 2 * $value : $value}}
+}
+
+array set adjustable_runs {}
+proc adjustable_run {corner} {
+    if {![info exists ::adjustable_runs($corner)]} {
+        set config [adjustable_config]
+        set figures [log_figures $config hysteresis $corner]
+        set folder [file join build signoff [file rootname [file tail $config]].sim.hysteresis spec hysteresis $corner]
+        set vdd [expr {[corner_mv $corner] / 1000}]
+        set ours [ramp_figures [ramp_thresholds $corner $folder] $vdd]
+        set ::adjustable_runs($corner) [list $figures $ours $vdd]
+    }
+    return $::adjustable_runs($corner)
+}
+
+set corner tt_025C_0v40
+
+test adjustable-figures-$corner "each shift and the narrowest hysteresis agree with a slow ramp of our own within two bench steps" -body {
+    lassign [adjustable_run $corner] bench ours vdd
+    dict for {name value} $ours {
+        puts [format "  %-32s bench %7.3f  our ramp %7.3f" $name [dict get $bench $name] $value]
+    }
+    shift_problems $bench $ours [expr {200 * $hysteresis::step / $vdd}]
+} -result {}
+
+test adjustable-swapped-$corner "a swapped select and a doubled shift are told apart from our ramp" -body {
+    lassign [adjustable_run $corner] bench ours vdd
+    set limit [expr {200 * $hysteresis::step / $vdd}]
+    set swapped [shift_problems [swapped_shifts $bench $vdd] $ours $limit]
+    set doubled [shift_problems [doubled_shifts $bench] $ours $limit]
+    list [llength $swapped] [llength $doubled]
+} -result {4 4}
+
+# The bench's own lines on outputs of made-up thresholds. Each output is a
+# PWL source that switches over one second centred on the time at which the
+# ramp passes its threshold, so the bench reads back exactly that threshold.
+# A missing vtp never switches, and a missing vtm never switches back.
+proc made_up_run {name cells} {
+    set rate $hysteresis::rate
+    set vdd 0.4
+    set turn [expr {$vdd / $rate}]
+    set lines [list "* hysteresis_test: the bench's lines on made-up thresholds" ".param vdd = $vdd" \
+        {*}[hysteresis::sources $rate]]
+    set crossings {}
+    set figures {}
+    dict for {cell settings} $cells {
+        lassign [cell_table::sensitize twindle__$cell A] - inverting
+        set start [expr {$inverting ? $vdd : 0}]
+        set other [expr {$inverting ? 0 : $vdd}]
+        dict for {key levels} $settings {
+            lassign $levels vtp vtm
+            set node ${cell}_$key
+            set points [list 0 $start]
+            if {$vtp ne ""} {
+                set time [expr {$vtp / $rate}]
+                lappend points [expr {$time - 0.5}] $start [expr {$time + 0.5}] $other
+                if {$vtm ne ""} {
+                    set time [expr {2 * $turn - $vtm / $rate}]
+                    lappend points [expr {$time - 0.5}] $other [expr {$time + 0.5}] $start
+                }
+            }
+            lappend points [expr {2 * $turn}] [lindex $points end]
+            lappend lines "V$node $node 0 PWL([join $points])"
+            lappend crossings {*}[hysteresis::adjustable_crossing_lines $node $inverting]
+        }
+        lappend figures {*}[hysteresis::adjustable_figure_lines $cell]
+    }
+    lappend lines ".control" {*}[hysteresis::sweep_lines $hysteresis::step $rate] {*}$crossings {*}$figures ".endc" ".end"
+    set deck [file join $::scratch made_up_$name.sp]
+    write_lines $deck $lines
+    set output [ngspice_output $deck {^\s*Error: measure}]
+    set printed [dict map {figure value} [printed_figures $output] {format %.3f $value}]
+    return [list $printed [regexp -all -inline -line {^\w+: a crossing was not found$} $output]]
+}
+
+# Settings in both views, the schematic's vtp lower by offset
+proc both_views {settings {offset 0}} {
+    set views {}
+    dict for {setting levels} $settings {
+        lassign $levels vtp vtm
+        dict set views ${setting}_x $levels
+        dict set views ${setting}_s [list [expr {$vtp - $offset}] $vtm]
+    }
+    return $views
+}
+
+proc picked {printed names} {
+    lmap name $names {
+        if {![dict exists $printed $name]} {string cat none} else {dict get $printed $name}
+    }
+}
+
+set widening {tu0_td0 {0.240 0.160} tu1_td0 {0.252 0.160} tu0_td1 {0.240 0.140} tu1_td1 {0.252 0.140}}
+set narrowing {tu0_td0 {0.252 0.140} tu1_td0 {0.240 0.140} tu0_td1 {0.252 0.160} tu1_td1 {0.240 0.160}}
+set shift_names {hyst_pct vtp_shift_pct vtm_shift_pct}
+
+test made-up-shifts {TU raising vtp by 12 mV and TD lowering vtm by 20 mV at 0.4 V, and the selects the other way} -body {
+    set found {}
+    foreach {name settings} [list widening $widening narrowing $narrowing] {
+        lassign [made_up_run $name [dict create schmittinvadj_1 [both_views $settings] schmittbufadj_1 [both_views $settings]]] printed missing
+        foreach cell {schmittinvadj_1 schmittbufadj_1} {
+            lappend found $name $cell [picked $printed [lmap figure $shift_names {string cat ${cell}_$figure}]]
+        }
+        lappend found $missing
+    }
+    set found
+} -result {widening schmittinvadj_1 {20.000 3.000 5.000} widening schmittbufadj_1 {20.000 3.000 5.000} {} narrowing schmittinvadj_1 {28.000 -3.000 -5.000} narrowing schmittbufadj_1 {28.000 -3.000 -5.000} {}}
+
+test made-up-thresholds {each setting's thresholds in mV, from the extracted view} -body {
+    lassign [made_up_run thresholds [dict create schmittinvadj_1 [both_views $widening]]] printed missing
+    picked $printed {schmittinvadj_1_tu1_td0_vtp_mv schmittinvadj_1_tu1_td0_vtm_mv schmittinvadj_1_tu0_td1_vtp_mv schmittinvadj_1_tu0_td1_vtm_mv}
+} -result {252.000 160.000 240.000 140.000}
+
+# Every figure that the bench prints for a cell with TU and TD
+proc adjustable_figures {cell} {
+    set names {}
+    foreach setting [dict keys [select_settings]] {
+        foreach figure {vtp_mv vtm_mv hyst_vs_schematic_pct} {lappend names ${cell}_${setting}_$figure}
+    }
+    foreach figure {hyst_pct vtp_shift_pct vtm_shift_pct hyst_vs_schematic_pct} {lappend names ${cell}_$figure}
+    return $names
+}
+
+# TU high never switches in the inverter's extraction, and TD high in the
+# buffer's does not switch back
+test made-up-missing {a setting without a crossing leaves out every figure that reads it, prints no zero and is named} -body {
+    set inverter [both_views $widening 0.002]
+    dict set inverter tu1_td0_x {"" ""}
+    set buffer [both_views $widening 0.002]
+    dict set buffer tu0_td1_x {0.240 ""}
+    lassign [made_up_run missing [dict create schmittinvadj_1 $inverter schmittbufadj_1 $buffer]] printed missing
+    set left_out {}
+    foreach cell {schmittinvadj_1 schmittbufadj_1} {
+        lappend left_out {*}[lmap name [adjustable_figures $cell] {expr {[dict exists $printed $name] ? [continue] : $name}}]
+    }
+    set zeros [dict keys [dict filter $printed script {name value} {expr {$value == 0}}]]
+    list [dict size $printed] $left_out $missing $zeros
+} -result {22 {schmittinvadj_1_tu1_td0_vtp_mv schmittinvadj_1_tu1_td0_vtm_mv schmittinvadj_1_tu1_td0_hyst_vs_schematic_pct schmittinvadj_1_vtp_shift_pct schmittinvadj_1_hyst_vs_schematic_pct schmittbufadj_1_tu0_td1_vtp_mv schmittbufadj_1_tu0_td1_vtm_mv schmittbufadj_1_tu0_td1_hyst_vs_schematic_pct schmittbufadj_1_vtm_shift_pct schmittbufadj_1_hyst_vs_schematic_pct} {{schmittinvadj_1_tu1_td0_x: a crossing was not found} {schmittbufadj_1_tu0_td1_x: a crossing was not found}} {}}
+
+# The schematic's hysteresis is 100 mV in every setting and the extraction's
+# differs by the listed percentages
+proc compared_views {percentages} {
+    set views {}
+    foreach setting [dict keys [select_settings]] percent $percentages {
+        set half [expr {0.1 * $percent / 200}]
+        dict set views ${setting}_x [list [expr {0.25 + $half}] [expr {0.15 - $half}]]
+        dict set views ${setting}_s {0.25 0.15}
+    }
+    return $views
+}
+
+test made-up-largest {the comparison of largest magnitude is picked with its sign, wherever it lies} -body {
+    lmap percentages {{2 -4 1 3} {-2 4 -1 -3} {1 -2 3 -5}} {
+        lassign [made_up_run largest [dict create schmittinvadj_1 [compared_views $percentages]]] printed
+        picked $printed {schmittinvadj_1_hyst_vs_schematic_pct}
+    }
+} -result {-4.000 4.000 -5.000}
 
 cleanupTests

@@ -283,3 +283,59 @@ proc run_log_figures {path} {
     if {[dict size $figures] == 0} {error "$path has no figure"}
     return $figures
 }
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Plain ngspice on one thread, in the deck's folder. A run that does not end
+# has no figures to read. A measure that finds no crossing prints an error
+# line, which a case that expects it passes in as tolerated.
+proc ngspice_output {deck {tolerated {}}} {
+    set folder [file dirname $deck]
+    write_lines [file join $folder .spiceinit] {"set num_threads=1" "set ng_nomodcheck"}
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b [file tail $deck] 2>@1} output
+    cd $here
+    set errors [regexp -all -inline -line {^\s*(?:Error|error:).*$} $output]
+    if {$tolerated ne ""} {
+        set errors [lsearch -all -inline -not -regexp $errors $tolerated]
+    }
+    if {![regexp {Simulation executed} $output] || [llength $errors] > 0} {
+        error "the run of $deck did not end: [string range $output end-300 end]"
+    }
+    return $output
+}
+
+# Figures printed as NAME = VALUE, each once
+proc printed_figures {text} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        if {![is_number $value]} {error "$name = '$value' is not a number"}
+        if {[dict exists $figures $name]} {error "$name is printed twice"}
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# Process, supply and temperature of a corner of the locked limits
+proc corner_of {name} {
+    set text [read_text signoff/twindle.limits.toml]
+    foreach block [lrange [split [string map {{[[corner]]} \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+        if {![regexp -line {^name\s*=\s*"([^"]+)"} $block -> found] || $found ne $name} continue
+        set corner [dict create name $name]
+        foreach key {process vdd temp} {
+            if {![regexp -line "^$key\\s*=\\s*\"?(\[A-Za-z0-9.+-\]+)\"?\\s*\$" $block -> value]} {
+                error "corner $name has no $key"
+            }
+            dict set corner $key $value
+        }
+        return $corner
+    }
+    error "signoff/twindle.limits.toml has no corner $name"
+}

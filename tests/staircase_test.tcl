@@ -88,7 +88,7 @@ proc lowest_of {limit vdd {form staircase}} {
         ".control" {*}$sweep {*}[lowest_lines node [holds {node 1}] vdd] {*}[never_lines node] \
         {*}[figure_lines node_v lowest_node node] ".endc" ".end"
     write_lines $deck $lines
-    set output [spice $deck]
+    set output [ngspice_output $deck]
     set figures [printed_figures $output]
     if {[dict size $figures] > 1 || ([dict size $figures] == 1 && ![dict exists $figures node_v])} {
         error "$deck printed [dict keys $figures]"
@@ -96,33 +96,6 @@ proc lowest_of {limit vdd {form staircase}} {
     set figure none
     if {[dict exists $figures node_v]} {set figure [format %.4f [dict get $figures node_v]]}
     return [list $figure [never_held $output]]
-}
-
-proc write_lines {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-# A run that does not end has no figures to read
-proc spice {deck} {
-    catch {exec ngspice -b $deck 2>@1} output
-    if {![regexp {Simulation executed} $output] || [regexp -line {^\s*(Error|error:)} $output]} {
-        error "the run of $deck did not end: [string range $output end-300 end]"
-    }
-    return $output
-}
-
-# Figures printed as NAME = VALUE, each once
-proc printed_figures {text} {
-    set figures {}
-    foreach line [split $text \n] {
-        if {![regexp {^(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
-        if {![is_number $value]} {error "$name = '$value' is not a number"}
-        if {[dict exists $figures $name]} {error "$name is printed twice"}
-        dict set figures $name $value
-    }
-    return $figures
 }
 
 proc never_held {text} {
@@ -182,7 +155,7 @@ proc stand_in_run {form} {
     }
     lappend lines ".endc" ".end"
     write_lines $deck $lines
-    set output [spice $deck]
+    set output [ngspice_output $deck]
     return [list [dict map {name value} [printed_figures $output] {format %.1f $value}] [never_held $output]]
 }
 
