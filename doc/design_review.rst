@@ -40,7 +40,7 @@ The table below is our record of the design review of the plan, with the fix tha
    * - 6
      - The first CI budget of 30 minutes on 8 cores becomes about two hours on two cores, and each ngspice process spends 7 to 9 s reading the models.
      - high
-     - CI is budgeted at 15 minutes on 8 cores, and the characteriser runs one ngspice process for each cell and corner.
+     - CI is budgeted at 15 minutes on 8 cores, and the characteriser runs one ngspice process for each cell and corner (three for a flip-flop's corner, split by the work they do). Its decks read only the kit's continuous models, which takes 0.2 s, and leave out the discrete ones that no cell uses.
      - the CI time in each closing note, and one run pinned to two cores
    * - 7
      - ``signoff`` replaces any subcircuit named like a configured cell with the extracted one, so a bench that includes the schematic under the cell's own name compares the extraction with itself and every ``_vs_schematic`` figure reads 0.
