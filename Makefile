@@ -84,7 +84,7 @@ KIT_NETS   := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 
 benches: $(SCHEMATICS) build/bench/min_supply.sp build/bench/min_supply_adj.sp build/bench/min_supply_dff.sp \
 	build/bench/min_supply_dff_sch.sp build/bench/min_supply_dff_kit.sp \
-	build/bench/hysteresis.sp build/bench/kit_compare.sp $(KIT_NETS)
+	build/bench/hysteresis.sp build/bench/hysteresis_corners.sp build/bench/kit_compare.sp $(KIT_NETS)
 
 build/bench/%_sch.spice: xschem/%.sch
 	@mkdir -p build/bench build/log
@@ -120,6 +120,10 @@ build/bench/min_supply_dff_kit.sp: benches/min_supply_dff.tcl benches/chain.tcl 
 build/bench/hysteresis.sp: benches/hysteresis.tcl benches/chain.tcl tcl/cells.tcl
 	@mkdir -p build/bench
 	tclsh benches/hysteresis.tcl > $@
+
+build/bench/hysteresis_corners.sp: benches/hysteresis.tcl benches/chain.tcl tcl/cells.tcl
+	@mkdir -p build/bench
+	tclsh benches/hysteresis.tcl -corners > $@
 
 build/bench/kit_compare.sp: benches/kit_compare.tcl benches/chain.tcl tcl/cells.tcl
 	@mkdir -p build/bench

@@ -495,6 +495,15 @@ test bench-cells {min_supply's cell list in signoff/twindle.toml} -body {
     list [lsort $listed] [expr {[lsort $listed] eq [lsort [cell_table::names logic schmitt tie flop]]}]
 } -match glob -result {* 1}
 
+# hysteresis places each Schmitt cell with an inv_1 load
+test bench-cells-hysteresis {hysteresis's cell list in signoff/twindle.toml} -body {
+    if {![regexp {name = "hysteresis"\ncommand = "[^"]*"\ncell = \[([^\]]*)\]} [read_text signoff/twindle.toml] -> listed]} {
+        error "signoff/twindle.toml has no cell list for hysteresis"
+    }
+    set listed [lmap item [split $listed ,] {string trim $item " \""}]
+    list [lsort $listed] [expr {[lsort $listed] eq [lsort [concat [cell_table::names schmitt] twindle__inv_1]]}]
+} -match glob -result {* 1}
+
 # The generators' instance lines
 
 test instance-order {ports come out in the cell's own order} -body {

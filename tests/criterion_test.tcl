@@ -15,6 +15,34 @@ set work [file join build criteria]
 set cases [file join tests cases]
 file mkdir $work
 
+# Cells with TU and TD
+
+# Settings of a cell's selects, each tied by port name, or one setting
+# without selects. We name them here rather than take the bench's, so that a
+# select swapped in the bench shows.
+proc settings {cell} {
+    set inputs [cell_table::inputs $cell]
+    if {"TU" ni $inputs || "TD" ni $inputs} {return {"" {}}}
+    return {tu0_td0 {TU 0 TD 0} tu1_td0 {TU 1 TD 0} tu0_td1 {TU 0 TD 1} tu1_td1 {TU 1 TD 1}}
+}
+
+proc selects {cell setting power} {
+    dict map {pin level} [dict get [settings $cell] $setting] {expr {$level ? $power : 0}}
+}
+
+# Until the cell table has such cells, the suite adds rows for them here and
+# simulates the stand-ins in tests/cases in their place
+set stand_in tests/cases/schmitt_adjustable_stand_in.spice
+set stand_in_rows {}
+if {[llength [lmap cell [cell_table::names schmitt] {expr {[dict size [settings $cell]] > 1 ? $cell : [continue]}}]] == 0} {
+    set stand_in_rows {
+        twindle__schmittinvadj_1 schmitt {A TD TU VGND VNB VPB VPWR Y} {Y "!A"} -
+        twindle__schmittbufadj_1 schmitt {A TD TU VGND VNB VPB VPWR X} {X "A"} -
+    }
+    lappend cell_table::rows {*}$stand_in_rows
+}
+set stand_ins [lmap {cell - - - -} $stand_in_rows {set cell}]
+
 # Options
 
 proc spice_options {} {
@@ -24,29 +52,36 @@ proc spice_options {} {
     return $options
 }
 
-# Extracted netlists of the chained cells, once. signoff extract empties its
-# report folder first, so ours gets its own, away from the sign-off run beside us.
+# Extracted netlists of the chained cells, once, and the stand-ins' own file
+# for theirs. signoff extract empties its report folder first, so ours gets
+# its own, away from the sign-off run beside us.
 proc netlists {} {
     if {[info exists ::netlists]} {return $::netlists}
     set cells [cell_table::names logic schmitt]
+    set extracted [lmap cell $cells {expr {$cell in $::stand_ins ? [continue] : $cell}}]
     set folder [file join $::work extracted]
     file delete -force $folder
-    if {[catch {exec signoff extract signoff/twindle.toml {*}$cells -j 1 \
+    if {[catch {exec signoff extract signoff/twindle.toml {*}$extracted -j 1 \
             --out [file join $::work extract] --to $folder 2>@1} output]} {
         error "signoff extract failed: $output"
     }
     set paths {}
     foreach cell $cells {
-        set path [file join $folder $cell.spice]
+        set path [expr {$cell in $::stand_ins ? $::stand_in : [file join $folder $cell.spice]}]
         if {![file exists $path]} {error "signoff extract wrote no $path"}
         dict set paths $cell $path
     }
     return [set ::netlists $paths]
 }
 
+# Each netlist once, as the stand-ins share a file
+proc netlist_files {} {
+    lsort -unique [dict values [netlists]]
+}
+
 # Bench runs
 
-# Copies of benches/ and tcl/, patched or clean, each with its deck and a
+# Copies of benches/ and tcl/, patched or clean, each with its decks and a
 # scratch configuration. They are made inside the first case that needs them.
 array set copies {}
 proc bench_copy {name bench {patch ""}} {
@@ -58,12 +93,51 @@ proc bench_copy {name bench {patch ""}} {
     if {$patch ne "" && [catch {exec patch -p1 -s -d $folder -i [file normalize $patch]} output]} {
         error "$patch does not apply: $output"
     }
-    set deck [file join $folder benches $bench.sp]
-    exec tclsh [file join $folder benches $bench.tcl] > $deck
-    return [set ::copies($name) [scratch_config [file join $::work $name.toml] [deck_pattern $bench] "\\1$deck\""]]
+    lassign [copy_decks $folder $bench] first corners
+    return [set ::copies($name) [scratch_config [file join $::work $name.toml] [deck_pattern $bench] \
+        "\\1$first -nominal $corners\""]]
 }
 
-# Figures and run folder, one run each
+# Both decks of a bench that the criteria read, written by the copy's own
+# generator in an interpreter of its own. Our stand-in rows join its table,
+# and the stand-ins' file takes the place of their schematics.
+proc copy_decks {folder bench} {
+    set parts [dict get {min_supply {fixed adjustable} hysteresis {sampled corners}} $bench]
+    set names [dict get {min_supply {min_supply min_supply_adj} hysteresis {hysteresis hysteresis_corners}} $bench]
+    set generator [interp create]
+    $generator eval [list source [file join $folder benches $bench.tcl]]
+    $generator eval [list lappend cell_table::rows {*}$::stand_in_rows]
+    set decks {}
+    foreach part $parts name $names {
+        set command "tclsh benches/$bench.tcl, part $part, in tests/criterion_test.tcl"
+        if {$bench eq "min_supply"} {
+            set cells [$generator eval [list min_supply::chained $part]]
+            if {$part eq "fixed"} {lappend cells {*}[cell_table::names tie]}
+            set script [list min_supply::deck $part [schematics $cells] staircase $command]
+        } else {
+            set cells [expr {$part eq "corners" ? [cell_table::names schmitt] : [lmap cell [cell_table::names schmitt] \
+                {expr {$cell in $::stand_ins ? $cell : [continue]}}]}]
+            set script [list hysteresis::deck [cell_table::names schmitt] [schematics $cells] \
+                [$generator eval {set hysteresis::step}] [$generator eval {set hysteresis::rate}] $command $part]
+        }
+        set deck [file join $folder benches $name.sp]
+        write_deck $deck [$generator eval $script]
+        lappend decks $deck
+    }
+    interp delete $generator
+    return $decks
+}
+
+proc schematics {cells} {
+    set paths {}
+    foreach cell $cells {
+        lappend paths [expr {$cell in $::stand_ins ? "\$ROOT/$::stand_in" : "\$ROOT/build/bench/${cell}_sch.spice"}]
+    }
+    return [lsort -unique $paths]
+}
+
+# Figures and run folder, one run each. The figures come from the run's log,
+# because signoff sim cuts its line short after 30 figures.
 array set runs {}
 proc bench_run {config bench corner} {
     if {![info exists ::runs($config,$bench)]} {
@@ -71,8 +145,8 @@ proc bench_run {config bench corner} {
         if {![regexp -line {runs in (\S+)\s*$} $output -> folder]} {
             error "signoff sim names no run folder for $bench"
         }
-        set ::runs($config,$bench) [list [sim_figures $output $bench $corner] \
-            [file join $folder $bench $corner]]
+        set folder [file join $folder $bench $corner]
+        set ::runs($config,$bench) [list [run_log_figures [bench_log $folder]] $folder]
     }
     return $::runs($config,$bench)
 }
@@ -106,14 +180,15 @@ proc spice_header {title corner netlists} {
 }
 
 # Plain ngspice on one thread, in our own folder. signoff sets ngbehavior=hsa
-# and we do not, which moves no node of our decks by more than 1 uV.
+# and we do not, which moves no node of our decks by more than 1 uV. stdbuf
+# keeps a note on stderr, such as one on gmin stepping, out of a printed line.
 proc spice {deck} {
     set channel [open [file join $::work .spiceinit] w]
     puts $channel "set num_threads=1\nset ng_nomodcheck"
     close $channel
     set here [pwd]
     cd $::work
-    catch {exec ngspice -b [file tail $deck] 2>@1} output
+    catch {exec stdbuf -oL ngspice -b [file tail $deck] 2>@1} output
     cd $here
     return $output
 }
@@ -168,9 +243,9 @@ proc point_values {text points names} {
 
 # Chains
 
-# Four stages and their levels
-proc chain_lines {cell input power} {
-    set short [cell_table::short $cell]
+# Four stages and their levels, in a setting of the cell's selects or none
+proc chain_lines {cell input power {setting ""}} {
+    set name [cell_table::short $cell][expr {$setting eq "" ? "" : "_$setting"}]
     set output [lindex [dict keys [cell_table::outputs $cell]] 0]
     lassign [cell_table::sensitize $cell A] side inverting
     set level [expr {$input eq "high"}]
@@ -178,9 +253,9 @@ proc chain_lines {cell input power} {
     set lines {}
     set levels {}
     for {set stage 1} {$stage <= 4} {incr stage} {
-        set node ${short}_${input}_$stage
+        set node ${name}_${input}_$stage
         set nets [dict merge [list VGND 0 VNB 0 VPB $power VPWR $power A $previous $output $node] \
-            [dict map {pin high} $side {expr {$high ? $power : 0}}]]
+            [dict map {pin high} $side {expr {$high ? $power : 0}}] [selects $cell $setting $power]]
         lappend lines [instance_line $node $cell $nets]
         if {$inverting} {set level [expr {!$level}]}
         lappend levels $node $level
@@ -209,49 +284,83 @@ proc holds_within {share} {
     expr {$share <= 0.1}
 }
 
-# Chains at each figure and 5 mV below. Every cell has a supply of its own,
-# so one pair of operating points serves all of them.
-proc supply_points {name figures} {
-    set corner [corner_of $::corner]
-    set cells [cell_table::names logic schmitt]
-    set netlists [dict values [netlists]]
-    set lines [spice_header "criterion: chains of four at each cell's figure and one step below" \
-        $corner $netlists]
-    set probes {}
+# Lowest supply of each setting's chains, which the deck of the cells with
+# TU and TD echoes
+proc setting_supplies {path} {
     set supplies {}
-    set chains {}
-    foreach cell $cells {
+    foreach line [split [read_text $path] \n] {
+        if {![regexp {^(\w+) holds down to (\S+) mV$} $line -> chain value]} continue
+        if {![is_number $value]} {error "$path: $chain holds down to '$value', which is not a number"}
+        dict set supplies $chain $value
+    }
+    return $supplies
+}
+
+# What is checked: each cell at its figure, and a cell with TU and TD in each
+# setting at that setting's own supply, of which its figure is the highest
+proc supply_units {figures supplies} {
+    set units {}
+    foreach cell [cell_table::names logic schmitt] {
         set short [cell_table::short $cell]
-        if {![dict exists $figures ${short}_mv]} {error "no figure ${short}_mv"}
-        set figure [expr {[dict get $figures ${short}_mv] / 1000.0}]
-        if {$figure - 0.005 < 0.02 - 1e-9} {error "$short at $figure V has no level below it"}
-        dict set supplies $cell $figure
-        lappend lines "" "V$short vdd_$short 0 $figure"
-        lappend probes v(vdd_$short)
+        foreach setting [dict keys [settings $cell]] {
+            if {$setting eq ""} {
+                set label $cell
+                set name ${short}_mv
+                set values $figures
+            } else {
+                set label "$cell $setting"
+                set name ${short}_${setting}_x
+                set values $supplies
+            }
+            if {![dict exists $values $name]} {error "no supply $name"}
+            set supply [expr {[dict get $values $name] / 1000.0}]
+            if {$supply - 0.005 < 0.02 - 1e-9} {error "$label at $supply V has no level below it"}
+            lappend units $label $cell $setting $supply
+        }
+    }
+    return $units
+}
+
+# Chains at each supply and 5 mV below. Every cell and setting has a supply
+# of its own, so one pair of operating points serves all of them.
+proc supply_points {name figures supplies} {
+    set corner [corner_of $::corner]
+    set lines [spice_header "criterion: chains of four at each cell's figure and one step below" \
+        $corner [netlist_files]]
+    set probes {}
+    set sources {}
+    set chains {}
+    foreach {label cell setting supply} [supply_units $figures $supplies] {
+        set power vdd_[cell_table::short $cell][expr {$setting eq "" ? "" : "_$setting"}]
+        dict set sources $label [list V$power $supply]
+        lappend lines "" "V$power $power 0 $supply"
+        lappend probes v($power)
         foreach input {low high} {
-            lassign [chain_lines $cell $input vdd_$short] more levels
+            lassign [chain_lines $cell $input $power $setting] more levels
             lappend lines {*}$more
-            dict set chains $cell $input $levels
+            dict set chains $label $input $levels
             foreach {node -} $levels {lappend probes v($node)}
         }
     }
     lappend lines "" ".control" "op" "echo point figure" "print [join $probes]" "echo end"
-    dict for {cell figure} $supplies {
-        lappend lines "alter V[cell_table::short $cell] dc = [format %.4f [expr {$figure - 0.005}]]"
+    dict for {label source} $sources {
+        lassign $source device supply
+        lappend lines "alter $device dc = [format %.4f [expr {$supply - 0.005}]]"
     }
     lappend lines "op" "echo point below" "print [join $probes]" "echo end" ".endc" ".end"
     set deck [write_deck [file join $::work supply_$name.sp] $lines]
     set values [point_values [spice $deck] {figure below} $probes]
 
     set result {}
-    dict for {cell figure} $supplies {
-        set levels [concat [dict get $chains $cell low] [dict get $chains $cell high]]
-        set short [cell_table::short $cell]
+    dict for {label source} $sources {
+        lassign $source device supply
+        set levels [concat [dict get $chains $label low] [dict get $chains $label high]]
+        set power v([string range $device 1 end])
         foreach point {figure below} {
-            set supply [dict get $values $point v(vdd_$short)]
-            dict set result $cell $point [worst_stage [dict get $values $point] $levels $supply]
+            set measured [dict get $values $point $power]
+            dict set result $label $point [worst_stage [dict get $values $point] $levels $measured]
         }
-        dict set result $cell supply $figure
+        dict set result $label supply $supply
     }
     return $result
 }
@@ -273,10 +382,10 @@ proc supply_problems {points} {
 }
 
 proc supply_report {points} {
-    dict for {cell point} $points {
+    dict for {label point} $points {
         lassign [dict get $point figure] at share_at
         lassign [dict get $point below] below share_below
-        puts [format "  %-22s %4.0f mV  worst %-20s %6.2f%%  5 mV below %-20s %6.2f%%" $cell \
+        puts [format "  %-32s %4.0f mV  worst %-28s %6.2f%%  5 mV below %-28s %6.2f%%" $label \
             [expr {1000 * [dict get $point supply]}] $at [expr {100 * $share_at}] $below [expr {100 * $share_below}]]
     }
 }
@@ -294,35 +403,57 @@ proc bench_step {deck} {
     return [list $rate [expr {$rate * $largest}]]
 }
 
+# Name, cell and setting of each pair of Schmitt thresholds
+proc threshold_keys {} {
+    set keys {}
+    foreach cell [cell_table::names schmitt] {
+        foreach setting [dict keys [settings $cell]] {
+            lappend keys [cell_table::short $cell][expr {$setting eq "" ? "" : "_$setting"}] $cell $setting
+        }
+    }
+    return $keys
+}
+
+# Extracted thresholds that the bench printed in mV, in V as vtp_NAME_x
+proc bench_thresholds {path} {
+    set values [log_values $path {_vt[pm]_mv$}]
+    set thresholds {}
+    foreach {key - -} [threshold_keys] {
+        foreach kind {vtp vtm} {
+            set name ${key}_${kind}_mv
+            if {![dict exists $values $name]} {error "$path has no $name"}
+            dict set thresholds ${kind}_${key}_x [expr {[dict get $values $name] / 1000.0}]
+        }
+    }
+    return $thresholds
+}
+
 # Ramps across each threshold. The input stops 1 mV short of it, coming from
 # the side the cell starts on, then crosses 2 mV at the bench's rate in 1 uV steps.
 proc threshold_crossings {name thresholds rate} {
     set corner [corner_of $::corner]
     set vdd [dict get $corner vdd]
-    set cells [cell_table::names schmitt]
-    set netlists [dict values [netlists]]
     set lines [spice_header "criterion: each Schmitt threshold crossed slowly in a 2 mV window" \
-        $corner $netlists]
+        $corner [netlist_files]]
     lappend lines "Vsup vdd 0 $vdd"
     set window 0.001
     set approach 4
     set start 5
     set stop [expr {$start + 2 * $window / $rate}]
     set measures {}
-    foreach cell $cells {
-        set short [cell_table::short $cell]
+    foreach {key cell setting} [threshold_keys] {
         set output [lindex [dict keys [cell_table::outputs $cell]] 0]
         lassign [cell_table::sensitize $cell A] - inverting
         foreach kind {vtp vtm} sign {1 -1} from [list 0 $vdd] {
-            set key ${kind}_${short}_x
-            if {![dict exists $thresholds $key]} {error "no threshold $key"}
-            set threshold [dict get $thresholds $key]
-            set node ${kind}_$short
+            if {![dict exists $thresholds ${kind}_${key}_x]} {error "no threshold ${kind}_${key}_x"}
+            set threshold [dict get $thresholds ${kind}_${key}_x]
+            set node ${kind}_$key
             set low [expr {$threshold - $sign * $window}]
             set high [expr {$threshold + $sign * $window}]
             lappend lines "" "Vin_$node in_$node 0 PWL(0 $from $approach $low $start $low $stop $high)"
             set supplies {VGND 0 VNB 0 VPB vdd VPWR vdd}
-            lappend lines [instance_line $node $cell [dict merge $supplies [list A in_$node $output out_$node]]] \
+            lappend lines [instance_line $node $cell [dict merge $supplies [list A in_$node $output out_$node] \
+                    [selects $cell $setting vdd]]] \
                 [instance_line ${node}_load twindle__inv_1 [dict merge $supplies [list A out_$node Y load_$node]]]
             set edge [expr {($kind eq "vtp") == !$inverting ? "rise" : "fall"}]
             foreach level {half quarter} share {2 4} {
@@ -341,36 +472,30 @@ proc threshold_crossings {name thresholds rate} {
 # Crossings farther than the bench's step
 proc threshold_problems {thresholds crossings step} {
     set problems {}
-    foreach cell [cell_table::names schmitt] {
-        set short [cell_table::short $cell]
-        foreach kind {vtp vtm} {
-            set reported [dict get $thresholds ${kind}_${short}_x]
-            set crossing [dict get $crossings half_${kind}_$short]
-            if {abs($crossing - $reported) > $step} {
-                lappend problems [format "%s %s: reported %.4f mV, output crosses half at %.4f mV" \
-                    $short $kind [expr {1000 * $reported}] [expr {1000 * $crossing}]]
-            }
+    dict for {name reported} $thresholds {
+        regexp {^(vt[pm])_(\w+)_x$} $name -> kind key
+        set crossing [dict get $crossings half_${kind}_$key]
+        if {abs($crossing - $reported) > $step} {
+            lappend problems [format "%s %s: reported %.4f mV, output crosses half at %.4f mV" \
+                $key $kind [expr {1000 * $reported}] [expr {1000 * $crossing}]]
         }
     }
     return $problems
 }
 
 proc threshold_report {thresholds crossings} {
-    foreach cell [cell_table::names schmitt] {
-        set short [cell_table::short $cell]
-        foreach kind {vtp vtm} {
-            set reported [dict get $thresholds ${kind}_${short}_x]
-            puts [format "  %-14s %s reported %.4f mV  half %+.4f mV  quarter %+.4f mV" $short $kind \
-                [expr {1000 * $reported}] \
-                [expr {1000 * ([dict get $crossings half_${kind}_$short] - $reported)}] \
-                [expr {1000 * ([dict get $crossings quarter_${kind}_$short] - $reported)}]]
-        }
+    dict for {name reported} $thresholds {
+        regexp {^(vt[pm])_(\w+)_x$} $name -> kind key
+        puts [format "  %-24s %s reported %.4f mV  half %+.4f mV  quarter %+.4f mV" $key $kind \
+            [expr {1000 * $reported}] \
+            [expr {1000 * ([dict get $crossings half_${kind}_$key] - $reported)}] \
+            [expr {1000 * ([dict get $crossings quarter_${kind}_$key] - $reported)}]]
     }
 }
 
 proc threshold_check {name config} {
     lassign [bench_run $config hysteresis $::corner] figures folder
-    set thresholds [log_values [file join $folder run.log] {^vt[pm]_\w+_x$}]
+    set thresholds [bench_thresholds [bench_log $folder]]
     lassign [bench_step [file join $::work $name benches hysteresis.sp]] rate step
     set crossings [threshold_crossings $name $thresholds $rate]
     threshold_report $thresholds $crossings
@@ -379,7 +504,7 @@ proc threshold_check {name config} {
 
 proc supply_check {name config} {
     lassign [bench_run $config min_supply $::corner] figures folder
-    set points [supply_points $name $figures]
+    set points [supply_points $name $figures [setting_supplies [bench_log $folder]]]
     supply_report $points
     return [supply_problems $points]
 }
@@ -458,6 +583,51 @@ test threshold-limit {a crossing just inside the bench's step passes, just past 
         half_vtp_schmittbuf_1 0.23751 half_vtm_schmittbuf_1 0.14949} 0.0005
 } -result {{schmittbuf_1 vtp: reported 237.0000 mV, output crosses half at 237.5100 mV} {schmittbuf_1 vtm: reported 150.0000 mV, output crosses half at 149.4900 mV}}
 
+test thresholds-read {every cell's and setting's thresholds from a bench of decks, in V} -body {
+    set thresholds [bench_thresholds [file join $cases criterion_decks_log.txt]]
+    list [dict size $thresholds] [format %.7f [dict get $thresholds vtm_schmittinv_1_x]] \
+        [format %.7f [dict get $thresholds vtp_schmittinvadj_1_tu1_td0_x]]
+} -result {20 0.1425313 0.2478739}
+
+test thresholds-missing {a log without one setting's threshold} -body {
+    failure {bench_thresholds [file join $cases criterion_decks_log_missing.txt]}
+} -match glob -result {1 {*has no schmittbufadj_1_tu1_td1_vtm_mv}}
+
+test settings-read {each setting's supply as the deck of the cells with TU and TD echoes it} -body {
+    set supplies [setting_supplies [file join $cases criterion_settings.txt]]
+    list [dict size $supplies] [dict get $supplies schmittinvadj_1_tu1_td0_x] [dict get $supplies schmittbufadj_1_tu0_td0_s]
+} -result {16 85 85}
+
+test settings-garbled {a supply that is no number} -body {
+    failure {setting_supplies [file join $cases criterion_settings_garbled.txt]}
+} -match glob -result {1 {*schmittinvadj_1_tu1_td0_x holds down to '8s', which is not a number}}
+
+# Figures of 100 mV but for inv_1's
+proc made_up_figures {} {
+    set figures {}
+    foreach cell [cell_table::names logic schmitt] {
+        dict set figures [cell_table::short $cell]_mv [expr {$cell eq "twindle__inv_1" ? 80 : 100}]
+    }
+    return $figures
+}
+
+test supply-units {a cell with TU and TD is held to each setting's own supply, one without to its figure} -body {
+    set picked {}
+    foreach {label cell setting supply} [supply_units [made_up_figures] [setting_supplies [file join $cases criterion_settings.txt]]] {
+        if {$cell in {twindle__inv_1 twindle__schmittinvadj_1}} {lappend picked $label $supply}
+    }
+    set picked
+} -result {twindle__inv_1 0.08 {twindle__schmittinvadj_1 tu0_td0} 0.08 {twindle__schmittinvadj_1 tu1_td0} 0.085 {twindle__schmittinvadj_1 tu0_td1} 0.08 {twindle__schmittinvadj_1 tu1_td1} 0.085}
+
+test supply-units-missing {a setting whose chains never held} -body {
+    set supplies [dict remove [setting_supplies [file join $cases criterion_settings.txt]] schmittbufadj_1_tu1_td1_x]
+    failure {supply_units [made_up_figures] $supplies}
+} -result {1 {no supply schmittbufadj_1_tu1_td1_x}}
+
+test chain-selects {TU tied to the supply and TD to ground with TU high and TD low} -body {
+    lindex [chain_lines twindle__schmittinvadj_1 high vdd_a tu1_td0] 0 0
+} -result {Xschmittinvadj_1_tu1_td0_high_1 vdd_a 0 vdd_a 0 0 vdd_a vdd_a schmittinvadj_1_tu1_td0_high_1 twindle__schmittinvadj_1}
+
 test bench-step {the hysteresis bench takes a time point every 0.5 mV of input} -body {
     bench_step benches/hysteresis.sp
 } -result {0.0005 0.0005}
@@ -508,17 +678,32 @@ test fault-decks "each patch changes its deck, and in the criterion only" -body 
         [patched_lines clean_hysteresis hysteresis_quarter_level hysteresis]
 } -result {16 16 0 {{let half = v(vdd) / 4}}}
 
+# The netlist of a cell in a run: signoff's extraction, or else a file that
+# one of the run's decks includes, as the stand-ins' file is
+proc simulated_subcircuit {folder cell} {
+    set paths [list [file join $folder cells.spice]]
+    foreach deck [lsort [glob -directory $folder *.sp]] {
+        foreach {- path} [regexp -all -inline -line {^\.include\s+"([^"]+)"\s*$} [read_text $deck]] {
+            if {$path ni $paths} {lappend paths $path}
+        }
+    }
+    foreach path $paths {
+        if {![catch {subcircuit $path $cell} lines]} {return $lines}
+    }
+    error "no netlist of the run in $folder has $cell"
+}
+
 test extracted-as-simulated "our extraction is the netlist that signoff simulated" -body {
     lassign [bench_run [clean_supply] min_supply $corner] figures folder
     set cells [cell_table::names logic schmitt]
     set differ {}
     dict for {cell path} [netlists] {
-        if {[subcircuit $path $cell] ne [subcircuit [file join $folder cells.spice] $cell]} {
+        if {[subcircuit $path $cell] ne [simulated_subcircuit $folder $cell]} {
             lappend differ $cell
         }
     }
     list [llength $cells] $differ
-} -result {6 {}}
+} -result {8 {}}
 
 test min_supply-$corner "every chain holds at its figure and fails 5 mV below it" -body {
     supply_check clean_min_supply [clean_supply]
@@ -532,19 +717,21 @@ test hysteresis-$corner "the output crosses half the supply within the bench's s
     threshold_check clean_hysteresis [clean_hysteresis]
 } -result {}
 
-# The snap hides the crossing level from any second simulation, so the deck
+# The snap hides the crossing level from any second simulation, so each deck
 # itself must name half the supply at every threshold measure
 proc crossing_problems {copy} {
-    set deck [split [read_text [file join $::work $copy benches hysteresis.sp]] \n]
     set problems {}
-    if {[lsearch -exact $deck {let half = v(vdd) / 2}] < 0} {
-        lappend problems "no line sets half to v(vdd) / 2"
-    }
-    set measures [lsearch -all -inline -regexp $deck {^meas tran vt[pm]_}]
-    if {[llength $measures] == 0} {lappend problems "no threshold measure"}
-    foreach line $measures {
-        if {![regexp {when v\(\w+\) = \$half (rise|fall)=1} $line]} {
-            lappend problems "not at half the supply: $line"
+    foreach name {hysteresis hysteresis_corners} {
+        set deck [split [read_text [file join $::work $copy benches $name.sp]] \n]
+        if {[lsearch -exact $deck {let half = v(vdd) / 2}] < 0} {
+            lappend problems "$name.sp: no line sets half to v(vdd) / 2"
+        }
+        set measures [lsearch -all -inline -regexp $deck {^meas tran vt[pm]_}]
+        if {[llength $measures] == 0} {lappend problems "$name.sp: no threshold measure"}
+        foreach line $measures {
+            if {![regexp {when v\(\w+\) = \$half (rise|fall)=1} $line]} {
+                lappend problems "$name.sp: not at half the supply: $line"
+            }
         }
     }
     return $problems
@@ -558,7 +745,7 @@ test hysteresis-level-deck "every threshold is read where the output crosses hal
 test fault-hysteresis_quarter_level-deck "a quarter-supply level in the deck is refused" -body {
     fault_hysteresis
     crossing_problems hysteresis_quarter_level
-} -result {{no line sets half to v(vdd) / 2}}
+} -result {{hysteresis.sp: no line sets half to v(vdd) / 2} {hysteresis_corners.sp: no line sets half to v(vdd) / 2}}
 
 test fault-hysteresis_quarter_level "thresholds read at a quarter of the supply are told apart" -body {
     expr {[llength [threshold_check hysteresis_quarter_level [fault_hysteresis]]] > 0}

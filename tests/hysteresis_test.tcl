@@ -13,13 +13,21 @@ cd $root
 set scratch [file join build schmitt]
 file mkdir $scratch
 
-# Scratch configurations: the deck at half the sweep step, the deck at half
+# A scratch configuration whose bench runs our own pair of decks
+proc decks_config {path sampled corners} {
+    scratch_config $path [deck_pattern hysteresis] "\\1$sampled -nominal $corners\""
+}
+
+# Scratch configurations: the decks at half the sweep step, the decks at half
 # the ramp rate, and gmin at 1e-16 S
-set deck {deck = "benches/hysteresis.sp"}
 foreach {name option value} {half_step -step 0.00025 half_rate -rate 0.00025} {
-    set path [file join $scratch hysteresis_$name.sp]
-    exec tclsh benches/hysteresis.tcl $option $value > $path
-    set $name [scratch_config [file join $scratch schmitt_$name.toml] $deck "deck = \"$path\""]
+    set decks {}
+    foreach part {"" -corners} suffix {"" _corners} {
+        set path [file join $scratch hysteresis_$name$suffix.sp]
+        exec tclsh benches/hysteresis.tcl {*}$part $option $value > $path
+        lappend decks $path
+    }
+    set $name [decks_config [file join $scratch schmitt_$name.toml] {*}$decks]
 }
 set base [scratch_config [file join $scratch schmitt_base.toml]]
 set gmin16 [scratch_config [file join $scratch schmitt_gmin16.toml] {options = "gmin=1e-15([^"]*)"} {options = "gmin=1e-16\1"}]
@@ -130,14 +138,21 @@ if {$stand_ins} {
 proc adjustable_config {} {
     if {!$::stand_ins} {return $::base}
     set names [cell_table::names schmitt]
-    set includes {}
-    foreach cell $names {
-        if {![adjustable $cell]} {lappend includes "\$ROOT/build/bench/${cell}_sch.spice"}
+    set decks {}
+    foreach part {sampled corners} suffix {"" _corners} {
+        set includes {}
+        if {$part eq "corners"} {
+            foreach cell $names {
+                if {![adjustable $cell]} {lappend includes "\$ROOT/build/bench/${cell}_sch.spice"}
+            }
+        }
+        lappend includes "\$ROOT/$::stand_in"
+        set deck [file join $::scratch hysteresis_stand_in$suffix.sp]
+        write_lines $deck [hysteresis::deck $names $includes $hysteresis::step $hysteresis::rate \
+            tests/hysteresis_test.tcl $part]
+        lappend decks $deck
     }
-    lappend includes "\$ROOT/$::stand_in"
-    set deck [file join $::scratch hysteresis_stand_in.sp]
-    write_lines $deck [hysteresis::deck $names $includes $hysteresis::step $hysteresis::rate tests/hysteresis_test.tcl]
-    return [scratch_config [file join $::scratch schmitt_stand_in.toml] $::deck "deck = \"$deck\""]
+    return [decks_config [file join $::scratch schmitt_stand_in.toml] {*}$decks]
 }
 
 # Our own slow ramp, at half the bench's rate with a tenth of its step: one
@@ -261,44 +276,107 @@ test adjustable-swapped-$corner "a swapped select and a doubled shift are told a
     list [llength $swapped] [llength $doubled]
 } -result {4 4}
 
-# The bench's own lines on outputs of made-up thresholds. Each output is a
-# PWL source that switches over one second centred on the time at which the
-# ramp passes its threshold, so the bench reads back exactly that threshold.
-# A missing vtp never switches, and a missing vtm never switches back.
+# Figures of the locked mismatch rows that read this bench
+proc mismatch_figures {} {
+    set text [read_text signoff/twindle.limits.toml]
+    set figures {}
+    foreach block [lrange [split [string map {{[[spec]]} \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+        if {[regexp -line {^samples\s*=} $block] && [regexp -line {^figure\s*=\s*"hysteresis\.(\w+)"} $block -> figure]} {
+            lappend figures $figure
+        }
+    }
+    if {[llength $figures] == 0} {error "signoff/twindle.limits.toml has no mismatch row of hysteresis"}
+    return $figures
+}
+
+# signoff takes no fewer than two samples
+test sample-decks-$corner "a mismatch sample at $corner runs the sampled deck alone, and it prints every figure of the mismatch rows" -body {
+    set config [adjustable_config]
+    catch {exec signoff sim $config hysteresis --corner $corner --samples 2 2>@1} output
+    set folder [file join build signoff [file rootname [file tail $config]].sim.hysteresis spec hysteresis]
+    set samples [lmap sample {1 2} {
+        set log [file join $folder ${corner}_sample_$sample command.log]
+        set figures [run_log_figures $log]
+        list [lmap figure [mismatch_figures] {expr {[dict exists $figures $figure] ? [continue] : $figure}}] \
+            [regexp -all -line {^decks: \w+ is left out of mismatch samples$} [read_text $log]] \
+            [llength [glob -nocomplain -directory [file dirname $log] *.log]]
+    }]
+    list [llength [mismatch_figures]] {*}$samples
+} -result {4 {{} 1 2} {{} 1 2}}
+
+# The runner on decks of our own, outside signoff. The header sets the
+# supply and there are no cells. Both decks must run to their end.
+proc decks_output {folder sampled corners tolerated} {
+    write_lines [file join $folder .spiceinit] {"set num_threads=1" "set ng_nomodcheck"}
+    set environment [list SIGNOFF_DIR=[file normalize $folder] SIGNOFF_CORNER=made_up SIGNOFF_SEED= \
+        SIGNOFF_HEADER=[file normalize tests/cases/decks_header.spice] \
+        SIGNOFF_NETLIST=[file normalize tests/cases/decks_cells.spice]]
+    if {[catch {exec env {*}$environment tclsh benches/decks.tcl $sampled -nominal $corners 2>@1} output]} {
+        error "the runner failed on $sampled: [string range $output end-300 end]"
+    }
+    set errors [lsearch -all -inline -not -regexp [regexp -all -inline -line {^\s*(?:Error|error:).*$} $output] $tolerated]
+    if {[regexp -all {Simulation executed} $output] != 2 || [llength $errors] > 0} {
+        error "the decks of $folder did not both end: [string range $output end-300 end]"
+    }
+    return $output
+}
+
+# The bench's own lines on outputs of made-up thresholds, in its two decks
+# through its runner. Each output is a PWL source that switches over one
+# second centred on the time at which the ramp passes its threshold, so the
+# bench reads back exactly that threshold. A missing vtp never switches, and
+# a missing vtm never switches back.
 proc made_up_run {name cells} {
     set rate $hysteresis::rate
     set vdd 0.4
     set turn [expr {$vdd / $rate}]
-    set lines [list "* hysteresis_test: the bench's lines on made-up thresholds" ".param vdd = $vdd" \
-        {*}[hysteresis::sources $rate]]
-    set crossings {}
-    set figures {}
-    dict for {cell settings} $cells {
-        lassign [cell_table::sensitize twindle__$cell A] - inverting
-        set start [expr {$inverting ? $vdd : 0}]
-        set other [expr {$inverting ? 0 : $vdd}]
-        dict for {key levels} $settings {
-            lassign $levels vtp vtm
-            set node ${cell}_$key
-            set points [list 0 $start]
-            if {$vtp ne ""} {
-                set time [expr {$vtp / $rate}]
-                lappend points [expr {$time - 0.5}] $start [expr {$time + 0.5}] $other
-                if {$vtm ne ""} {
-                    set time [expr {2 * $turn - $vtm / $rate}]
-                    lappend points [expr {$time - 0.5}] $other [expr {$time + 0.5}] $start
+    set folder [file join $::scratch made_up_$name]
+    file delete -force $folder
+    file mkdir $folder
+    set decks {}
+    foreach part {sampled corners} {
+        set lines [list "* hysteresis_test: the bench's $part lines on made-up thresholds" ".param vdd = $vdd" \
+            {*}[hysteresis::sources $rate]]
+        set crossings {}
+        set figures {}
+        set received {}
+        dict for {cell settings} $cells {
+            lassign [cell_table::sensitize twindle__$cell A] - inverting
+            set start [expr {$inverting ? $vdd : 0}]
+            set other [expr {$inverting ? 0 : $vdd}]
+            set placed [hysteresis::placed $cell 1 $part]
+            dict for {key levels} $settings {
+                set node ${cell}_$key
+                if {$node ni $placed} continue
+                lassign $levels vtp vtm
+                set points [list 0 $start]
+                if {$vtp ne ""} {
+                    set time [expr {$vtp / $rate}]
+                    lappend points [expr {$time - 0.5}] $start [expr {$time + 0.5}] $other
+                    if {$vtm ne ""} {
+                        set time [expr {2 * $turn - $vtm / $rate}]
+                        lappend points [expr {$time - 0.5}] $other [expr {$time + 0.5}] $start
+                    }
                 }
+                lappend points [expr {2 * $turn}] [lindex $points end]
+                lappend lines "V$node $node 0 PWL([join $points])"
+                lappend crossings {*}[hysteresis::adjustable_crossing_lines $node $inverting]
             }
-            lappend points [expr {2 * $turn}] [lindex $points end]
-            lappend lines "V$node $node 0 PWL([join $points])"
-            lappend crossings {*}[hysteresis::adjustable_crossing_lines $node $inverting]
+            lappend received [hysteresis::sampled $cell 1]
+            lappend figures {*}[hysteresis::adjustable_figure_lines $cell $part]
         }
-        lappend figures {*}[hysteresis::adjustable_figure_lines $cell]
+        if {$part eq "corners"} {
+            lappend lines {*}[hysteresis::received_lines $received]
+            lappend crossings {*}[hysteresis::found_lines $received]
+        }
+        lappend lines ".control" {*}[hysteresis::sweep_lines $hysteresis::step $rate] {*}$crossings {*}$figures \
+            ".endc" ".end"
+        set deck [file join $folder $part.sp]
+        write_lines $deck $lines
+        lappend decks $deck
     }
-    lappend lines ".control" {*}[hysteresis::sweep_lines $hysteresis::step $rate] {*}$crossings {*}$figures ".endc" ".end"
-    set deck [file join $::scratch made_up_$name.sp]
-    write_lines $deck $lines
-    set output [ngspice_output $deck {^\s*Error: measure}]
+    set output [decks_output $folder {*}$decks {^\s*Error: measure}]
     set printed [dict map {figure value} [printed_figures $output] {format %.3f $value}]
     return [list $printed [regexp -all -inline -line {^\w+: a crossing was not found$} $output]]
 }
@@ -352,7 +430,8 @@ proc adjustable_figures {cell} {
 }
 
 # TU high never switches in the inverter's extraction, and TD high in the
-# buffer's does not switch back
+# buffer's does not switch back. Besides the 22 figures, the sampled deck
+# prints the four thresholds that it hands on.
 test made-up-missing {a setting without a crossing leaves out every figure that reads it, prints no zero and is named} -body {
     set inverter [both_views $widening 0.002]
     dict set inverter tu1_td0_x {"" ""}
@@ -365,7 +444,17 @@ test made-up-missing {a setting without a crossing leaves out every figure that 
     }
     set zeros [dict keys [dict filter $printed script {name value} {expr {$value == 0}}]]
     list [dict size $printed] $left_out $missing $zeros
-} -result {22 {schmittinvadj_1_tu1_td0_vtp_mv schmittinvadj_1_tu1_td0_vtm_mv schmittinvadj_1_tu1_td0_hyst_vs_schematic_pct schmittinvadj_1_vtp_shift_pct schmittinvadj_1_hyst_vs_schematic_pct schmittbufadj_1_tu0_td1_vtp_mv schmittbufadj_1_tu0_td1_vtm_mv schmittbufadj_1_tu0_td1_hyst_vs_schematic_pct schmittbufadj_1_vtm_shift_pct schmittbufadj_1_hyst_vs_schematic_pct} {{schmittinvadj_1_tu1_td0_x: a crossing was not found} {schmittbufadj_1_tu0_td1_x: a crossing was not found}} {}}
+} -result {26 {schmittinvadj_1_tu1_td0_vtp_mv schmittinvadj_1_tu1_td0_vtm_mv schmittinvadj_1_tu1_td0_hyst_vs_schematic_pct schmittinvadj_1_vtp_shift_pct schmittinvadj_1_hyst_vs_schematic_pct schmittbufadj_1_tu0_td1_vtp_mv schmittbufadj_1_tu0_td1_vtm_mv schmittbufadj_1_tu0_td1_hyst_vs_schematic_pct schmittbufadj_1_vtm_shift_pct schmittbufadj_1_hyst_vs_schematic_pct} {{schmittinvadj_1_tu1_td0_x: a crossing was not found} {schmittbufadj_1_tu0_td1_x: a crossing was not found}} {}}
+
+# The inverter's extraction with both selects low never switches back, so
+# the corners deck receives no threshold of it
+test made-up-missing-sampled {a sampled setting without a crossing leaves out the figures of both decks that read it} -body {
+    set inverter [both_views $widening]
+    dict set inverter tu0_td0_x {0.240 ""}
+    lassign [made_up_run missing_sampled [dict create schmittinvadj_1 $inverter]] printed missing
+    set left_out [lmap name [adjustable_figures schmittinvadj_1] {expr {[dict exists $printed $name] ? [continue] : $name}}]
+    list [dict size $printed] $left_out $missing
+} -result {9 {schmittinvadj_1_tu0_td0_vtp_mv schmittinvadj_1_tu0_td0_vtm_mv schmittinvadj_1_tu0_td0_hyst_vs_schematic_pct schmittinvadj_1_hyst_pct schmittinvadj_1_vtp_shift_pct schmittinvadj_1_vtm_shift_pct schmittinvadj_1_hyst_vs_schematic_pct} {{schmittinvadj_1_tu0_td0_x: a crossing was not found}}}
 
 # The schematic's hysteresis is 100 mV in every setting and the extraction's
 # differs by the listed percentages

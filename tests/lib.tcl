@@ -270,7 +270,17 @@ proc bench_figures {config bench corner} {
 proc log_figures {config bench corner} {
     catch {exec signoff sim $config $bench --corner $corner --samples 0 2>@1} output
     set name [file rootname [file tail $config]]
-    return [run_log_figures [file join build signoff $name.sim.$bench spec $bench $corner run.log]]
+    return [run_log_figures [bench_log [file join build signoff $name.sim.$bench spec $bench $corner]]]
+}
+
+# The log of a run that holds every figure: run.log of a deck, and for a
+# bench of decks command.log, as run.log holds its first deck alone. signoff
+# empties the folder before each run, so only a bench of decks leaves a
+# command.log.
+proc bench_log {folder} {
+    set path [file join $folder command.log]
+    if {[file exists $path]} {return $path}
+    return [file join $folder run.log]
 }
 
 proc run_log_figures {path} {

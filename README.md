@@ -49,7 +49,7 @@ Only the sky130A kit under `$PDK_ROOT` is used: Magic's technology file and magi
 | `verilog/` | Verilog models with `specify` delays, written from the typical Liberty file |
 | `lib/` | Liberty at each locked corner, written by the characteriser |
 | `lef/` | the site LEF and the committed cell LEF files, written by Magic's `lef write` |
-| `benches/` | sign-off benches (`min_supply`, `hysteresis`, `kit_compare`, `nfet_iv`), the generated decks beside their generators, and `decks.tcl`, which runs `min_supply`'s chains, its flip-flop registers and the chains of the cells with TU and TD (`min_supply_adj.sp`) as separate circuits. `min_supply_dff_kit.sp` is the same register on the kit's `dfxtp_1`, which no row reads |
+| `benches/` | sign-off benches (`min_supply`, `hysteresis`, `kit_compare`, `nfet_iv`), the generated decks beside their generators, and `decks.tcl`, which runs a bench's decks as separate circuits: `min_supply`'s chains, its flip-flop registers and the chains of the cells with TU and TD (`min_supply_adj.sp`), and `hysteresis`'s extracted thresholds (`hysteresis.sp`) and its schematics and other settings of TU and TD (`hysteresis_corners.sp`). A mismatch sample runs only each bench's first deck. `min_supply_dff_kit.sp` is the same register on the kit's `dfxtp_1`, which no row reads |
 | `benches/study/` | studies outside sign-off: the sizing study, and `min_supply_dff.tcl`, which runs the flip-flop register on the kit's cells or on ours at every corner |
 | `block/` | the routed block: netlist generator, OpenROAD flow, tap placement, tracks and power grid, Magic GDS script, and the routing benchmark with its log reader |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
