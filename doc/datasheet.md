@@ -40,14 +40,16 @@ The supply is taken down a staircase in one transient, 50 mV a level to 0.5 V an
 
 ## Schmitt triggers
 
-Static hysteresis as a share of the corner's supply, from quasi-static ramps of the input up and down with an inv_1 load.
+Static hysteresis as a share of the corner's supply, from quasi-static ramps of the input up and down with an inv_1 load. The extracted cells are ramped in one circuit and the schematics in another, so a mismatch sample simulates only the extracted cells. The figures are from the bench at commit b68a653.
 
 | Cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_025C_0v40 | ss_025C_0v40 |
 |---|---|---|---|---|---|
-| schmittinv_1 | 37.53% | 35.41% | 39.04% | 25.91% | 25.75% |
-| schmittbuf_1 | 37.53% | 35.41% | 39.04% | 25.91% | 25.74% |
+| schmittinv_1 | 37.53% | 35.41% | 39.04% | 25.86% | 25.74% |
+| schmittbuf_1 | 37.53% | 35.41% | 39.02% | 25.90% | 25.75% |
 
-The limit is 15%. The extracted hysteresis is within 0.3% of the schematic's at every corner, and it moves by less than 1% of VDD when gmin is lowered to 1e-16 S.
+The limit is 15%. The extracted hysteresis is within 0.4% of the schematic's at every corner, and it moves by less than 1% of VDD when gmin is lowered to 1e-16 S.
+
+A threshold is read within the ramp's 0.5 mV step, and where it lands in that step depends on the other cells in the same circuit, because they share its time points. Splitting the circuit moved the thresholds by up to 0.28 mV and the comparison with the schematic by up to 0.22%.
 
 ## Local mismatch
 
@@ -61,8 +63,10 @@ The specification samples the kit's local mismatch 30 times, with fixed seeds, a
 | nor2_1 lowest supply | 250 mV | 0 | 180 mV | 145 mV | 100 mV |
 | schmittinv_1 lowest supply | 250 mV | 0 | 165 mV | 122.5 mV | 100 mV |
 | schmittbuf_1 lowest supply | 250 mV | 0 | 155 mV | 120 mV | 85 mV |
-| schmittinv_1 hysteresis | 15% | 0 | 20.37% | 26.48% | 30.13% |
-| schmittbuf_1 hysteresis | 15% | 0 | 21.30% | 24.52% | 30.31% |
+| schmittinv_1 hysteresis | 15% | 0 | 20.34% | 26.48% | 30.15% |
+| schmittbuf_1 hysteresis | 15% | 0 | 18.98% | 25.73% | 29.25% |
+
+The hysteresis rows are from commit b68a653. The kit draws each device's mismatch in netlist order, and at that commit the sampled circuit lost the schematics, so schmittbuf_1 now takes the draws that the schematic schmittinv_1 took before. Its lowest sample went from 21.30% to 18.98%. schmittinv_1 comes first in both circuits and keeps its draws.
 
 The first sample is simulated again by a deck of the test suite's own, with the kit's mismatch section and the same seed, and must give the bench's inv_1 figure exactly.
 
