@@ -126,6 +126,7 @@ if {[catch {
     suite liberty [list tclsh tests/liberty_test.tcl]
     suite sizing [list tclsh tests/sizing_test.tcl]
     suite sizing_study [list tclsh tests/sizing_study_test.tcl]
+    suite adjustable [list tclsh tests/adjustable_test.tcl]
     together [list \
         signoff signoff/twindle.toml [list signoff run signoff/twindle.toml] \
         signoff signoff/primitives.toml [list signoff run signoff/primitives.toml] \

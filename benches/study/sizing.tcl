@@ -92,6 +92,8 @@ proc sizing::ports {cell} {
     switch -- $cell {
         inv - schmittinv {return {A VGND VNB VPB VPWR Y}}
         nand2 - nor2 {return {A B VGND VNB VPB VPWR Y}}
+        schmittinvadj {return {A TU TD VGND VNB VPB VPWR Y}}
+        schmittbufadj {return {A TU TD VGND VNB VPB VPWR X}}
     }
     error "sizing: no cell kind '$cell'"
 }
