@@ -300,6 +300,17 @@ proc characterise::raised_supplies {plan} {
     return $raised
 }
 
+# Input levels, waveform parameters, tolerance and the transient of one run
+proc characterise::run_commands {plan transient start after} {
+    set lines [level_params $plan $start $after]
+    foreach name {load ramp t1 t2} {
+        lappend lines [format "alterparam %s=%.10g" $name [dict get $transient $name]]
+    }
+    lappend lines reset [format "set abstol=%.3g" [dict get $transient abstol]]
+    lappend lines [format "tran %.3g %s 0 %s" [expr {[dict get $transient tmax] / 10}] [dict get $transient tstop] [dict get $transient tmax]]
+    return $lines
+}
+
 proc characterise::level_params {plan start after} {
     set vdd [dict get $plan corner vdd]
     set lines {}
@@ -351,12 +362,7 @@ proc characterise::transient_commands {plan transient} {
     set edges [output_edges $arc $side [function_of $plan $output]]
     set tag [dict get $transient tag]
 
-    set lines [level_params $plan [dict merge $side [list $related 0]] [dict merge $side [list $related 1]]]
-    foreach name {load ramp t1 t2} {
-        lappend lines [format "alterparam %s=%.10g" $name [dict get $transient $name]]
-    }
-    lappend lines reset [format "set abstol=%.3g" [dict get $transient abstol]]
-    lappend lines [format "tran %.3g %s 0 %s" [expr {[dict get $transient tmax] / 10}] [dict get $transient tstop] [dict get $transient tmax]]
+    set lines [run_commands $plan $transient [dict merge $side [list $related 0]] [dict merge $side [list $related 1]]]
 
     # Delay and slew measures
     set half [format %.6g [expr {$vdd / 2}]]
@@ -401,12 +407,7 @@ proc characterise::select_commands {plan transient} {
     set levels [dict get $transient levels]
     set pin [dict get $transient select]
     set tag [dict get $transient tag]
-    set lines [level_params $plan [dict merge $levels [list $pin 0]] [dict merge $levels [list $pin 1]]]
-    foreach name {load ramp t1 t2} {
-        lappend lines [format "alterparam %s=%.10g" $name [dict get $transient $name]]
-    }
-    lappend lines reset [format "set abstol=%.3g" [dict get $transient abstol]]
-    lappend lines [format "tran %.3g %s 0 %s" [expr {[dict get $transient tmax] / 10}] [dict get $transient tstop] [dict get $transient tmax]]
+    set lines [run_commands $plan $transient [dict merge $levels [list $pin 0]] [dict merge $levels [list $pin 1]]]
     foreach output [dict keys [dict get $plan outputs]] {
         set out [node $output]
         lappend lines "meas tran ${tag}_low_$out min v($out) from=0 to=[dict get $transient tstop]"
