@@ -564,6 +564,9 @@ proc adjustable::study {} {
     candidate adj_k12 "nfet input leg and four N1 in series, pfet input leg 2 x and pfet feedback leg 4 x" \
         -n1 {0.42 0.25 4} -upper {{input 1}} -lower {{input 2 0.25 1 1} {nfeedback 4 0.25 1 1}}
 
+    candidate adj_k14 "adj_k10 with N3 in three fingers and three N1 in series" -n3 {3 0.25} \
+        -n1 {0.42 0.25 3} -upper {{input 1}} -lower $lower3
+
     # The chosen cells, with their islands as they are to be drawn
     set nstage {Y N2 nx N3 VPWR N3 nx NL ui NV VGND N1 na1 N1 nx}
     set pstage {dn PF px PF dn PF px P3 VGND P3 px PL di PD VPWR P1 px P2 Y}
@@ -571,6 +574,13 @@ proc adjustable::study {} {
         -n1 {0.42 0.25 2} -upper {{input 1}} -lower $lower3 \
         -islands [list $nstage {tub NUI VGND ND dn} $pstage {VPWR PUI tub}]
     candidate adj_k10buf "adj_k10 and an output inverter" -cell schmittbufadj \
+        -n1 {0.42 0.25 2} -upper {{input 1}} -lower $lower3 \
+        -islands [list $nstage {tub NUI VGND NO X} {dn ND VGND} $pstage {X PO VPWR PUI tub}]
+    set nstage {Y N2 nx N3 VPWR N3 nx NL ui NV VGND N1 na1 N1 nx N3 VPWR}
+    candidate adj_k13 "adj_k10 with N3 in three fingers" -n3 {3 0.25} \
+        -n1 {0.42 0.25 2} -upper {{input 1}} -lower $lower3 \
+        -islands [list $nstage {tub NUI VGND ND dn} $pstage {VPWR PUI tub}]
+    candidate adj_k13buf "adj_k13 and an output inverter" -cell schmittbufadj -n3 {3 0.25} \
         -n1 {0.42 0.25 2} -upper {{input 1}} -lower $lower3 \
         -islands [list $nstage {tub NUI VGND NO X} {dn ND VGND} $pstage {X PO VPWR PUI tub}]
 }
