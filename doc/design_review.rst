@@ -883,3 +883,769 @@ Metal1 runs in four lanes on the tracks at 0.51, 0.85, 1.19 and 1.53 um. clk_n t
 The clock lanes pass over D and CLK, so those inputs reach the tracks at 0.51 and 1.53 um through a strip of li1 in a supply column 0.43 um wide (0.505 um for CLK), whose contact sits at one side through the new column key ``at`` of ``twindle::mos``. D crosses the met2 column at 1.15 um, CLK the one at 8.51 um and Q the one at 9.43 um. Q stands at the right end with all four tracks clear.
 
 On cd62967 ``signoff run`` on a copy of ``signoff/twindle.toml`` passed drc, abutment, lvs, pex, lef and original for every cell. On 266c026 the routed block registers the parity network's four first XORs in dff_1, clocked from the pin ``clk`` through schmittbuf_1. ``make block`` routed it at 40% utilization with no violation in 25.9 s, ``signoff run`` passed routed, and goals passed for dff_1. ``make benchmark`` on b9413dd, with the same netlist at 70%, took 6 router iterations on our row against the kit's 4, with 91 violations after the first against 13, and 148.2 s against 21.3 s. Its last violation, a short of schmittinv_1's Y to that cell's own metal1 VPWR strap, took the router about 110 s to clear.
+
+Circuit of the adjustable Schmitt cells
+---------------------------------------
+
+schmittinvadj_1 is schmittinv_1's stage with legs that TU and TD switch in and out, and schmittbufadj_1 is the same stage followed by an inverter of inv_1's devices, as schmittbuf_1 follows schmittinv_1. We chose the circuit by simulation, before anything was drawn. The chosen stage is ``adj_k13`` in the study below, with 20 devices in 14 sites, and the buffer (``adj_k13buf``) has 22 devices in 17 sites.
+
+The stage keeps schmittinv_1's upper stack (P1, P2), N2 and the two P3 fingers. N1 becomes two nfets in series and N3 takes a third finger. The selects act on it as follows.
+
+* TU high raises vtp by taking strength from the lower stack. An input leg NL (on A) stands beside the N1 pair and reaches VGND through NV, whose gate is TU's complement (tub) from the inverter NUI, PUI. With TU low both paths pull nx down, and with TU high only the N1 pair does, against N3, so A must rise further before Y falls.
+* TD high lowers vtm by taking strength from the upper stack and adding it to the p feedback. PD, a pfet on TD, puts the input leg PL beside P1 while TD is low. ND, an nfet on TD, puts three more feedback fingers PF beside P3 while TD is high. TD needs no inverter, because each of its selects is of the type that conducts in the state it serves.
+* With both selects low every input leg conducts and no extra feedback does, which is the narrowest setting. The third N3 finger holds its hysteresis at 25.1% at tt_025C_0v40, where schmittinv_1's stage has 25.9%.
+
+Every device has L = 0.25 um, every nfet sits on VNB and every pfet on VPB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 8 30 14 24
+
+   * - Role
+     - Device
+     - Gate
+     - Between
+     - W / L (um)
+     - Count
+   * - N1
+     - nfet_01v8
+     - A
+     - VGND and nx, through na1
+     - 0.42 / 0.25
+     - 2 in series
+   * - N2
+     - nfet_01v8
+     - A
+     - nx and Y
+     - 0.42 / 0.25
+     - 1
+   * - N3
+     - nfet_01v8
+     - Y
+     - VPWR and nx
+     - 0.42 / 0.25
+     - 3 fingers
+   * - NL
+     - nfet_01v8
+     - A
+     - ui and nx
+     - 0.42 / 0.25
+     - 1
+   * - NV
+     - nfet_01v8
+     - tub
+     - VGND and ui
+     - 0.42 / 0.25
+     - 1
+   * - NUI
+     - nfet_01v8
+     - TU
+     - VGND and tub
+     - 0.42 / 0.25
+     - 1
+   * - PUI
+     - pfet_01v8
+     - TU
+     - VPWR and tub
+     - 0.42 / 0.25
+     - 1
+   * - P1
+     - pfet_01v8
+     - A
+     - VPWR and px
+     - 0.55 / 0.25
+     - 1
+   * - P2
+     - pfet_01v8
+     - A
+     - px and Y
+     - 0.55 / 0.25
+     - 1
+   * - P3
+     - pfet_01v8
+     - Y
+     - VGND and px
+     - 0.55 / 0.25
+     - 2 fingers
+   * - PL
+     - pfet_01v8
+     - A
+     - di and px
+     - 0.55 / 0.25
+     - 1
+   * - PD
+     - pfet_01v8
+     - TD
+     - VPWR and di
+     - 0.55 / 0.25
+     - 1
+   * - PF
+     - pfet_01v8
+     - Y
+     - dn and px
+     - 0.55 / 0.25
+     - 3 fingers
+   * - ND
+     - nfet_01v8
+     - TD
+     - VGND and dn
+     - 0.42 / 0.25
+     - 1
+   * - NO
+     - nfet_01v8
+     - Y
+     - VGND and X
+     - 0.42 / 0.25
+     - 1, schmittbufadj_1 only
+   * - PO
+     - pfet_01v8
+     - Y
+     - VPWR and X
+     - 0.42 / 0.25
+     - 1, schmittbufadj_1 only
+
+The islands below list columns and gates from one end to the other, as the sizing study's candidates do. The long n island holds nx in three columns and the long p island holds px in three and dn in two, and each of these nets is joined in metal. dn and tub also cross between the rows. By the study's site rule both rows of schmittinvadj_1 are 6.34 um long, which takes 14 sites (6.44 um). In schmittbufadj_1 NO needs a third island in the n row, which is then 7.39 um long and takes 17 sites. That row has six nets that end an odd number of devices (VPWR, VGND, Y, X, tub and dn), so no arrangement of its devices gets by with fewer than three islands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 6 72
+
+   * - Cell
+     - Row
+     - Island
+   * - both
+     - n
+     - Y, N2, nx, N3, VPWR, N3, nx, NL, ui, NV, VGND, N1, na1, N1, nx, N3, VPWR
+   * - schmittinvadj_1
+     - n
+     - tub, NUI, VGND, ND, dn
+   * - schmittbufadj_1
+     - n
+     - tub, NUI, VGND, NO, X
+   * - schmittbufadj_1
+     - n
+     - dn, ND, VGND
+   * - both
+     - p
+     - dn, PF, px, PF, dn, PF, px, P3, VGND, P3, px, PL, di, PD, VPWR, P1, px, P2, Y
+   * - schmittinvadj_1
+     - p
+     - VPWR, PUI, tub
+   * - schmittbufadj_1
+     - p
+     - X, PO, VPWR, PUI, tub
+
+Junction areas follow the row's diffusion columns, as in the other schematics (0.265 um at an island end, half of a shared 0.28 um column). The figures of ``adj_k13`` come from the run on 097b04f described below. schmittbufadj_1's hysteresis and shifts are the inverter's within 0.05 points at every corner, and its lowest supplies are 100, 135, 120, 100 and 105 mV. The shifts are in % of VDD, the vtp shift with TU high and TD low against both low, and the vtm shift with TD high and TU low. The lowest supply is that of the worst of the four settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 16 14 14 20
+
+   * - Corner
+     - vtp, vtm both low (mV)
+     - Hysteresis both low (%)
+     - vtp shift (%)
+     - vtm shift (%)
+     - Lowest supply (mV)
+   * - tt_025C_1v80
+     - 1225.8, 538.5
+     - 38.19
+     - 3.60
+     - 3.63
+     - 115
+   * - ss_100C_1v60
+     - 1104.9, 527.0
+     - 36.12
+     - 3.29
+     - 3.84
+     - 150
+   * - ff_n40C_1v95
+     - 1314.4, 542.8
+     - 39.57
+     - 3.78
+     - 3.60
+     - 110
+   * - tt_025C_0v40
+     - 249.8, 149.5
+     - 25.06
+     - 3.34
+     - 5.35
+     - 115
+   * - ss_025C_0v40
+     - 255.0, 154.9
+     - 25.04
+     - 3.32
+     - 5.26
+     - 115
+
+Under mismatch at tt_025C_0v40 the narrowest setting of schmittinvadj_1 holds 20.52% hysteresis at worst in 30 samples (median 24.85%, standard deviation 2.35 points), and schmittbufadj_1 holds 20.79% (median 25.05%, standard deviation 2.24 points). Over the four settings the lowest supply under mismatch is at most 175 and 180 mV. So both cells meet every limit of their rows in the specification at every corner. The smallest margins are the vtp shift at ss_100C_1v60 (0.29 points) and the vtm shift at ff_n40C_1v95 (0.60 points). The 5% stretch rows are met by the vtm shift at the two 0.4 V corners only.
+
+The study, ``tclsh benches/study/adjustable.tcl``, builds on the sizing study above and uses its kit models, junctions, input ramp, staircase and mismatch mode. Each candidate is ``schmittinv_cf`` with legs, and the islands of each are merged where their end nets meet, unless the candidate gives them. One deck for each corner holds four copies of the cell on one input ramp, with TU and TD tied to VGND or VPWR, each loaded by ``inv_c4`` (the drawn inv_1). It measures vtp and vtm in every setting. A second deck at each corner runs chains of four from a low and from a high input in each of the four settings, and the figure is the lowest supply of the worst setting. The mismatch decks take seeds 1 to 30 at tt_025C_0v40, the hysteresis deck with the narrowest setting alone and the supply deck with all four. A threshold crossing that is never found leaves its figure out of the report as ``none``, and the run fails once the report is written. ``tests/adjustable_test.tcl`` checks the shares of VDD, the readers and a missing crossing on made-up runs, the lowest supply of each setting, and the devices and sites of the chosen cells.
+
+The legs that we tried are these. Selects always have L = 0.25 um, and a leg of several fingers has a select in each unless the table says "on one select".
+
+* An nfet feedback leg, NF on Y from nx through NU on TU to VPWR, beside N3.
+* An nfet input leg, NL on A from nx through NV on TU's complement to VGND, beside N1, with the inverter NUI, PUI. ``adj_up`` has the leg through a pfet select on TU at nx's end instead.
+* A bypass, with N1 or P1 as several devices in series and a select from the rail past all but the last.
+* An nfet from Y, NY on A from Y to VGND, through an nfet select on TU's complement or a pfet select on TU at Y's end.
+* A pfet feedback leg, PF on Y from px through ND on TD to VGND, beside P3, or through a pfet select on TD's complement.
+* A pfet input leg, PL on A from px through PD on TD to VPWR, beside P1.
+* A pfet to Y, PY on A from Y through PW on TD to VPWR.
+* Feedback on Y's complement, an nfet from px or a pfet from nx, gated through an inverter on Y.
+* A device beside N2 or P2 through a select on TD or TU.
+
+The table gives every candidate that was simulated. The first 62 rows come from ``tclsh benches/study/adjustable.tcl -mismatch 'adj_k1 adj_k1f1 adj_k2 adj_k10 adj_k10buf' -jobs 2`` on 002cce2, which ran 920 decks two at a time in 4782 s and ended with status 1, because ``adj_dx`` never crossed back with TD high. The last three come from ``tclsh benches/study/adjustable.tcl -only 'adj_k13 adj_k13buf adj_k14' -mismatch 'adj_k13 adj_k13buf' -jobs 2`` on 097b04f, which ran 150 decks in 1257 s. Both wrote ``build/study/adjustable/results.csv``, which also holds vtp and vtm in every setting. The five figures in a cell are at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, tt_025C_0v40 and ss_025C_0v40. Mismatch gives the least, median and greatest hysteresis of the narrowest setting in % of VDD, and the highest lowest supply of the 30 samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 6 5 13 13 13 12 12
+
+   * - Candidate
+     - Devices
+     - Sites
+     - Hysteresis both low (%)
+     - vtp shift (%)
+     - vtm shift (%)
+     - Lowest supply (mV)
+     - Under mismatch (%, mV)
+   * - ``adj_none``, schmittinv_cf, selects unconnected
+     - 8
+     - 7
+     - 37.62, 35.47, 39.15, 25.91, 25.74
+     - 0.00, 0.00, 0.00, 0.05, -0.04
+     - 0.00, 0.00, 0.00, 0.00, -0.02
+     - 90, 125, 105, 90, 90
+     -
+   * - ``adj_u1``, nfet feedback leg, 1 x
+     - 10
+     - 10
+     - 37.59, 35.47, 39.15, 25.81, 25.66
+     - 1.15, 1.00, 1.27, 0.81, 0.80
+     - 0.03, 0.00, 0.00, 0.03, 0.02
+     - 95, 130, 105, 95, 95
+     -
+   * - ``adj_u2``, nfet feedback leg, 2 x
+     - 12
+     - 12
+     - 37.62, 35.47, 39.15, 25.73, 25.58
+     - 2.04, 1.79, 2.24, 1.44, 1.50
+     - 0.00, 0.00, 0.00, 0.00, -0.03
+     - 100, 140, 105, 100, 105
+     -
+   * - ``adj_u4``, nfet feedback leg, 4 x
+     - 16
+     - 17
+     - 37.62, 35.47, 39.15, 25.65, 25.51
+     - 3.35, 2.99, 3.64, 2.41, 2.43
+     - 0.00, 0.00, 0.00, 0.00, 0.00
+     - 115, 145, 105, 115, 115
+     -
+   * - ``adj_u1s``, nfet feedback leg, NF at L 0.15
+     - 10
+     - 9
+     - 37.62, 35.47, 39.15, 25.91, 25.74
+     - 1.13, 0.79, 1.34, 0.08, 0.01
+     - 0.00, 0.00, 0.00, 0.00, 0.00
+     - 90, 125, 105, 90, 90
+     -
+   * - ``adj_ui``, nfet input leg
+     - 12
+     - 12
+     - 35.04, 33.40, 36.17, 24.92, 24.68
+     - 2.91, 2.52, 3.22, 2.09, 2.18
+     - 0.00, 0.00, 0.00, 0.00, -0.10
+     - 90, 120, 105, 90, 90
+     -
+   * - ``adj_ui2``, nfet input leg, 2 x
+     - 14
+     - 13
+     - 33.03, 31.73, 33.90, 24.14, 23.97
+     - 5.05, 4.37, 5.60, 3.35, 3.33
+     - 0.00, 0.00, 0.00, 0.00, -0.01
+     - 90, 120, 105, 90, 90
+     -
+   * - ``adj_ui2a``, nfet input leg, 2 x on one select
+     - 13
+     - 13
+     - 34.03, 32.59, 35.02, 24.10, 23.98
+     - 4.05, 3.52, 4.48, 3.41, 3.26
+     - 0.00, 0.00, 0.00, 0.00, -0.10
+     - 90, 120, 105, 90, 90
+     -
+   * - ``adj_uil5``, nfet input leg, N1 at L 0.5
+     - 12
+     - 12
+     - 36.96, 35.11, 38.12, 25.27, 24.71
+     - 3.99, 3.57, 4.20, 2.53, 1.90
+     - 0.00, 0.00, 0.00, 0.00, 0.00
+     - 90, 120, 105, 90, 90
+     -
+   * - ``adj_ui2s``, nfet input leg, two N1 in series
+     - 13
+     - 13
+     - 37.13, 35.28, 38.39, 25.30, 25.20
+     - 4.13, 3.71, 4.39, 3.39, 3.29
+     - 0.00, 0.00, 0.00, 0.10, -0.03
+     - 100, 135, 105, 100, 100
+     -
+   * - ``adj_uf1i1``, nfet feedback leg and nfet input leg
+     - 14
+     - 13
+     - 35.04, 33.40, 36.17, 24.75, 24.67
+     - 4.06, 3.51, 4.50, 2.97, 2.91
+     - 0.00, 0.02, 0.00, 0.00, 0.04
+     - 95, 130, 105, 95, 95
+     -
+   * - ``adj_up``, nfet input leg through a pfet select on TU
+     - 10
+     - 10
+     - 37.62, 35.47, 39.15, 25.90, 25.72
+     - -0.01, -0.02, 0.00, -0.04, 0.00
+     - 0.00, 0.00, 0.00, 0.00, 0.02
+     - 90, 130, 105, 90, 90
+     -
+   * - ``adj_ub2``, two N1 in series, one bypassed
+     - 12
+     - 12
+     - 39.27, 36.98, 40.86, 25.96, 25.81
+     - 1.78, 1.71, 1.76, 2.08, 2.04
+     - 0.00, 0.00, 0.00, -0.03, -0.01
+     - 105, 140, 105, 105, 105
+     -
+   * - ``adj_ub3``, three N1 in series, two bypassed
+     - 13
+     - 13
+     - 39.58, 37.25, 41.20, 25.97, 25.81
+     - 3.16, 3.03, 3.17, 3.32, 3.27
+     - 0.00, 0.00, 0.00, -0.01, 0.01
+     - 115, 150, 105, 115, 115
+     -
+   * - ``adj_uw``, nfet from Y
+     - 12
+     - 11
+     - 11.27, 11.91, 11.02, 11.00, 11.77
+     - 27.62, 25.32, 29.07, 18.55, 17.55
+     - 0.00, 0.00, 0.00, 0.00, 0.00
+     - 110, 120, 155, 110, 105
+     -
+   * - ``adj_uy``, nfet from Y through a pfet select on TU
+     - 10
+     - 9
+     - 18.17, 15.41, 20.00, 7.17, 7.86
+     - 19.44, 20.06, 19.14, 18.70, 17.74
+     - 0.00, 0.00, 0.00, -0.01, 0.03
+     - 115, 125, 155, 115, 110
+     -
+   * - ``adj_uy35``, nfet at L 0.35 from Y through a pfet select on TU
+     - 10
+     - 9
+     - 18.17, 15.41, 20.00, 6.78, 10.19
+     - 19.44, 20.03, 19.14, 19.04, 15.38
+     - 0.00, 0.01, 0.00, 0.00, 0.01
+     - 120, 125, 155, 120, 120
+     -
+   * - ``adj_uy5``, nfet at L 0.5 from Y through a pfet select on TU
+     - 10
+     - 9
+     - 18.18, 11.78, 20.01, 8.29, 6.98
+     - 19.44, 23.68, 19.14, 17.53, 18.64
+     - -0.03, 0.00, 0.00, 0.00, 0.01
+     - 115, 125, 150, 115, 120
+     -
+   * - ``adj_uy2``, two nfets from Y through a pfet select on TU
+     - 11
+     - 10
+     - 18.18, 12.50, 20.01, 10.78, 11.47
+     - 19.44, 22.96, 19.14, 15.02, 14.14
+     - -0.03, 0.00, 0.00, 0.02, 0.00
+     - 105, 120, 140, 105, 100
+     -
+   * - ``adj_uy3``, three nfets from Y through a pfet select on TU
+     - 12
+     - 11
+     - 18.16, 13.94, 20.01, 12.77, 13.45
+     - 19.46, 21.52, 19.14, 13.03, 12.15
+     - 0.00, 0.00, 0.00, 0.02, 0.00
+     - 100, 120, 135, 100, 100
+     -
+   * - ``adj_ux``, pfet feedback leg on Y's complement
+     - 14
+     - 13
+     - 37.62, 35.47, 39.15, 25.86, 25.70
+     - 2.33, 3.03, 1.95, 15.68, 19.86
+     - 0.00, 0.00, 0.00, 0.00, -0.05
+     - 95, 160, 100, 95, 100
+     -
+   * - ``adj_us``, pfet beside P2 through an nfet select on TU
+     - 10
+     - 10
+     - 37.62, 35.47, 39.15, 25.90, 25.61
+     - 0.00, 0.00, 0.00, 0.01, 0.04
+     - 0.00, 0.00, 0.00, 0.00, 0.08
+     - 90, 125, 120, 90, 90
+     -
+   * - ``adj_dn1``, pfet feedback leg, 1 x
+     - 10
+     - 9
+     - 37.62, 35.47, 39.15, 25.76, 25.61
+     - 0.00, 0.00, 0.00, 0.00, 0.00
+     - 1.04, 1.09, 1.05, 1.34, 1.32
+     - 95, 130, 105, 95, 95
+     -
+   * - ``adj_dn2``, pfet feedback leg, 2 x
+     - 12
+     - 10
+     - 37.61, 35.47, 39.15, 25.62, 25.48
+     - 0.01, 0.00, 0.00, 0.00, 0.00
+     - 1.68, 1.80, 1.70, 2.30, 2.26
+     - 105, 135, 105, 105, 105
+     -
+   * - ``adj_dn4``, pfet feedback leg, 4 x
+     - 16
+     - 12
+     - 37.62, 35.46, 39.15, 25.28, 25.11
+     - 0.00, 0.01, 0.00, 0.08, 0.00
+     - 2.54, 2.74, 2.51, 3.55, 3.68
+     - 115, 150, 110, 115, 115
+     -
+   * - ``adj_dp``, pfet feedback leg through a pfet select
+     - 12
+     - 11
+     - 37.62, 35.47, 39.15, 25.86, 25.67
+     - 0.00, 0.00, 0.00, 0.00, 0.01
+     - 0.56, 0.58, 0.56, 0.91, 0.88
+     - 95, 130, 105, 95, 95
+     -
+   * - ``adj_di``, pfet input leg
+     - 10
+     - 10
+     - 36.45, 34.37, 37.91, 24.65, 24.57
+     - 0.00, 0.00, 0.00, 0.00, -0.01
+     - 1.44, 1.50, 1.44, 2.32, 2.29
+     - 85, 130, 100, 85, 90
+     -
+   * - ``adj_di42``, pfet input leg, P1 W 0.42
+     - 10
+     - 10
+     - 36.65, 34.55, 38.23, 24.47, 24.82
+     - 0.00, 0.00, 0.00, 0.03, -0.02
+     - 1.53, 1.65, 1.56, 2.34, 2.85
+     - 85, 130, 95, 85, 100
+     -
+   * - ``adj_di2``, pfet input leg, 2 x
+     - 12
+     - 12
+     - 35.44, 33.37, 36.83, 23.68, 23.62
+     - 0.00, -0.01, 0.00, 0.00, -0.08
+     - 2.56, 2.66, 2.59, 3.74, 3.70
+     - 85, 130, 100, 85, 90
+     -
+   * - ``adj_dil5``, pfet input leg, P1 at L 0.5
+     - 10
+     - 10
+     - 37.27, 35.22, 38.71, 26.09, 25.89
+     - 0.00, -0.01, 0.00, 0.00, 0.00
+     - 1.90, 2.20, 1.82, 15.55, 15.44
+     - 250, 275, 255, 250, 250
+     -
+   * - ``adj_di2s``, pfet input leg, two P1 in series
+     - 11
+     - 11
+     - 37.63, 35.50, 39.12, 25.22, 25.06
+     - 0.00, -0.01, 0.00, -0.01, 0.05
+     - 2.11, 2.35, 2.05, 3.49, 3.53
+     - 100, 135, 110, 100, 100
+     -
+   * - ``adj_db2``, two P1 in series, one bypassed
+     - 10
+     - 10
+     - 38.55, 36.40, 40.12, 26.04, 25.84
+     - 0.00, 0.00, 0.00, 0.00, 0.05
+     - 1.01, 1.21, 0.93, 1.94, 2.05
+     - 105, 135, 110, 105, 105
+     -
+   * - ``adj_db3``, three P1 in series, two bypassed
+     - 11
+     - 11
+     - 38.70, 36.53, 40.28, 26.10, 25.90
+     - 0.00, 0.00, 0.00, 0.00, -0.08
+     - 1.75, 2.08, 1.61, 3.27, 3.30
+     - 115, 150, 115, 115, 115
+     -
+   * - ``adj_didn``, pfet input leg and pfet feedback leg
+     - 12
+     - 10
+     - 36.45, 34.37, 37.91, 24.57, 24.44
+     - 0.00, -0.02, 0.00, -0.02, -0.01
+     - 2.48, 2.59, 2.49, 3.65, 3.66
+     - 95, 130, 105, 95, 95
+     -
+   * - ``adj_didn2``, pfet input leg and pfet feedback leg 2 x
+     - 14
+     - 11
+     - 36.45, 34.36, 37.91, 24.47, 24.42
+     - 0.00, 0.00, 0.00, 0.02, 0.00
+     - 3.14, 3.32, 3.14, 4.59, 4.55
+     - 100, 135, 105, 100, 105
+     -
+   * - ``adj_didn2a``, pfet input leg and pfet feedback leg 2 x on one select
+     - 13
+     - 11
+     - 36.45, 34.36, 37.91, 24.55, 24.45
+     - 0.00, 0.00, 0.00, 0.00, 0.04
+     - 3.14, 3.32, 3.14, 4.58, 4.55
+     - 100, 135, 105, 100, 100
+     -
+   * - ``adj_di2dn``, pfet input leg 2 x and pfet feedback leg
+     - 14
+     - 13
+     - 35.44, 33.37, 36.83, 23.63, 23.60
+     - 0.00, 0.00, 0.00, 0.00, -0.02
+     - 3.60, 3.75, 3.64, 5.05, 4.96
+     - 90, 130, 100, 90, 95
+     -
+   * - ``adj_di2adn``, pfet input leg 2 x on one select and pfet feedback leg
+     - 13
+     - 12
+     - 35.97, 33.85, 37.41, 23.72, 23.67
+     - 0.00, 0.02, 0.00, -0.10, 0.00
+     - 3.07, 3.25, 3.06, 4.96, 4.92
+     - 95, 130, 100, 95, 95
+     -
+   * - ``adj_di2adn2a``, pfet input leg and pfet feedback leg, each 2 x on one select
+     - 14
+     - 13
+     - 35.98, 33.86, 37.41, 23.71, 23.65
+     - 0.00, 0.01, 0.00, -0.03, 0.00
+     - 3.73, 3.96, 3.71, 5.92, 5.86
+     - 100, 135, 105, 100, 100
+     -
+   * - ``adj_dw``, pfet to Y
+     - 10
+     - 10
+     - 24.19, 21.52, 25.84, 13.18, 12.09
+     - 0.00, 0.02, 0.00, 0.03, 0.01
+     - 14.49, 15.48, 14.07, 16.27, 17.26
+     - 100, 175, 95, 100, 105
+     -
+   * - ``adj_dw35``, pfet at L 0.35 to Y
+     - 10
+     - 10
+     - 24.93, 22.51, 26.48, 22.19, 21.19
+     - 0.00, 0.00, 0.00, 0.00, -0.01
+     - 13.25, 13.79, 13.02, 3.77, 4.58
+     - 85, 125, 100, 85, 90
+     -
+   * - ``adj_dw5``, pfet at L 0.5 to Y
+     - 10
+     - 10
+     - 25.69, 23.58, 27.10, 25.50, 25.19
+     - 0.00, 0.00, 0.00, 0.00, -0.02
+     - 12.17, 12.23, 12.21, 0.29, 0.38
+     - 90, 120, 100, 90, 90
+     -
+   * - ``adj_dw2``, two pfets to Y
+     - 11
+     - 11
+     - 25.99, 23.50, 27.51, 15.23, 14.29
+     - 0.00, 0.00, 0.00, -0.09, 0.00
+     - 12.33, 12.99, 12.14, 12.86, 13.61
+     - 95, 160, 95, 95, 100
+     -
+   * - ``adj_dw3``, three pfets to Y
+     - 12
+     - 12
+     - 26.94, 24.55, 28.39, 16.40, 15.56
+     - 0.00, 0.00, 0.00, 0.00, 0.00
+     - 11.20, 11.67, 11.13, 11.04, 11.67
+     - 90, 150, 90, 90, 95
+     -
+   * - ``adj_dx``, nfet feedback leg on Y's complement
+     - 12
+     - 12
+     - 37.62, 35.47, 39.15, 25.83, 25.67
+     - 0.00, 0.00, 0.00, 0.00, 0.00
+     - latches with TD high
+     - never holds with TD high
+     -
+   * - ``adj_ds``, nfet beside N2 through an nfet select on TD
+     - 10
+     - 10
+     - 37.62, 35.47, 39.15, 25.93, 25.77
+     - 0.00, 0.00, 0.00, -0.02, 0.01
+     - 0.34, 0.47, 0.25, 0.95, 0.94
+     - 90, 125, 125, 90, 90
+     -
+   * - ``adj_k1``, TU as adj_ub3, TD as adj_didn2a
+     - 18
+     - 14
+     - 38.44, 36.16, 39.98, 24.58, 24.55
+     - 3.16, 3.03, 3.17, 3.36, 3.30
+     - 3.14, 3.32, 3.14, 4.58, 4.55
+     - 115, 155, 105, 115, 115
+     - 19.89 / 23.73 / 29.76, 185 mV
+   * - ``adj_k1f1``, adj_k1 with N3 and P3 in one finger
+     - 16
+     - 13
+     - 32.06, 30.31, 33.13, 20.34, 20.29
+     - 4.07, 3.80, 4.17, 3.40, 3.36
+     - 4.96, 5.04, 5.09, 6.18, 6.13
+     - 95, 145, 105, 95, 100
+     - 12.22 / 18.79 / 25.55 (4 under 15), 160 mV
+   * - ``adj_k1p1``, adj_k1 with P3 in one finger
+     - 17
+     - 14
+     - 35.95, 33.74, 37.37, 22.38, 22.35
+     - 3.17, 3.02, 3.17, 3.35, 3.34
+     - 4.96, 5.04, 5.09, 6.01, 5.97
+     - 115, 155, 105, 115, 115
+     -
+   * - ``adj_k1f3``, adj_k1 with N3 and P3 in three fingers
+     - 20
+     - 15
+     - 41.59, 39.10, 43.30, 26.90, 26.83
+     - 2.70, 2.67, 2.64, 3.31, 3.21
+     - 2.39, 2.60, 2.33, 3.84, 3.82
+     - 130, 165, 110, 130, 130
+     -
+   * - ``adj_k2``, TU as adj_ui2s, TD as adj_didn2a
+     - 18
+     - 14
+     - 35.96, 34.16, 37.13, 24.02, 23.87
+     - 4.15, 3.73, 4.41, 3.37, 3.39
+     - 3.15, 3.33, 3.15, 4.71, 4.61
+     - 105, 140, 105, 105, 105
+     - 18.07 / 23.43 / 28.79, 180 mV
+   * - ``adj_k3``, TU as adj_ui2a, TD as adj_di2adn
+     - 18
+     - 14
+     - 32.35, 30.95, 33.25, 21.93, 21.81
+     - 4.08, 3.55, 4.50, 3.36, 3.36
+     - 3.09, 3.29, 3.07, 5.09, 5.03
+     - 95, 130, 105, 95, 95
+     -
+   * - ``adj_k4``, TU as adj_ui2s, TD as adj_di2adn2a
+     - 19
+     - 15
+     - 35.48, 33.67, 36.64, 23.19, 23.09
+     - 4.16, 3.75, 4.42, 3.35, 3.41
+     - 3.74, 3.98, 3.72, 5.98, 5.93
+     - 105, 140, 105, 105, 105
+     -
+   * - ``adj_k5``, four N1 in series, three bypassed, TD as adj_didn2a
+     - 19
+     - 15
+     - 38.57, 36.28, 40.13, 24.62, 24.61
+     - 4.10, 3.93, 4.12, 4.16, 4.12
+     - 3.14, 3.32, 3.14, 4.65, 4.55
+     - 120, 160, 110, 120, 125
+     -
+   * - ``adj_k6``, N3 and P3 in one finger, nfet feedback leg 2 x on one select, TD as adj_didn2a
+     - 14
+     - 11
+     - 29.83, 28.31, 30.72, 20.28, 20.22
+     - 3.20, 2.82, 3.56, 2.06, 2.09
+     - 4.95, 5.03, 5.08, 6.02, 6.05
+     - 95, 135, 105, 95, 95
+     -
+   * - ``adj_k7``, N3 and P3 in one finger, nfet feedback leg 3 x on one select, TD as adj_didn2a
+     - 15
+     - 12
+     - 29.83, 28.29, 30.72, 20.24, 20.23
+     - 3.56, 3.18, 3.93, 2.37, 2.41
+     - 4.95, 5.03, 5.08, 6.12, 6.03
+     - 100, 140, 105, 100, 100
+     -
+   * - ``adj_k8``, N3 and P3 in one finger, nfet feedback leg 2 x, TD as adj_didn2a
+     - 15
+     - 12
+     - 29.83, 28.31, 30.72, 20.24, 20.22
+     - 4.07, 3.53, 4.56, 2.43, 2.45
+     - 4.95, 5.03, 5.08, 6.06, 5.99
+     - 95, 135, 105, 95, 100
+     -
+   * - ``adj_k9``, nfet input leg and three N1 in series, TD as adj_didn2a
+     - 19
+     - 15
+     - 36.83, 34.90, 38.10, 24.17, 24.07
+     - 4.93, 4.51, 5.16, 4.24, 4.31
+     - 3.15, 3.33, 3.14, 4.67, 4.54
+     - 115, 150, 110, 115, 115
+     -
+   * - ``adj_k11``, TU as adj_ui2s, TD as adj_didn2a with two P1 in series
+     - 19
+     - 14
+     - 37.14, 35.31, 38.37, 24.56, 24.47
+     - 4.14, 3.73, 4.40, 3.29, 3.32
+     - 3.46, 3.88, 3.31, 5.80, 5.82
+     - 120, 160, 115, 120, 125
+     -
+   * - ``adj_k12``, nfet input leg and four N1 in series, pfet input leg 2 x and pfet feedback leg 4 x
+     - 23
+     - 18
+     - 36.83, 34.81, 38.14, 23.44, 23.43
+     - 5.50, 5.10, 5.71, 4.89, 4.92
+     - 4.57, 4.90, 4.52, 7.30, 7.23
+     - 120, 160, 110, 120, 125
+     -
+   * - ``adj_k10``, TU as adj_ui2s, pfet input leg and pfet feedback leg 3 x on one select
+     - 19
+     - 14
+     - 35.96, 34.16, 37.13, 24.02, 23.92
+     - 4.15, 3.74, 4.41, 3.34, 3.32
+     - 3.63, 3.85, 3.60, 5.42, 5.34
+     - 110, 145, 110, 110, 110
+     - 18.17 / 24.01 / 27.67, 170 mV
+   * - ``adj_k10buf``, adj_k10 and an output inverter
+     - 21
+     - 15
+     - 35.96, 34.17, 37.13, 24.00, 23.92
+     - 4.15, 3.73, 4.41, 3.35, 3.34
+     - 3.63, 3.86, 3.60, 5.41, 5.34
+     - 90, 135, 120, 90, 100
+     - 16.70 / 24.06 / 28.41, 160 mV
+   * - ``adj_k14``, adj_k10 with N3 in three fingers and three N1 in series
+     - 21
+     - 15
+     - 38.96, 36.77, 40.41, 25.28, 25.21
+     - 4.25, 3.97, 4.37, 4.22, 4.22
+     - 3.63, 3.85, 3.60, 5.27, 5.24
+     - 125, 160, 110, 125, 125
+     -
+   * - ``adj_k13``, adj_k10 with N3 in three fingers
+     - 20
+     - 14
+     - 38.19, 36.12, 39.57, 25.06, 25.04
+     - 3.60, 3.29, 3.78, 3.34, 3.32
+     - 3.63, 3.84, 3.60, 5.35, 5.26
+     - 115, 150, 110, 115, 115
+     - 20.52 / 24.85 / 28.90, 175 mV
+   * - ``adj_k13buf``, adj_k13 and an output inverter
+     - 22
+     - 17
+     - 38.19, 36.10, 39.57, 25.08, 25.05
+     - 3.60, 3.29, 3.78, 3.36, 3.32
+     - 3.63, 3.85, 3.60, 5.30, 5.25
+     - 100, 135, 120, 100, 105
+     - 20.79 / 25.05 / 29.49, 180 mV
+
+
+``adj_none`` has schmittinv_cf's devices with the selects left unconnected, and it gives the sizing study's figures again. It holds 25.91% and 25.74% hysteresis at the two 0.4 V corners (25.96% and 25.73% in the sizing study) and needs the same lowest supplies. Its shifts stay within 0.05 points, which is the noise of four copies on one ramp.
+
+A feedback leg moves its threshold little, because the move grows with the logarithm of the feedback's strength and each leg has a select in series. The nfet feedback leg of four fingers (``adj_u4``, 8 more devices in 17 sites) moves vtp by 2.41% at tt_025C_0v40, and the pfet feedback leg of four fingers (``adj_dn4``) moves vtm by 2.51% at ff_n40C_1v95. At L = 0.15 um the feedback nfet is weaker below threshold than at 0.25 um, so ``adj_u1s`` moves vtp by 0.08% at tt_025C_0v40.
+
+Taking strength from an input stack moves a threshold further for each device, and the narrowest setting keeps the whole stack, so its hysteresis stays near schmittinv_1's. On the n side the leg must conduct while TU is low, which takes TU's complement. A pfet select on TU at nx's end (``adj_up``) does nothing, because nx is close to VGND when the cell switches. With N1 split in two and a leg beside the pair (``adj_ui2s``, 5 more devices) vtp moves by 3.29 to 4.39%, against 2.09 to 3.22% for a leg beside a single N1 (``adj_ui``).
+
+The p side above threshold is the hard case. Every TD leg on an input stack or on the feedback moves vtm less at the 1.8 V corners than at 0.4 V (``adj_di`` 1.44% at tt_025C_1v80 against 2.32% at tt_025C_0v40), and no single kind of leg reached 3% there, even in four fingers (``adj_dn4`` 2.51 to 2.74%, ``adj_di2`` 2.56 to 2.66%). The moves of an input leg and a feedback leg add, so TD takes both (``adj_didn2a``, 3.14 to 4.58% with 5 more devices). One nfet select can serve several feedback fingers, and ``adj_didn2a`` gives ``adj_didn2``'s vtm shifts within 0.01 points with one device less.
+
+A leg from Y to a rail bypasses the feedback, so it moves its threshold by 11 to 29% whatever its size, and at 0.4 V the narrowest setting keeps only 7 to 16%. Three devices in series on A (``adj_dw3``, ``adj_uy3``) still move it by 11 to 22%. Longer devices do not tame it either, because the kit's pfet at L = 0.5 um is much weaker below threshold than above (``adj_dw5`` moves vtm by 12.2% at the 1.8 V corners and 0.3 to 0.4% at 0.4 V). P1 at L = 0.5 um (``adj_dil5``) makes the cell need 250 to 275 mV.
+
+Feedback from Y's complement cannot be sized for every corner. ``adj_dx`` latches at every corner once TD is high, and ``adj_ux`` moves vtp by 15.7 and 19.9% at 0.4 V but by 1.95 to 3.03% above threshold. A device beside N2 or P2 (``adj_ds``, ``adj_us``) moves a threshold by at most 0.95%.
+
+The feedback pair sets both the narrowest hysteresis and how far the legs move the thresholds. With N3 and P3 in one finger (``adj_k1f1``, 16 devices in 13 sites) the shifts reach 3.36% or more, but the narrowest setting holds 20.3% and 4 of 30 samples fall below 15% (12.22% at worst). With three fingers each (``adj_k1f3``) the shifts at the 1.8 V corners fall to 2.33 to 2.70%. A third finger on N3 alone (``adj_k13`` against ``adj_k10``) costs no site in the inverter. It raises the narrowest hysteresis by 1.0 to 1.1 points at 0.4 V and 2.0 to 2.4 points above threshold, and it takes 0.45 to 0.63 points of vtp shift above threshold and none at 0.4 V.
+
+Under mismatch ``adj_k10``, the same cell with N3 in two fingers, held 18.17% at worst as an inverter and 16.70% as a buffer. Its samples spread with a standard deviation of 2.6 and 2.9 points around a mean of 23.7%, which puts 15% only 3.3 and 3.0 standard deviations below the mean. The inverter and the buffer drew different samples for the same stage, so the least of 30 samples is itself a random figure, and the sign-off samples of the drawn cells will be other draws again. ``adj_k13`` puts 15% 4.2 and 4.5 standard deviations below its mean (24.81% and 25.12%), so we take the third finger.
+
+The 5% rows take much more. ``adj_k12``, with four N1 in series, an nfet input leg, two pfet input legs and four pfet feedback fingers, has 23 devices in 18 sites and still misses 5% in five of its ten shifts (vtp 4.89 to 5.71%, vtm 4.52 to 7.30%). We meet the 3% rows with the margins above and leave the stretch rows open.
+
+The lowest supply set no limit on the choice. Every candidate but ``adj_dil5`` and ``adj_dx`` needs at most 175 mV at every corner, and the chosen cells need at most 150 mV, 25 mV more than schmittinv_1's stage at ss_100C_1v60.

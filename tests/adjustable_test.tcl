@@ -108,10 +108,10 @@ test islands-refused {islands given without one of the candidate's devices} -bod
 } -result {1 {adjustable: broken: the islands given do not hold the candidate's devices}}
 
 test chosen-size {devices and sites of the chosen inverter and buffer} -body {
-    lmap name {adj_k10 adj_k10buf} {
+    lmap name {adj_k13 adj_k13buf} {
         set candidate [dict get $sizing::candidates $name]
         list [adjustable::device_count $candidate] [sizing::sites $candidate]
     }
-} -result {{19 14} {21 15}}
+} -result {{20 14} {22 17}}
 
 cleanupTests
