@@ -170,8 +170,8 @@ Once the first cells had landed, the plan was extended with the flip-flop, the t
    * - 12
      - Setup and hold found by bisection "to 1% of the value" have no stopping rule where the hold crosses zero. A stand-in flip-flop at tt_025C_1v80 held -24.2 ps with 20 ps edges and +14.3 ps with a 300 ps clock ramp.
      - medium
-     - Bisection stops at the larger of 1% of the value and 1% of the clock-to-Q delay at that grid point, and a negative hold is written as it is.
-     - ``signoff run`` arcs, which simulates dff_1 at each setup, hold and pulse width of one grid point and 30% short of it, and the characteriser tests ``bisection-floor-near-zero`` and ``hold-floor-tt_025C_1v80`` in ``tests/characterise_test.tcl``. The second takes the hold nearest zero in the tt_025C_1v80 run and checks that its bracket stopped at 1% of that point's clock-to-Q delay.
+     - Bisection stops at the larger of 1% of the value and 0.5 ps, and a negative hold is written as it is.
+     - ``signoff run`` arcs, which simulates dff_1 at each setup, hold and pulse width of one grid point and 30% short of it, and the characteriser tests ``bisection-floor-*`` and ``hold-floor-tt_025C_1v80`` in ``tests/characterise_test.tcl``. The last takes the hold nearest zero in the tt_025C_1v80 run and checks that its bracket stopped at that floor.
    * - 13
      - The min_supply rows run at every corner, so ff_n40C_1v95 tests the cells at -40 C below threshold, where a minimum pfet_01v8_hvt carries well under a picoampere at 0.25 V. The reviewer's stand-in chains needed 205 to 245 mV there.
      - medium
@@ -181,7 +181,7 @@ Once the first cells had landed, the plan was extended with the flip-flop, the t
 Found by measurement on the landed library
 ------------------------------------------
 
-These came from runs on the landed cells rather than from the plan: a combinational design placed and routed on our row and on the kit's, 30 local mismatch samples with the kit's models, and a schematic sizing study. They are findings 14 to 17.
+These came from runs on the landed cells rather than from the plan: a combinational design placed and routed on our row and on the kit's, 30 local mismatch samples with the kit's models, a schematic sizing study and a second simulation of the flip-flop's constraints. They are findings 14 to 18.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +212,11 @@ These came from runs on the landed cells rather than from the plan: a combinatio
      - medium
      - Each corner's library is named after its file (``twindle__tt_025C_1v80``) and uses the kit's units (1 ns, 1 pF).
      - ``tests/liberty_test.tcl``, which reads all five corners into one OpenSTA session with ``define_corners`` and fails on any warning, with a clashing library name as a case that must fail
+   * - 18
+     - At 0.4 V dff_1's setup and hold were up to 22% optimistic.
+     - high
+     - Bisection runs take a step of a hundredth of the settle time.
+     - ``tests/flop_timing_test.tcl``
 
 Sizing study
 ------------

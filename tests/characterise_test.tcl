@@ -333,8 +333,8 @@ test pwl-pulse {a pulse as wide as its ramps reaches the rail, one half as wide 
     }
 } -result {1.8 0.9 0}
 
-# A bisection stops where its bracket is within 1% of the value or of the
-# settled delay, whichever is larger.
+# A bisection stops where its bracket is within 1% of the value or 0.5 ps,
+# whichever is larger.
 proc bisect_to {threshold delay low high} {
     set state [characterise::bisection_start [dict create low $low high $high]]
     set state [characterise::bisection_step $state [list $delay 0]]
@@ -345,18 +345,29 @@ proc bisect_to {threshold delay low high} {
     return $state
 }
 
-test bisection-floor-near-zero {a hold near zero stops at 1% of the delay, not of the value} -body {
+test bisection-floor-limits {1% of the value just past 0.5 ps and just short of it, either sign} -body {
+    lmap value {5.1e-11 4.9e-11 -5.1e-11 -4.9e-11} {format %.3g [characterise::bisection_floor $value]}
+} -result {5.1e-13 5e-13 5.1e-13 5e-13}
+
+test bisection-floor-near-zero {a hold near zero stops at 0.5 ps, not at 1% of the value} -body {
     set state [bisect_to -2e-13 3e-10 -1e-9 1e-9]
     set width [expr {[dict get $state high] - [dict get $state low]}]
-    list [expr {[dict get $state high] >= -2e-13}] [expr {$width <= 3e-12}] [expr {$width > 1.5e-12}] \
+    list [expr {[dict get $state high] >= -2e-13}] [expr {$width <= 5e-13}] [expr {$width > 2.5e-13}] \
         [dict get $state round]
-} -result {1 1 1 11}
+} -result {1 1 1 13}
 
 test bisection-floor-of-value {a setup far above the delay stops at 1% of the value} -body {
     set state [bisect_to 8e-10 3e-10 -2e-9 2e-9]
     set width [expr {[dict get $state high] - [dict get $state low]}]
     list [expr {[dict get $state high] >= 8e-10}] [expr {$width <= 0.01 * [dict get $state high]}] \
-        [expr {$width > 3e-12}]
+        [expr {$width > 0.005 * [dict get $state high]}]
+} -result {1 1 1}
+
+test bisection-floor-slow-corner {a hold of 0.1 ns in a bracket of 60 us at 0.4 V stops within the deck's rounds} -body {
+    set state [bisect_to 1e-10 1e-5 -3e-5 3e-5]
+    set width [expr {[dict get $state high] - [dict get $state low]}]
+    list [expr {[dict get $state high] >= 1e-10}] [expr {$width <= 1e-12}] \
+        [expr {[dict get $state round] <= $characterise::rounds}]
 } -result {1 1 1}
 
 test bisection-held-at-both-ends {a bracket whose failing end holds} -body {
@@ -507,11 +518,10 @@ foreach corner [characterise::corners [file join $root signoff twindle.limits.to
     } -result 1
 }
 
-# Several holds at tt_025C_1v80 lie within a few tens of picoseconds of zero,
-# where 1% of the value would ask for rounds down to a fraction of a
-# picosecond. The one nearest zero must have stopped at 1% of its settled
-# delay, and not before that bracket was reached.
-test hold-floor-tt_025C_1v80 "the hold nearest zero at tt_025C_1v80 stops at the delay's floor" -body {
+# Several holds at tt_025C_1v80 lie within a few tens of picoseconds of zero.
+# The one nearest zero must have stopped at the larger of 1% of its value and
+# 0.5 ps, and not before that bracket was reached.
+test hold-floor-tt_025C_1v80 "the hold nearest zero at tt_025C_1v80 stops at its floor" -body {
     set folder [file join $root build characterise twindle__dff_1 tt_025C_1v80 hold]
     source [file join $folder plan.tcl]
     set results [characterise::job_results $plan [file join $folder run.log]]
@@ -526,7 +536,7 @@ test hold-floor-tt_025C_1v80 "the hold nearest zero at tt_025C_1v80 stops at the
         }
     }
     set width [expr {[dict get $nearest value] - [dict get $nearest low]}]
-    set floor [expr {0.01 * [dict get $nearest delay]}]
+    set floor [characterise::bisection_floor [dict get $nearest value]]
     list [expr {abs([dict get $nearest value]) < [dict get $nearest delay]}] \
         [expr {$width <= $floor}] [expr {$width > $floor / 2}]
 } -result {1 1 1}

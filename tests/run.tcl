@@ -136,7 +136,8 @@ if {[catch {
         suite staircase [list tclsh tests/staircase_test.tcl] \
         suite hysteresis [list tclsh tests/hysteresis_test.tcl] \
         suite criterion [list tclsh tests/criterion_test.tcl] \
-        suite mismatch [list tclsh tests/mismatch_test.tcl]]
+        suite mismatch [list tclsh tests/mismatch_test.tcl] \
+        suite flop_timing [list tclsh tests/flop_timing_test.tcl]]
     suite report [list tclsh tests/report_test.tcl]
 } message]} {
     puts "test driver: $message"

@@ -24,7 +24,7 @@ module twindle__dff_1 (
     // setup and hold of the tt_025C_1v80 tables at index_1 entry 2 (0.269 ns) and index_2 entry 2 (0.269 ns), the larger of the two data edges
     specify
         (posedge CLK => (Q +: D)) = (0.660, 0.695);
-        $setuphold(posedge CLK, D, 0.1770, -0.0734);
+        $setuphold(posedge CLK, D, 0.1738, -0.0723);
     endspecify
 endmodule
 `endcelldefine

@@ -4,15 +4,20 @@ namespace eval characterise {
     # A setup, hold or pulse width holds when Q reaches its new value no later
     # than this share past the settled clock-to-Q delay, and stays there.
     variable pushout 0.1
-    # Bisection stops once its bracket is within this share of the value or of
-    # the settled delay, whichever is larger. Hold crosses zero inside the slew
-    # grid, where a share of the value alone would never stop it.
+    # Bisection stops once its bracket is within this share of the value or
+    # this time, whichever is larger. Hold crosses zero inside the slew grid,
+    # where a share of the value alone would never stop it.
     variable floor_share 0.01
+    variable floor_time 0.5e-12
+    # Longest time step of the bisection runs, as a share of the settle time,
+    # about a tenth of the push-out window. A step as long as the window read
+    # Q's arrival too early where the latch resolves slowly at 0.4 V.
+    variable bisection_step 0.01
     # Entries of the slew index for setup and hold (clock and D alike), and
     # for the pulse widths
     variable constraint_entries {0 3 6}
     variable pulse_entry 3
-    variable rounds 24
+    variable rounds 32
     # The pre-run's window, in multiples of C V / I from the operating points
     variable prerun_span 50
     # Edges that only lead up to a measured one are this many settle times
@@ -583,6 +588,7 @@ proc characterise::leakage_walk_figures {plan walk values} {
 # settle times at the light load between D and the clock's ramp.
 proc characterise::bisections {plan pre} {
     variable constraint_entries
+    variable bisection_step
     variable pulse_entry
     set results [dict get $pre results]
     set slews [slew_index $results]
@@ -591,7 +597,7 @@ proc characterise::bisections {plan pre} {
     set settle [dict get $pace settle]
     set quick [expr {[lindex $slews 0] / 0.6}]
     set common [dict create load $load quick $quick settle $settle \
-        tmax [expr {$settle / 10}] abstol [current_tolerance [dict get $pre currents]]]
+        tmax [expr {$bisection_step * $settle}] abstol [current_tolerance [dict get $pre currents]]]
     set found {}
     foreach kind {setup hold} {
         foreach edge {rise fall} {
@@ -735,9 +741,10 @@ proc characterise::bisection_holds {vdd level values tag} {
     return [expr {$at < $half && $extreme < $half && $end <= 0.1 * $vdd}]
 }
 
-proc characterise::bisection_floor {value delay} {
+proc characterise::bisection_floor {value} {
     variable floor_share
-    return [expr {$floor_share * max(abs($value), $delay)}]
+    variable floor_time
+    return [expr {max($floor_share * abs($value), $floor_time)}]
 }
 
 # Next gap of a bisection, or nothing once it is done
@@ -767,7 +774,7 @@ proc characterise::bisection_step {state outcome} {
     }
     dict incr state round
     set width [expr {[dict get $state high] - [dict get $state low]}]
-    if {$width <= [bisection_floor [dict get $state high] [dict get $state delay]]} {
+    if {$width <= [bisection_floor [dict get $state high]]} {
         dict set state done 1
     }
     return $state

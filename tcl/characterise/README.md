@@ -84,9 +84,9 @@ A constraint holds at a given gap when Q reaches its new value no later than 10%
 | pulse width high | from CLK's rise to its fall | the middle slew (entry 4) |
 | pulse width low | from CLK's fall to its rise | the middle slew |
 
-The first round of each bisection runs both ends of its bracket. At the holding end D is far enough from the clock to have settled, and that run gives the settled delay. At the other end Q must never cross half the supply after the clock edge. Every further run halves the bracket, and the bisection stops once the bracket is no wider than 1% of the value or 1% of the settled delay, whichever is larger. The delay's share matters because a hold table crosses zero inside a realistic slew grid, where 1% of the value alone would never stop. The written value is the holding end of the last bracket, and a negative hold is written as it is. A pulse narrower than its clock ramps is a runt that does not reach the rail, as it would be in a real clock. The deck allows 24 rounds, and a bisection that has not stopped by then fails the job.
+The first round of each bisection runs both ends of its bracket. At the holding end D is far enough from the clock to have settled, and that run gives the settled delay. At the other end Q must never cross half the supply after the clock edge. Every further run halves the bracket, and the bisection stops once the bracket is no wider than 1% of the value or 0.5 ps, whichever is larger. That is a fifth of the 5% and a quarter of the 2 ps within which the Liberty file must agree with a second simulation. The fixed 0.5 ps matters because a hold table crosses zero inside a realistic slew grid, where 1% of the value alone would never stop. The written value is the holding end of the last bracket, and a negative hold is written as it is. A pulse narrower than its clock ramps is a runt that does not reach the rail, as it would be in a real clock. The deck allows 32 rounds, enough to bring a bracket of 60 us at 0.4 V down to 1 ps, and a bisection that has not stopped by then fails the job.
 
-Each setup, hold or pulse run starts from the light load, sets Q to the opposite of the value that the measured edge must bring, and ends three settle times after its last clock edge. These runs take a longest time step of a tenth of the settle time and a truncation error tolerance (`trtol`) of 1 instead of 7. On the stand-in flip-flop of `tests/cases/` at tt_025C_1v80, that read Q at the deadline within 0.02 V of a run with the sweep's step of a twentieth of the output slew, in an eighth of the time points.
+Each setup, hold or pulse run starts from the light load, sets Q to the opposite of the value that the measured edge must bring, and ends three settle times after its last clock edge. These runs take a longest time step of a hundredth of the settle time, about a tenth of the 10% window in which Q must arrive, and a truncation error tolerance (`trtol`) of 1 instead of 7. A step as long as the window itself read Q's arrival too early where the latch resolves slowly at 0.4 V, and left the middle of the tables there up to 22% optimistic.
 
 A flip-flop's leakage is read at the end of each state of the walk, and again halfway through it. The state's power must agree between the two readings within 1%, or within the operating points' current tolerance for each source where the currents are a few femtoamperes. The floating nodes between the clocked devices of the stand-in took about 100 us to reach their leakage balance at tt_025C_1v80, so each state is held 1e8 settle times with no time step of its own. Operating points would not do here, because one latch is left to chance at every input state.
 
@@ -103,7 +103,7 @@ A flip-flop's leakage is read at the end of each state of the walk, and again ha
 
 The pulse widths are written twice, as the kit's library does in a timing group, which `signoff` simulates again, and as the pin's plain attributes, which some tools read alone.
 
-A flip-flop's corner runs as three processes, in `build/characterise/CELL/CORNER/PART/`, and each repeats the operating points and the pre-run. `sweep` runs the clock-to-Q tables, the input energy and the leakage, `setup` the setup bisections, and `hold` the hold and pulse-width bisections. The parts' figures are joined before the Liberty file is written, and two parts that give the same figure stop the run. In one process a corner of dff_1 took 2 to 2.5 minutes on one core, longer than the rest of the library at that corner together. Bisection needs about 12 of its 24 rounds, and once a round has nothing left to run the later ones skip the replay of the log. The pool starts the flip-flops' jobs first.
+A flip-flop's corner runs as three processes, in `build/characterise/CELL/CORNER/PART/`, and each repeats the operating points and the pre-run. `sweep` runs the clock-to-Q tables, the input energy and the leakage, `setup` the setup bisections, and `hold` the hold and pulse-width bisections. The parts' figures are joined before the Liberty file is written, and two parts that give the same figure stop the run. In the run that wrote today's files on eight cores, `setup` took 71 to 80 s a corner, `hold` 91 to 108 s and `sweep` 24 to 27 s, and the whole library 186 s. Bisection needs 14 to 18 of its 32 rounds, about 250 runs in `setup` and 280 in `hold`, and once a round has nothing left to run the later ones skip the replay of the log. The pool starts the flip-flops' jobs first.
 
 ## Adding a cell
 
@@ -120,4 +120,4 @@ A kind that is not listed here stops the characteriser.
 
 ## Tests
 
-`tests/characterise_test.tcl` covers the measure reader, every pick of a worst value in both orders, the grid against hand calculations and the generated views with their units. For the flip-flop it holds the bisection's stopping rule on made-up thresholds near zero and far from it, a bisection log with a run missing, garbled or never crossing, the Liberty groups and Verilog checks of a made-up flop, and the hold nearest zero of the last run at tt_025C_1v80. For select inputs it holds a stand-in threshold-adjustable Schmitt inverter, whose row it adds to the cell table while it runs. It checks the arcs and capacitance runs of that cell, a log with a charge garbled or missing, an output 0.1799 V and 0.1801 V from its rail at 1.8 V, the Liberty pins and leakage states and the Verilog ports, and one corner (ff_n40C_1v95) through ngspice, which takes about 80 s. Once a library cell has select inputs, the rail figures of its last run are read again at every corner. Its grid tests read the logs of the last run, so the characteriser must have run first. `tests/liberty_test.tcl` reads the committed files of every corner into one OpenSTA session, which must print no warning or error, and checks that each library is named after its file.
+`tests/characterise_test.tcl` covers the measure reader, every pick of a worst value in both orders, the grid against hand calculations and the generated views with their units. For the flip-flop it holds the bisection's stopping rule on made-up thresholds near zero and far from it, a bisection log with a run missing, garbled or never crossing, the Liberty groups and Verilog checks of a made-up flop, and the hold nearest zero of the last run at tt_025C_1v80. For select inputs it holds a stand-in threshold-adjustable Schmitt inverter, whose row it adds to the cell table while it runs. It checks the arcs and capacitance runs of that cell, a log with a charge garbled or missing, an output 0.1799 V and 0.1801 V from its rail at 1.8 V, the Liberty pins and leakage states and the Verilog ports, and one corner (ff_n40C_1v95) through ngspice, which takes about 80 s. Once a library cell has select inputs, the rail figures of its last run are read again at every corner. Its grid tests read the logs of the last run, so the characteriser must have run first. `tests/flop_timing_test.tcl` simulates dff_1 again at the middle of its setup and hold tables at tt_025C_0v40, ss_025C_0v40, ff_n40C_1v95 and ss_100C_1v60, from decks of its own with a longest step of a five hundredth of the clock-to-Q delay. Each committed value must fail at 5% (or 2 ps) below it and hold at 5% above it, by the rule above. `tests/liberty_test.tcl` reads the committed files of every corner into one OpenSTA session, which must print no warning or error, and checks that each library is named after its file.
