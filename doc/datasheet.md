@@ -169,14 +169,16 @@ Both columns come from runs on commit 48774fc, ours from `signoff sim` of `min_s
 
 ### Timing
 
-The Liberty files hold dff_1's clock-to-Q delays in 7 x 7 tables of clock slew and load, and its setup and hold in 3 x 3 tables of clock slew and data slew. One point of each corner, from the Liberty files of commit f377df6, at the fourth clock slew and a load of 0.005 pF. That slew is the middle of the constraint tables, and setup and hold are read there with the same data slew. The least pulse widths are given at that clock slew.
+The Liberty files hold dff_1's clock-to-Q delays in 7 x 7 tables of clock slew and load, and its setup and hold in 3 x 3 tables of clock slew and data slew. One point of each corner, from the Liberty files of commit d46ad9a, at the fourth clock slew and a load of 0.005 pF. That slew is the middle of the constraint tables, and setup and hold are read there with the same data slew. The least pulse widths are given at that clock slew.
 
 | Corner | Clock and data slew | CLK to Q, rise | CLK to Q, fall | Setup, D rising | Setup, D falling | Hold, D rising | Hold, D falling | Least CLK high | Least CLK low |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 269 ps | 660 ps | 695 ps | 164 ps | 177 ps | -73 ps | -73 ps | 322 ps | 525 ps |
-| ss_100C_1v60 | 367 ps | 967 ps | 1035 ps | 244 ps | 213 ps | -125 ps | -50 ps | 485 ps | 716 ps |
-| ff_n40C_1v95 | 220 ps | 502 ps | 520 ps | 126 ps | 156 ps | -47 ps | -83 ps | 235 ps | 424 ps |
-| tt_025C_0v40 | 5.13 us | 13.9 us | 15.2 us | 3.52 us | 2.92 us | -1.55 us | 0.43 us | 8.39 us | 11.8 us |
-| ss_025C_0v40 | 10.5 us | 30.9 us | 33.9 us | 7.25 us | 5.35 us | -3.63 us | 1.72 us | 19.0 us | 24.6 us |
+| tt_025C_1v80 | 269 ps | 660 ps | 695 ps | 161 ps | 174 ps | -76 ps | -72 ps | 320 ps | 525 ps |
+| ss_100C_1v60 | 367 ps | 967 ps | 1035 ps | 240 ps | 215 ps | -126 ps | -53 ps | 485 ps | 724 ps |
+| ff_n40C_1v95 | 220 ps | 502 ps | 520 ps | 126 ps | 156 ps | -49 ps | -85 ps | 237 ps | 428 ps |
+| tt_025C_0v40 | 5.13 us | 13.9 us | 15.2 us | 3.48 us | 3.05 us | -1.55 us | 0.52 us | 8.66 us | 12.0 us |
+| ss_025C_0v40 | 10.5 us | 30.9 us | 33.9 us | 8.11 us | 5.78 us | -3.70 us | 1.92 us | 19.8 us | 25.3 us |
 
-Every hold is negative above threshold. At 0.4 V a falling D must still be held 0.43 us (tt) and 1.72 us (ss) after the clock edge.
+Every hold is negative above threshold. At 0.4 V a falling D must still be held 0.52 us (tt) and 1.92 us (ss) after the clock edge.
+
+`tests/flop_timing_test.tcl` simulates the middle of each setup and hold table again at tt_025C_0v40, ss_025C_0v40, ff_n40C_1v95 and ss_100C_1v60, and every one of those values holds within 5% or 2 ps. At 0.4 V the entry nearest zero does not. At tt_025C_0v40 the hold of a falling D at the fastest clock and data slews is 148 ns where the test's runs give 161 ns, and at ss_025C_0v40 the setup of a falling D at a 10.5 us clock slew and a 1.42 us data slew is 260 ns against 344 ns. Both are short by under 0.3% of the clock-to-Q delay, and `tests/misses` lists them.
