@@ -11,11 +11,11 @@ source [file join $root tcl characterise liberty.tcl]
 set cases [file join $root tests cases]
 
 set cell twindle__dff_1
-set kinds {setup_rising setup hold_rising hold}
 
 # A constraint holds when Q reaches its new value no later than this share
-# past the settled clock-to-Q delay and stays there. The Liberty value must
-# lie within the larger of the share and the floor of the simulated one.
+# past the settled clock-to-Q delay and stays there. The simulated boundary
+# must lie within the larger of this share of the Liberty value and this
+# floor.
 set pushout 0.1
 set share 0.05
 set floor 2e-12

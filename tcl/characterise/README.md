@@ -120,4 +120,4 @@ A kind that is not listed here stops the characteriser.
 
 ## Tests
 
-`tests/characterise_test.tcl` covers the measure reader, every pick of a worst value in both orders, the grid against hand calculations and the generated views with their units. For the flip-flop it holds the bisection's stopping rule on made-up thresholds near zero and far from it, a bisection log with a run missing, garbled or never crossing, the Liberty groups and Verilog checks of a made-up flop, and the hold nearest zero of the last run at tt_025C_1v80. For select inputs it holds a stand-in threshold-adjustable Schmitt inverter, whose row it adds to the cell table while it runs. It checks the arcs and capacitance runs of that cell, a log with a charge garbled or missing, an output 0.1799 V and 0.1801 V from its rail at 1.8 V, the Liberty pins and leakage states and the Verilog ports, and one corner (ff_n40C_1v95) through ngspice, which takes about 80 s. Once a library cell has select inputs, the rail figures of its last run are read again at every corner. Its grid tests read the logs of the last run, so the characteriser must have run first. `tests/flop_timing_test.tcl` simulates dff_1 again at the middle of its setup and hold tables at tt_025C_0v40, ss_025C_0v40, ff_n40C_1v95 and ss_100C_1v60, from decks of its own with a longest step of a five hundredth of the clock-to-Q delay. Each committed value must fail at 5% (or 2 ps) below it and hold at 5% above it, by the rule above. `tests/liberty_test.tcl` reads the committed files of every corner into one OpenSTA session, which must print no warning or error, and checks that each library is named after its file.
+`tests/characterise_test.tcl` covers the measure reader, every pick of a worst value in both orders, the grid against hand calculations and the generated views with their units. For the flip-flop it holds the bisection's stopping rule on made-up thresholds near zero and far from it, a bisection log with a run missing, garbled or never crossing, the Liberty groups and Verilog checks of a made-up flop, and the hold nearest zero of the last run at tt_025C_1v80. For select inputs it holds a stand-in threshold-adjustable Schmitt inverter, whose row it adds to the cell table while it runs. It checks the arcs and capacitance runs of that cell, a log with a charge garbled or missing, an output 0.1799 V and 0.1801 V from its rail at 1.8 V, the Liberty pins and leakage states and the Verilog ports, and one corner (ff_n40C_1v95) through ngspice, which takes about 80 s. Once a library cell has select inputs, the rail figures of its last run are read again at every corner. Its grid tests read the logs of the last run, so the characteriser must have run first. `tests/flop_timing_test.tcl` simulates dff_1 again at tt_025C_0v40, ss_025C_0v40, ff_n40C_1v95 and ss_100C_1v60, at the middle of each setup and hold table and at the one entry of the four nearest zero, from decks of its own with a longest step of a five hundredth of the clock-to-Q delay. Each committed value must fail at 5% (or 2 ps) below it and hold at 5% above it, by the rule above. The entries nearest zero at the two 0.4 V corners miss and are listed in `tests/misses`. `tests/liberty_test.tcl` reads the committed files of every corner into one OpenSTA session, which must print no warning or error, and checks that each library is named after its file.
