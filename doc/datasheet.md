@@ -181,4 +181,4 @@ The Liberty files hold dff_1's clock-to-Q delays in 7 x 7 tables of clock slew a
 
 Every hold is negative above threshold. At 0.4 V a falling D must still be held 0.52 us (tt) and 1.92 us (ss) after the clock edge.
 
-`tests/flop_timing_test.tcl` simulates the middle of each setup and hold table again at tt_025C_0v40, ss_025C_0v40, ff_n40C_1v95 and ss_100C_1v60, and every one of those values holds within 5% or 2 ps. At 0.4 V the entry nearest zero does not. At tt_025C_0v40 the hold of a falling D at the fastest clock and data slews is 148 ns where the test's runs give 161 ns, and at ss_025C_0v40 the setup of a falling D at a 10.5 us clock slew and a 1.42 us data slew is 260 ns against 344 ns. Both are short by under 0.3% of the clock-to-Q delay, and `tests/misses` lists them.
+`tests/flop_timing_test.tcl` simulates the middle of each setup and hold table again at tt_025C_0v40, ss_025C_0v40, ff_n40C_1v95 and ss_100C_1v60, and every one of those values holds within 5% or 2 ps. At 0.4 V the entry nearest zero does not. At tt_025C_0v40 the hold of a falling D at the fastest clock and data slews is 148 ns where the test's runs give 161 ns, and at ss_025C_0v40 the setup of a falling D at a 10.5 us clock slew and a 1.42 us data slew is 260 ns against 344 ns. Both are short by under 0.3% of the clock-to-Q delay, and `tests/misses` lists them. The one at ss_025C_0v40 also depends on how long the flop has stood before the clock edge. With 1 to 12 clock-to-Q delays between the edges of the test's runs it lies between 281 and 389 ns.
