@@ -92,8 +92,8 @@ proc chosen_constraints {tables} {
     set nearest {}
     foreach type {setup_rising hold_rising} {
         foreach edge {rise fall} {
-            set kind [expr {$type eq "setup_rising" ? "setup" : "hold"}]
-            dict set chosen ${kind}_$edge [table_entry $tables $type $edge 1 1]
+            set middle [table_entry $tables $type $edge 1 1]
+            dict set chosen [dict get $middle kind]_$edge $middle
             for {set entry 0} {$entry < 9} {incr entry} {
                 set candidate [table_entry $tables $type $edge [expr {$entry / 3}] [expr {$entry % 3}]]
                 if {$nearest eq "" || abs([dict get $candidate value]) < abs([dict get $nearest value])} {
